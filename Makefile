@@ -1,0 +1,40 @@
+# LICA build: netlists from the schematics, the Python environment, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+VENV := build/venv
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := lica_input_stage lica_output_stage lica_bias
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+JOBS ?= 8
+
+.PHONY: all netlists venv test signoff check clean
+
+all: netlists venv
+
+netlists: $(NETLISTS)
+
+# xschem exits with no netlist where HOME has no .xschem folder, so it gets one of its own
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	@touch $@
+
+test: venv netlists
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: venv netlists
+	signoff run signoff/lica.toml -j $(JOBS)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+* LICA wake-up: a -40 dBm 4 GHz tone, enable rising at 20 ns
+.include fixture.sp
+.include ../spice/lica.spice
+.include ../spice/lica_coil.spice
+
+* -40 dBm available is 6.3246 mV of EMF amplitude behind 50 ohm
+ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
+vport1 src1 0 sin(0 6.3246m 4e9)
+vport2 src2 0 0
+
+.save v(en) v(p2)
+.tran 5p 420n 0 5p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wakeup.txt v(en) v(p2)
+echo "freq 4e9" > wakeup.par
+echo "pin_dbm -40" >> wakeup.par
+echo "settle_window 50e-9" >> wakeup.par
+.endc
+.end

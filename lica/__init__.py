@@ -1,0 +1,1 @@
+"""Measurements on LICA's ngspice benches."""

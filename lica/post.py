@@ -1,0 +1,62 @@
+"""Figures of one LICA bench, read from the run folder in SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from lica import noise, sparam, wakeup
+from lica.errors import MeasurementError
+from lica.spicedata import read_params, read_table
+
+WAKEUP_PARAMS = ["freq", "pin_dbm", "settle_window"]
+
+
+def sparam_figures(folder):
+    network = sparam.network_from_runs(folder / "sparam.txt", folder / "sparam2.txt")
+    return sparam.figures(network)
+
+
+def noise_figures(folder):
+    path = folder / "noise.txt"
+    _, data = read_table(path, min_rows=3, expect=["frequency", "inoise_spectrum"])
+    nf = noise.nf_db(data["frequency"], data["inoise_spectrum"])
+    return noise.figures(data["frequency"], nf, source=str(path))
+
+
+def wakeup_figures(folder):
+    # the supply follows the corner, which signoff passes in SIGNOFF_VDD
+    params = read_params(folder / "wakeup.par", WAKEUP_PARAMS)
+    try:
+        params["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_VDD is not set to the corner's supply") from None
+    _, data = read_table(folder / "wakeup.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
+    return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"],
+                          **params)
+
+
+BENCHES = {"sparam": sparam_figures, "noise": noise_figures, "wakeup": wakeup_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lica.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        results = BENCHES[args.bench](Path(folder))
+    except MeasurementError as error:
+        print(f"lica.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+"""Wake-up time and settled gain after enable rises."""
+
+import numpy as np
+
+from lica.errors import MeasurementError
+from lica.tone import amplitudes, curve, require_resolution
+
+LOAD = 50.0
+WINDOW_DB = 1.0
+
+
+def rising_crossing(time, values, level):
+    below = values[:-1] < level
+    above = values[1:] >= level
+    edges = np.nonzero(below & above)[0]
+    if edges.size == 0:
+        raise MeasurementError(f"wakeup: enable never rises through {level:.6g} V")
+    i = edges[0]
+    fraction = (level - values[i]) / (values[i + 1] - values[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def figures(time, en, out, freq, pin_dbm, vdd, settle_window):
+    time = np.asarray(time, dtype=float)
+    en = np.asarray(en, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if not (time.shape == en.shape == out.shape):
+        raise MeasurementError("wakeup: time, enable and output differ in length")
+    period = 1 / freq
+    enabled = rising_crossing(time, en, vdd / 2)
+
+    # settled amplitude
+    settle_periods = int(np.floor(settle_window / period + 1e-6))
+    if settle_periods < 1:
+        raise MeasurementError(f"wakeup: settle window {settle_window:.6g} s is under one period")
+    settle_start = time[-1] - settle_periods * period
+    if settle_start < enabled:
+        raise MeasurementError("wakeup: record ends less than one settle window after enable")
+    require_resolution(time, settle_start, freq, settle_periods, "wakeup")
+    spline = curve(time, out)
+    settled = amplitudes(spline, settle_start, freq, 1, settle_periods)[0]
+    if settled <= 0:
+        raise MeasurementError("wakeup: output has no tone in the settle window")
+
+    # last cycle outside the window
+    cycles = int(np.floor((time[-1] - enabled) / period + 1e-6))
+    with np.errstate(divide="ignore"):
+        error_db = 20 * np.log10(amplitudes(spline, enabled, freq, cycles) / settled)
+    outside = np.nonzero(np.abs(error_db) > WINDOW_DB)[0]
+    wake = (outside[-1] + 1) * period if outside.size else 0.0
+
+    available = 1e-3 * 10 ** (pin_dbm / 10)
+    delivered = settled ** 2 / (2 * LOAD)
+    return {
+        "gain_db": float(10 * np.log10(delivered / available)),
+        "wake_ns": float(wake * 1e9),
+        "settled_mv": float(settled * 1e3),
+    }
