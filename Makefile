@@ -7,6 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := lica_input_stage lica_output_stage lica_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 JOBS ?= 8
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists venv test signoff check clean
 
@@ -32,7 +33,7 @@ test: venv netlists
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: venv netlists
-	signoff run signoff/lica.toml -j $(JOBS)
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 check: test signoff
 

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each reviewer took the
+specification and the plan alone and worked concrete cases through them by
+hand. The table keeps each finding, what was done about it, and the bench or
+run that now covers it. A second reading of the plan added the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - S21 at the band edges. A budget of 18 dB at 3 and 5 GHz at typical
+       leaves about 14 dB at slow_hot, and wcs capacitors detune each stage
+       by 5%.
+     - high
+     - Both loads are de-Q'd (Rq across L4, Rq2 at the stage-2 drain) and the
+       stages are tuned apart. The first cut is sized on typical, slow_hot and
+       fast_cold together.
+     - sparam bench, row s21_min at every corner
+   * - 2
+     - S11 at the corners. The mirror holds the current, so Re(Zin) = gm L3 /
+       Ct falls at slow_hot and rises at fast_cold, and a 5 pF C2 with the tank
+       left about -7.1 dB at both.
+     - high
+     - C2 near 10 pF and Ct = Cgs1 + C3 near 0.8 pF, sized at the corners.
+     - sparam bench, row s11_max at every corner
+   * - 3
+     - Noise figure peaks at 5 GHz, where the gate loop's reactance grows.
+       At 7 mA no single Ct met both S11 and NF at slow_hot.
+     - high
+     - M1 is 75 fingers of 2.7 um, so Cgs1 is most of Ct and C3 stays near
+       0.55 pF. NF is budgeted at 5 GHz, slow_hot.
+     - noise bench (NF at 3, 4 and 5 GHz), row nf_max at every corner
+   * - 4
+     - Mirror tracking. With the cascode gates on VDD, the diode M0 sits at
+       Vds = Vgs while M1 sits near 0.35 V, and at L = 0.13 um the stage
+       currents move 10 to 40% with corner.
+     - high
+     - M0 sits under the replica cascode M0c, gated from vc with M2 and M4,
+       and the diode is taken at M0c's drain.
+     - supply bench prints I(M1)/IREF and I(M3)/IREF at every corner
+   * - 5
+     - Bench reference. A kit PMOS with a fixed gate bias gives 115 uA at slow
+       and 300 uA at fast_cold, so corners would be judged at a bias that the
+       chip's generator never gives.
+     - medium
+     - The bench mirrors an ideal 200 uA 1:1 through kit PMOS from its own
+       supply.
+     - supply bench prints IREF at every corner
+   * - 6
+     - Power-down leakage. LV NMOS off-current of about 30 nA/um at 85 C and
+       1.32 V lets M1 and M3 leak microamps with nothing stacked above them.
+     - medium
+     - The cascode gates sit on vc, which is pulled to VSS in power-down along
+       with g1, g3 and vb, and Sref and Sc open.
+     - row pdown at fast; the planted circuit fault is not built yet
+   * - 7
+     - P1dB. Stage 2 in class A swings about +1 dBm, so 25 dB of gain at
+       4 GHz gives an input P1dB near -25 dBm. The plan had also moved every
+       bench to the extracted netlist.
+     - low (stretch)
+     - Gain near 21 to 23 dB at 4 GHz. p1db is a command bench on the schematic
+       netlist.
+     - stretch row p1db at slow
+   * - 8
+     - Wake-up time constant. RG and MIM both +10% at wcs give tau near 35 ns.
+     - low
+     - Budget tau at about 45 ns with the larger C2 and wake-up at 200 ns.
+     - row wake at every corner
+   * - 9
+     - Model agreement. Once the core is drawn, a model fitted to schematic
+       S-parameters and compared with its own schematic run prints an error
+       near 0 while the extracted core is 1.5 dB lower, and a signed error
+       lets a model 3 dB low pass a lone max of 1 dB.
+     - high
+     - Not built yet. The model bench must take the S-parameters for its fit
+       and its comparison from the extracted core once it is drawn, keep only
+       the cubic fit on the schematic, and print the absolute error.
+     - listed as open in signoff/pending (model)

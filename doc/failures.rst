@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while building LICA, with its cause and the fix. Figures name
+the run that showed them.
+
+Supply resonance made K negative near 2 GHz
+  The first schematic had 16 pF of bare MIM decoupling on VDD. With the
+  bench's 0.5 nH feed it resonated near 2 GHz, and S22 rose to +3.9 dB there,
+  so K fell to -23 (first-cut .ac run at typical, before the benches existed).
+  Three of the five 5.4 pF decoupling MIMs now return to VSS through Rd
+  (rsil, 3.7 ohm), which damps the feed. K went to 7 and above.
+
+S22 near 0 dB left B1 at 0.08
+  The cascode M4 has an output resistance of several kohm, which no two-section
+  LC match can bring to 50 ohm over 3 to 5 GHz. S22 stayed near -0.6 dB and B1
+  near 0.08 (same run). Rq2 (rppd, about 134 ohm) at d3 now sets the output
+  resistance that the match transforms. S22 fell below -8 dB and B1 rose to
+  0.77, at about 2 dB of gain.
+
+Stage-1 current 10% under its mirror ratio
+  I(M1)/IREF was 33.7 against 37.5 (supply bench, typical, first cut). The
+  DC resistance of L3 (2 ohm for Q = 10) carries 6.3 mA, and the 13 mV across
+  it comes off Vgs1. The coil model is fixed, so the ratio is set by the
+  number of M1 fingers against M0's two.
+
+Bench reference 6% low
+  The bench mirror gave 188 uA instead of 200 uA (supply bench, typical). Its
+  output PMOS at L = 1 um sat at a Vsd well below that of the diode side, and
+  channel-length modulation took the difference. The bench PMOS are now
+  longer.
+
+Noise bench read no spectrum
+  ``setplot noise1`` failed because ngspice numbers plots across all the
+  analyses of a run, so the spectrum was in noise2. The bench now selects the
+  plot before the integrated-noise plot with ``setplot previous``, and the
+  measurement code fails on a missing table.
+
+p1db bench found no enable buffer
+  The command bench listed only lica_core, so $SIGNOFF_NETLIST held no
+  sg13g2_buf_1 and ngspice stopped on an unknown subcircuit. The bench now
+  lists the kit buffer among its cells.
+
+Measurement tests missed a swap of S11 and S22
+  A planted swap of S11 and S22 in B1, and a transposed S matrix, passed the
+  divider test, because that network is symmetric in magnitude and reciprocal.
+  The tests now add a non-reciprocal two-port with unequal S11 and S22.
