@@ -18,7 +18,7 @@ netlists: $(NETLISTS)
 # xschem exits with no netlist where HOME has no .xschem folder, so it gets one of its own
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory' \
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
 

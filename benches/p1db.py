@@ -20,9 +20,16 @@ STOP = 40e-9
 STEP = 4e-12
 PERIODS = 40
 
+# The row stays on the schematic after the core is drawn, so the netlist is
+# built from the leaf netlists and lica_core here, not from $SIGNOFF_NETLIST.
+SCHEMATIC = ["build/xschem/lica_input_stage.spice", "build/xschem/lica_output_stage.spice",
+             "build/xschem/lica_bias.spice", "spice/lica_core.spice"]
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 DECK = """* LICA p1db at {pin:g} dBm
 .include {header}
-.include {netlist}
+{netlist}
+.include {kit_cells}
 .include {root}/benches/fixture.sp
 .include {root}/spice/lica.spice
 .include {root}/spice/lica_coil.spice
@@ -49,12 +56,20 @@ def emf(pin_dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
+def schematic():
+    missing = [name for name in SCHEMATIC if not (ROOT / name).is_file()]
+    if missing:
+        raise MeasurementError(f"schematic netlists missing: {', '.join(missing)} (run make netlists)")
+    return "\n".join(f".include {ROOT / name}" for name in SCHEMATIC)
+
+
 def output_dbm(folder, pin_dbm):
     name = f"p1db_{pin_dbm:+05.1f}"
     table = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(pin=pin_dbm, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, emf=emf(pin_dbm), freq=FREQUENCY, step=STEP, stop=STOP, table=table))
+    deck.write_text(DECK.format(pin=pin_dbm, header=os.environ["SIGNOFF_HEADER"], netlist=schematic(),
+                                kit_cells=Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS), root=ROOT, emf=emf(pin_dbm),
+                                freq=FREQUENCY, step=STEP, stop=STOP, table=table))
     log = folder / f"{name}.log"
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)

@@ -38,8 +38,10 @@ Noise bench read no spectrum
 
 p1db bench found no enable buffer
   The command bench listed only lica_core, so $SIGNOFF_NETLIST held no
-  sg13g2_buf_1 and ngspice stopped on an unknown subcircuit. The bench now
-  lists the kit buffer among its cells.
+  sg13g2_buf_1 and ngspice stopped on an unknown subcircuit. The row must stay
+  on the schematic once the core is drawn, so the bench now builds its netlist
+  itself from the leaf netlists, lica_core and the kit's cell netlist, and
+  lists no cell.
 
 Measurement tests missed a swap of S11 and S22
   A planted swap of S11 and S22 in B1, and a transposed S matrix, passed the

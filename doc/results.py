@@ -19,6 +19,7 @@ def limit(row):
 
 def table(values_path, config):
     rows = tomllib.loads((ROOT / "signoff/lica.limits.toml").read_text())["spec"]
+    by_name = {row["name"]: row for row in rows}
     found = {}
     with open(values_path) as handle:
         for entry in csv.DictReader(handle):
@@ -27,10 +28,11 @@ def table(values_path, config):
             key = (entry["row"], corner)
             if value is not None:
                 worst = found.get(key, {}).get("value")
-                rows_by_name = {row["name"]: row for row in rows}
-                picked = min if "min" in rows_by_name[entry["row"]] else max
+                picked = min if "min" in by_name[entry["row"]] else max
                 value = value if worst is None else picked(worst, value)
-            found[key] = {"value": value, "netlist": entry["netlist"], "samples": " sample" in entry["where"]}
+            # A command bench that builds its own netlist is reported as configured; p1db builds the schematic's.
+            netlist = "schematic, built by the bench" if entry["netlist"] == "configured" else entry["netlist"]
+            found[key] = {"value": value, "netlist": netlist, "samples": " sample" in entry["where"]}
 
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From |", "|---" * (len(CORNERS) + 3) + "|"]
     for row in rows:
