@@ -35,8 +35,8 @@ run that now covers it. A second reading of the plan added the last row.
      - Noise figure peaks at 5 GHz, where the gate loop's reactance grows.
        At 7 mA no single Ct met both S11 and NF at slow_hot.
      - high
-     - M1 is 75 fingers of 2.7 um, so Cgs1 is most of Ct and C3 stays near
-       0.55 pF. NF is budgeted at 5 GHz, slow_hot.
+     - M1 is 90 fingers of 2.7 um at about 8 mA, so Cgs1 is most of Ct and C3
+       stays near 0.46 pF. NF is budgeted at 5 GHz, slow_hot.
      - noise bench (NF at 3, 4 and 5 GHz), row nf_max at every corner
    * - 4
      - Mirror tracking. With the cascode gates on VDD, the diode M0 sits at
@@ -72,7 +72,8 @@ run that now covers it. A second reading of the plan added the last row.
    * - 8
      - Wake-up time constant. RG and MIM both +10% at wcs give tau near 35 ns.
      - low
-     - Budget tau at about 45 ns with the larger C2 and wake-up at 200 ns.
+     - Budget tau at about 50 ns with the larger C2, and wake-up at 200 to
+       250 ns.
      - row wake at every corner
    * - 9
      - Model agreement. Once the core is drawn, a model fitted to schematic
