@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,6 @@ STOP = 40e-9
 STEP = 4e-12
 PERIODS = 40
 
-# The row stays on the schematic after the core is drawn, so the netlist is
-# built from the leaf netlists and lica_core here, not from $SIGNOFF_NETLIST.
-SCHEMATIC = ["build/xschem/lica_input_stage.spice", "build/xschem/lica_output_stage.spice",
-             "build/xschem/lica_bias.spice", "spice/lica_core.spice"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DECK = """* LICA p1db at {pin:g} dBm
@@ -57,10 +54,17 @@ def emf(pin_dbm):
 
 
 def schematic():
-    missing = [name for name in SCHEMATIC if not (ROOT / name).is_file()]
+    """Include lines for lica_core's schematic files, as signoff/lica.toml lists them.
+
+    The row stays on the schematic after the core is drawn, so the netlist is
+    built here rather than taken from $SIGNOFF_NETLIST.
+    """
+    config = tomllib.loads((ROOT / "signoff/lica.toml").read_text())
+    files = next(cell["schematic"] for cell in config["cell"] if cell["name"] == "lica_core")
+    missing = [name for name in files if not (ROOT / name).is_file()]
     if missing:
         raise MeasurementError(f"schematic netlists missing: {', '.join(missing)} (run make netlists)")
-    return "\n".join(f".include {ROOT / name}" for name in SCHEMATIC)
+    return "\n".join(f".include {ROOT / name}" for name in files)
 
 
 def output_dbm(folder, pin_dbm):

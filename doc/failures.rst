@@ -24,11 +24,19 @@ Stage-1 current 10% under its mirror ratio
   it comes off Vgs1. The coil model is fixed, so the ratio is set by the
   number of M1 fingers against M0's two.
 
-Bench reference 6% low
-  The bench mirror gave 188 uA instead of 200 uA (supply bench, typical). Its
-  output PMOS at L = 1 um sat at a Vsd well below that of the diode side, and
-  channel-length modulation took the difference. The bench PMOS are now
-  longer.
+Bench reference low at slow
+  The bench mirror gave 188 uA instead of 200 uA at typical and 160 uA at
+  slow (supply bench). Its output PMOS, 20 um by 1 um, sat at a Vsd well below
+  that of the diode side. At typical channel-length modulation took the
+  difference, and at slow, with vb near 0.8 V and a 1.08 V supply, the PMOS
+  left saturation. The bench PMOS are now 200 um by 2 um, which gives 190 to
+  201 uA at every corner.
+
+Port nodes named differently in benches and measurement code
+  The first benches named the port nodes in and out, while the S-parameter
+  and wake-up code expected p1 and p2, so the post failed on the table header
+  (sparam bench, typical). The fixture now names the ports p1 and p2, as the
+  test decks do.
 
 Noise bench read no spectrum
   ``setplot noise1`` failed because ngspice numbers plots across all the
