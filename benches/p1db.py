@@ -1,9 +1,8 @@
-"""p1db bench: input 1 dB compression of a 4 GHz tone, on the schematic netlist."""
+"""p1db bench: input 1 dB compression of a 4 GHz tone, on the schematic with its wire loads."""
 
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lica import compression  # noqa: E402
+from lica import compression, schematic  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_table  # noqa: E402
 
@@ -20,8 +19,6 @@ POWERS_DBM = np.arange(-36.0, -9.0, 2.0)
 STOP = 40e-9
 STEP = 4e-12
 PERIODS = 40
-
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DECK = """* LICA p1db at {pin:g} dBm
 .include {header}
@@ -53,26 +50,12 @@ def emf(pin_dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def schematic():
-    """Include lines for lica_core's schematic files, as signoff/lica.toml lists them.
-
-    The row stays on the schematic after the core is drawn, so the netlist is
-    built here rather than taken from $SIGNOFF_NETLIST.
-    """
-    config = tomllib.loads((ROOT / "signoff/lica.toml").read_text())
-    files = next(cell["schematic"] for cell in config["cell"] if cell["name"] == "lica_core")
-    missing = [name for name in files if not (ROOT / name).is_file()]
-    if missing:
-        raise MeasurementError(f"schematic netlists missing: {', '.join(missing)} (run make netlists)")
-    return "\n".join(f".include {ROOT / name}" for name in files)
-
-
 def output_dbm(folder, pin_dbm):
     name = f"p1db_{pin_dbm:+05.1f}"
     table = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
-    deck.write_text(DECK.format(pin=pin_dbm, header=os.environ["SIGNOFF_HEADER"], netlist=schematic(),
-                                kit_cells=Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS), root=ROOT, emf=emf(pin_dbm),
+    deck.write_text(DECK.format(pin=pin_dbm, header=os.environ["SIGNOFF_HEADER"], netlist=schematic.includes(),
+                                kit_cells=Path(os.environ.get("PDK_ROOT", "/opt/pdk"), schematic.KIT_CELLS), root=ROOT, emf=emf(pin_dbm),
                                 freq=FREQUENCY, step=STEP, stop=STOP, table=table))
     log = folder / f"{name}.log"
     with log.open("w") as out:
