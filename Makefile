@@ -9,9 +9,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv layout rules test signoff check crossings clean
+.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 clean
 
-all: netlists venv layout
+all: netlists venv layout model
 
 netlists: $(NETLISTS)
 
@@ -46,6 +46,24 @@ build/gds/lica_core.gds: layout/lica_core.tcl
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/lica_core.gds lica_core
 
+# the Verilog-A model, loaded by every simulation of signoff/lica.toml
+model: build/model/lica.osdi
+
+build/model/lica.osdi: model/lica.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
+# each corner's card from the last whole run, for simulations of one's own
+CORNERS := typ slow slow_hot fast fast_cold
+model-cards: model
+	@for corner in $(CORNERS); do \
+	  card=build/signoff/lica/spec/model/$$corner/lica_$$corner.mod; \
+	  test -s $$card || { echo "model-cards: $$card is missing; run make signoff first" >&2; exit 1; }; \
+	  cp $$card build/model/; \
+	done
+	@ls build/model/*.mod
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -56,7 +74,7 @@ $(VENV)/.done: requirements.txt
 test: venv netlists
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv netlists layout
+signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 check: test rules signoff

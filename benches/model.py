@@ -1,0 +1,368 @@
+"""model bench: fit model/lica.va to the extracted core at one corner, run it, and compare S21 at 4 GHz."""
+
+import datetime
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lica import model, noise, schematic, sparam, twotone, wakeup  # noqa: E402
+from lica.errors import MeasurementError  # noqa: E402
+from lica.spicedata import read_params, read_table  # noqa: E402
+from lica.tone import amplitudes, curve, require_resolution  # noqa: E402
+
+FREQUENCY = 4e9
+AC_GRID = "lin 281 2e9 9e9"
+NOISE_GRID = "lin 109 2.8e9 5.5e9"
+STEPS_DBM = [-50.0, -45.0, -40.0, -36.0]
+STEP_STOP = 20e-9
+STEP_TIME = 4e-12
+STEP_WINDOW = 5e-9
+STEP_DRIFT_DB = 0.01
+P1DB_MARGIN_DB = 5.0
+ENABLE_FALLS = 700e-9
+TWO_TONE_SPACING = 20e6
+TWO_TONE_BELOW_P1DB = [20.0, 12.0]
+TWO_TONE_SETTLE = 20e-9
+TWO_TONE_WINDOW = 100e-9
+TWO_TONE_STEP = 2.5e-12
+CONSISTENCY_DB = 0.05
+BAND = (3e9, 5e9)
+
+HEAD = """* LICA model bench: {title}
+.include {header}
+{dut}
+.include {kit_cells}
+.include {root}/benches/fixture.sp
+.include {root}/spice/lica_coil.spice
+"""
+
+AC = """ven en_in 0 {{vdd}}
+vport1 src1 0 dc 0 ac 1
+vport2 src2 0 dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac {grid}
+wrdata ac1.txt v(src1) v(p1) v(src2) v(p2)
+{nodes}
+alter vport1 ac=0
+alter vport2 ac=1
+ac {grid}
+wrdata ac2.txt v(src1) v(p1) v(src2) v(p2)
+.endc
+.end
+"""
+
+NOISE = """ven en_in 0 {{vdd}}
+vport1 src1 0 dc 0 ac 1
+vport2 src2 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(p2) vport1 {grid}
+setplot previous
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+ENABLE = """* enable rises at 20 ns and falls at {falls:g} s, no tone
+ven en_in 0 pwl(0 0 20n 0 20.1n {{vdd}} {falls:g} {{vdd}} {falls_end:g} 0)
+vport1 src1 0 0
+vport2 src2 0 0
+
+.save v(en) v(iref) v(xdut.xcore.vb) v(xdut.xcore.xinput_g1) v(xdut.xcore.xoutput_g3) i(vsupply) i(viref) i(l.xdut.xl3.l1) i(l.xdut.xl5.l1)
+.tran 1n {stop:g} 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata enable.txt v(en) v(iref) v(xdut.xcore.vb) v(xdut.xcore.xinput_g1) v(xdut.xcore.xoutput_g3) i(vsupply) i(viref) i(l.xdut.xl3.l1) i(l.xdut.xl5.l1)
+.endc
+.end
+"""
+ENABLE_COLUMNS = ["time", "v(en)", "v(iref)", "v(xdut.xcore.vb)", "v(xdut.xcore.xinput_g1)",
+                  "v(xdut.xcore.xoutput_g3)", "i(vsupply)", "i(viref)", "i(l.xdut.xl3.l1)", "i(l.xdut.xl5.l1)"]
+
+STEP = """ven en_in 0 {{vdd}}
+vport1 src1 0 sin(0 {emf:.6e} {freq:g})
+vport2 src2 0 0
+
+.save v(p2) v(xdut.d1) v(xdut.d3)
+.tran {step:g} {stop:g} 0 {step:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} v(xdut.d1) v(xdut.d3) v(p2)
+.endc
+.end
+"""
+
+TWO_TONE = """ven en_in 0 {{vdd}}
+vport1 src1 tone2 sin(0 {emf:.6e} {low:.10g})
+vtone2 tone2 0 sin(0 {emf:.6e} {high:.10g})
+vport2 src2 0 0
+
+.save v(p2)
+.tran {step:g} {stop:g} 0 {step:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} v(p2)
+.endc
+.end
+"""
+
+
+class Run:
+    """Decks of one corner in the run folder, each simulated by ngspice with one thread."""
+
+    def __init__(self, folder, header):
+        self.folder = folder
+        self.header = header
+        self.kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), schematic.KIT_CELLS)
+
+    def simulate(self, name, title, dut, body):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(HEAD.format(title=title, header=self.header, dut=dut, kit_cells=self.kit_cells,
+                                    root=ROOT) + "\n" + body)
+        log = self.folder / f"{name}.log"
+        with log.open("w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
+                                  stderr=subprocess.STDOUT, check=False)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
+            raise MeasurementError(f"ngspice failed on {deck.name}; see {log}")
+
+
+def extracted_core(netlist):
+    text = Path(netlist).read_text(errors="replace")
+    if "extracted by Magic" not in text:
+        raise MeasurementError(f"{netlist}: lica_core is not the extracted core, which the model is fitted to")
+    return f".include {netlist}\n.include {ROOT}/spice/lica.spice"
+
+
+def model_dut(card):
+    return f".include {ROOT}/model/lica_model.spice\n.include {card}"
+
+
+# transistor simulations
+
+def transistor_ac(run, dut):
+    nodes = "wrdata nodes.txt v(src1) v(xdut.d1) v(xdut.d3)"
+    run.simulate("core_ac", "S-parameters and the d1 and d3 transfers of the extracted core", dut,
+                 AC.format(grid=AC_GRID, nodes=nodes))
+    network = sparam.network_from_runs(run.folder / "ac1.txt", run.folder / "ac2.txt")
+    _, data = read_table(run.folder / "nodes.txt", min_rows=10, expect=["frequency", "v(src1)", "v(xdut.d1)", "v(xdut.d3)"])
+    if not np.allclose(data["frequency"], network.f, rtol=1e-9, atol=0):
+        raise MeasurementError("nodes.txt and ac1.txt: frequency grids differ")
+    s = network.s
+    return model.AcData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1],
+                        d1=data["v(xdut.d1)"] / data["v(src1)"], d3=data["v(xdut.d3)"] / data["v(src1)"])
+
+
+def noise_figure(run, name, dut):
+    run.simulate(name, "noise figure", dut, NOISE.format(grid=NOISE_GRID))
+    path = run.folder / "noise.txt"
+    target = run.folder / f"{name}.txt"
+    path.replace(target)
+    _, data = read_table(target, min_rows=10, expect=["frequency", "inoise_spectrum"])
+    return data["frequency"], noise.nf_db(data["frequency"], data["inoise_spectrum"])
+
+
+def enable_trace(run, dut, vdd):
+    stop = ENABLE_FALLS + 1000e-9
+    run.simulate("core_enable", "enable transient without a tone", dut,
+                 ENABLE.format(falls=ENABLE_FALLS, falls_end=ENABLE_FALLS + 0.1e-9, stop=stop))
+    _, data = read_table(run.folder / "enable.txt", min_rows=100, expect=ENABLE_COLUMNS)
+    names = ["time", "en", "iref", "vb", "g1", "g3", "supply", "reference", "i1", "i3"]
+    trace = dict(zip(names, (data[column] for column in ENABLE_COLUMNS)))
+    trace["supply"] = -trace["supply"]
+    trace["i3"] = -trace["i3"]
+    return model.fit_enable(trace, vdd, ENABLE_FALLS)
+
+
+def step_amplitudes(run, pin_dbm):
+    """Amplitudes at d1, d3 and RFOUT of a 4 GHz tone on the schematic with its wire loads."""
+    name = f"step_{pin_dbm:+05.1f}"
+    dut = schematic.includes() + f"\n.include {ROOT}/spice/lica.spice"
+    run.simulate(name, f"{pin_dbm:g} dBm at 4 GHz on the schematic", dut,
+                 STEP.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
+                             table=f"{name}.txt"))
+    _, data = read_table(run.folder / f"{name}.txt", min_rows=100,
+                         expect=["time", "v(xdut.d1)", "v(xdut.d3)", "v(p2)"])
+    time = data["time"]
+    periods = int(round(STEP_WINDOW * FREQUENCY))
+    start = time[-1] - 2 * periods / FREQUENCY
+    require_resolution(time, start, FREQUENCY, 2 * periods, name)
+    found = {}
+    for node in ("v(xdut.d1)", "v(xdut.d3)", "v(p2)"):
+        before, last = amplitudes(curve(time, data[node]), start, FREQUENCY, 2, periods)
+        drift = 20 * np.log10(last / before)
+        if abs(drift) > STEP_DRIFT_DB:
+            raise MeasurementError(f"{name}: {node} moves {drift:+.3g} dB between its last two windows, "
+                                   f"more than {STEP_DRIFT_DB:g} dB, so it has not settled")
+        found[node] = last
+    return found
+
+
+def cubic(run, linear):
+    steps = [step_amplitudes(run, pin) for pin in STEPS_DBM]
+    emfs = twotone.emf(STEPS_DBM)
+    compression = {}
+    for node in ("v(xdut.d1)", "v(xdut.d3)"):
+        gain = np.array([step[node] for step in steps]) / emfs
+        compression[node] = gain / gain[0]
+    z_d3 = model.forward(linear, np.array([FREQUENCY]))["z_d3"][0]
+    amplitudes_d3 = np.array([step["v(xdut.d3)"] for step in steps])
+    k3 = model.fit_cubic(z_d3, amplitudes_d3[1:], compression["v(xdut.d3)"][1:])
+    figures = {"d1_compression_db": float(-20 * np.log10(compression["v(xdut.d1)"][-1])),
+               "d3_compression_db": float(-20 * np.log10(compression["v(xdut.d3)"][-1]))}
+    return k3, z_d3, figures
+
+
+# the card
+
+def write_card(path, corner, parameters):
+    today = datetime.date.today().isoformat()
+    lines = [f"* LICA model card, corner {corner}: written by benches/model.py on {today} from the extracted",
+             "* core (S-parameters, noise, enable transient) and the schematic (cubic term)",
+             ".model lica_card lica_model"]
+    lines += [f"+ {name}={value:.9g}" for name, value in parameters.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# model simulations
+
+def model_two_tone(run, dut, centre, pins, tag):
+    freqs = twotone.products(centre, TWO_TONE_SPACING)
+    rows = []
+    for pin in pins:
+        name = f"{tag}_{pin:+05.1f}"
+        run.simulate(name, f"two tones of {pin:g} dBm around {centre:g} Hz", dut,
+                     TWO_TONE.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=TWO_TONE_STEP,
+                                     stop=TWO_TONE_SETTLE + TWO_TONE_WINDOW, table=f"{name}.txt"))
+        _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", "v(p2)"])
+        rows.append(twotone.tone_dbm(data["time"], data["v(p2)"], freqs, TWO_TONE_SETTLE, TWO_TONE_WINDOW))
+    return twotone.intercept(pins, rows)
+
+
+def model_wakeup(run, dut, vdd):
+    body = (ROOT / "benches/wakeup.sp").read_text()
+    body = "\n".join(line for line in body.splitlines()
+                     if not line.startswith(".include") and not line.startswith("* LICA wake-up"))
+    body = body.replace("wrdata wakeup.txt", "wrdata model_wakeup.txt").replace("wakeup.par", "model_wakeup.par")
+    run.simulate("model_wakeup", "wake-up of the model in the wakeup bench's fixture", dut, body)
+    params = read_params(run.folder / "model_wakeup.par", ["freq", "pin_dbm", "settle_window"])
+    _, data = read_table(run.folder / "model_wakeup.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
+    return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"], vdd=vdd, **params)
+
+
+def band_error(freq, model_values, transistor_values):
+    error = np.abs(model.db(model_values) - model.db(transistor_values))
+    inside = (freq >= BAND[0] * (1 - 1e-9)) & (freq <= BAND[1] * (1 + 1e-9))
+    return float(np.max(error[inside]))
+
+
+def at(freq, values, point):
+    index = int(np.argmin(np.abs(freq - point)))
+    if abs(freq[index] - point) > 1e-6 * point:
+        raise MeasurementError(f"no point at {point:g} Hz on the grid")
+    return values[index]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 1
+
+    run = Run(folder, header)
+    try:
+        core = extracted_core(netlist)
+
+        # transistors
+        data = transistor_ac(run, core)
+        nf_freq, nf_core = noise_figure(run, "core_noise", core)
+        bias = enable_trace(run, core, vdd)
+
+        # fit
+        linear, _ = model.fit_forward(data)
+        output, _ = model.fit_output(data)
+        linear.update(output)
+        linear.update(model.fit_noise(linear, nf_freq, nf_core))
+        k3, z_d3, compression = cubic(run, linear)
+        linear["k3"] = k3
+        gain_d3 = model.forward(linear, np.array([FREQUENCY]))["d3"][0]
+        p1db = model.input_p1db_dbm(k3, z_d3, gain_d3)
+        if STEPS_DBM[-1] > p1db - P1DB_MARGIN_DB:
+            raise MeasurementError(f"cubic fit: the top step of {STEPS_DBM[-1]:g} dBm is less than "
+                                   f"{P1DB_MARGIN_DB:g} dB under the model's P1dB of {p1db:.3g} dBm")
+        linear.update(bias)
+        card = folder / f"lica_{corner}.mod"
+        write_card(card, corner, linear)
+        dut = model_dut(card)
+
+        # the compiled model in the same fixture
+        run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes=""))
+        (folder / "ac1.txt").replace(folder / "model_sparam.txt")
+        (folder / "ac2.txt").replace(folder / "model_sparam2.txt")
+        network = sparam.network_from_runs(folder / "model_sparam.txt", folder / "model_sparam2.txt")
+        if not np.allclose(network.f, data.freq, rtol=1e-9, atol=0):
+            raise MeasurementError("model and transistor grids differ")
+        ms = network.s
+        expected = model.s_parameters(linear, data.freq)
+        if band_error(data.freq, ms[:, 1, 0], expected["s21"]) > CONSISTENCY_DB:
+            raise MeasurementError("the compiled model's S21 departs from the fitted equations by more than "
+                                   f"{CONSISTENCY_DB:g} dB, so model/lica.va and lica/model.py disagree")
+        nf_model_freq, nf_model = noise_figure(run, "model_noise", dut)
+        woken = model_wakeup(run, dut, vdd)
+        pins = [p1db - below for below in TWO_TONE_BELOW_P1DB]
+        iip3 = model_two_tone(run, dut, FREQUENCY, pins, "model_two_tone")
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    s21_core = model.db(at(data.freq, data.s21, FREQUENCY))
+    s21_model = model.db(at(data.freq, ms[:, 1, 0], FREQUENCY))
+    figures = {
+        "s21_error_db": abs(s21_model - s21_core),
+        "s21_model_4g_db": s21_model,
+        "s21_transistors_4g_db": s21_core,
+        "s21_error_max_db": band_error(data.freq, ms[:, 1, 0], data.s21),
+        "s11_error_max_db": band_error(data.freq, ms[:, 0, 0], data.s11),
+        "s22_error_max_db": band_error(data.freq, ms[:, 1, 1], data.s22),
+        "nf_4g_db": float(at(nf_model_freq, nf_model, FREQUENCY)),
+        "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
+        "wake_ns": woken["wake_ns"],
+        "gain_db": woken["gain_db"],
+        "p1db_in_dbm": p1db,
+        "iip3_4g_dbm": iip3["iip3_dbm"],
+        **compression,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
