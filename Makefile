@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv layout rules test signoff check crossings clean
+.PHONY: all netlists venv layout rules test signoff check crossings touchstone supply-corners datasheet clean
 
 all: netlists venv layout
 
@@ -64,6 +64,29 @@ check: test rules signoff
 # Run by hand, never in CI: the corners that the locked ones leave out
 crossings: venv netlists
 	$(VENV)/bin/python benches/crossings.py
+
+# Touchstone files of the last whole run, one for each locked corner; mismatch samples are left out
+CORNERS := typ slow slow_hot fast fast_cold
+
+touchstone:
+	@for corner in $(CORNERS); do \
+	  test -s build/signoff/lica/spec/sparam/$$corner/sparam.s2p || \
+	    { echo "touchstone: build/signoff/lica/spec/sparam/$$corner/sparam.s2p is missing; run signoff run signoff/lica.toml" >&2; exit 1; }; \
+	done
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	for corner in $(CORNERS); do cp build/signoff/lica/spec/sparam/$$corner/sparam.s2p build/touchstone/lica_$$corner.s2p || exit 1; done
+
+# The whole run judges supply power at typ and power-down at fast only, so the
+# datasheet takes both, and the IREF pin, from this run at every corner. signoff
+# sim exits 1 here because it holds power to its typ limit at every corner, so
+# its status is ignored, and the datasheet fails on any figure that is missing.
+supply-corners: venv netlists layout
+	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/supply_corners -j 1
+
+# Run by hand after a whole run, never in CI. DATASHEET_FLAGS=--without-model
+# leaves out the model's rows and plots, and that datasheet is not committed.
+datasheet: venv supply-corners
+	$(VENV)/bin/python doc/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -134,3 +134,26 @@ Odd via cuts on Rd
 Load resistors left open
   A stack 0.29 um tall on the Rq and Rq2 terminals got no via cuts, so d1 and
   d3 lost their load resistors (LVS). The stacks are now 0.89 um tall.
+
+Supply figures at two corners only
+  A whole run simulates a bench only at the corners of the rows that read it,
+  so the supply bench ran at typ and fast alone (``signoff run
+  signoff/lica.toml``, 2026-12-24). The datasheet then had no greatest supply
+  power and no IREF pin voltage at slow. ``make supply-corners`` now runs the
+  supply bench at all five corners with ``signoff sim`` into
+  build/signoff/supply_corners, and the datasheet takes the missing corners
+  from there. It refuses a run on another lica_core netlist and one that
+  disagrees with the whole run at typ or fast.
+
+Supply corners run exits 1
+  With ``--corner``, ``signoff sim`` holds the power row to its limit at every
+  corner, and 17.3 mW at fast is above the 16 mW that the specification sets
+  at typical only, so the command exits 1 although every run finished
+  (``make supply-corners``, 2026-12-24). The make target ignores that status,
+  and the datasheet fails on any figure that a run did not print.
+
+No core size in the sign-off report
+  The report of ``signoff run signoff/lica_core.toml`` (2026-12-24) holds
+  lica_core's area but not its width and height. The datasheet reads both from
+  the GDS with the kit's Python, after checking the file's hash against the
+  one that each run recorded, and holds their product to the reported area.

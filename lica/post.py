@@ -14,7 +14,9 @@ WAKEUP_PARAMS = ["freq", "pin_dbm", "settle_window"]
 
 def sparam_figures(folder):
     network = sparam.network_from_runs(folder / "sparam.txt", folder / "sparam2.txt")
-    return sparam.figures(network)
+    results = sparam.figures(network)
+    sparam.write_touchstone(network, folder / "sparam.s2p")
+    return results
 
 
 def noise_figures(folder):

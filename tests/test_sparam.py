@@ -41,6 +41,35 @@ def test_resistive_divider(tmp_path, deck, s11, s22):
     assert np.allclose(skrf.Network(str(written)).s, s, atol=1e-9)
 
 
+
+@pytest.mark.parametrize("deck, s11, s22", [
+    ("divider.cir", 0.2, -0.2),
+    ("divider_reversed.cir", -0.2, 0.2),
+])
+def test_post_writes_touchstone(tmp_path, deck, s11, s22):
+    # known answer: the post's sparam.s2p reads back as S21 = S12 = 0.4 with S11 and S22 in port order
+    run_ngspice(deck, tmp_path)
+    result = run_post("sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = skrf.Network(str(tmp_path / "sparam.s2p"))
+    assert written.f[0] == pytest.approx(0.1e9)
+    assert written.f[-1] == pytest.approx(20e9)
+    assert np.allclose(written.s[:, 1, 0], 0.4, atol=1e-6)
+    assert np.allclose(written.s[:, 0, 1], 0.4, atol=1e-6)
+    assert np.allclose(written.s[:, 0, 0], s11, atol=1e-6)
+    assert np.allclose(written.s[:, 1, 1], s22, atol=1e-6)
+    assert np.allclose(written.z0, 50)
+
+
+def test_post_without_second_run_writes_no_touchstone(tmp_path):
+    run_ngspice("divider.cir", tmp_path)
+    (tmp_path / "sparam2.txt").unlink()
+    result = run_post("sparam", tmp_path)
+    assert result.returncode != 0
+    assert "sparam2.txt: file is missing" in result.stderr
+    assert not (tmp_path / "sparam.s2p").exists()
+
+
 def test_non_reciprocal_two_port(tmp_path):
     # known answer: node voltages made from a chosen S (V = a + b, b = S a, a = EMF / 2) give S back
     freq = np.linspace(0.1e9, 20e9, 12)

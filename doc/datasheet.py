@@ -1,0 +1,966 @@
+"""LICA datasheet, run by hand after a whole run: writes doc/datasheet.rst and its plots from build/."""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import p1db as p1db_bench  # noqa: E402
+from lica import compression, noise, sparam, tone, wakeup  # noqa: E402
+from lica.errors import MeasurementError  # noqa: E402
+from lica.spicedata import read_table  # noqa: E402
+
+CORNERS = ["typ", "slow", "slow_hot", "fast", "fast_cold"]
+COLORS = {"typ": "black", "slow": "tab:blue", "slow_hot": "tab:purple", "fast": "tab:red", "fast_cold": "tab:orange"}
+
+BUILD = ROOT / "build"
+WHOLE_RUN = BUILD / "signoff/lica"
+CORE_RUN = BUILD / "signoff/lica_core"
+SUPPLY_RUN = BUILD / "signoff/supply_corners"
+IIP3_CSV = BUILD / "iip3/iip3.csv"
+LIMITS = ROOT / "signoff/lica.limits.toml"
+DOC = ROOT / "doc"
+RST = DOC / "datasheet.rst"
+LAYOUT_PNG = DOC / "lica_core_layout.png"
+GDS_KEY = "build/gds/lica_core.gds"
+GDS = ROOT / GDS_KEY
+SUPPLY_COMMAND = "signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold"
+
+PNG_LIMIT = 150_000
+DPI = 100
+TONE = 4e9
+BAND_GHZ = (3, 5)
+MODEL_FILES = ["command.log", "model_wakeup.txt", "model_sparam.txt", "model_sparam2.txt"]
+IIP3_COLUMNS = ["corner", "freq_ghz", "iip3_dbm"]
+
+# ngspice's .meas lines carry "from= ... to= ..." after the value, so only the first field counts
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+LOGS = ("post.log", "command.log", "run.log")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def require_file(path, hint=""):
+    if not Path(path).is_file():
+        raise DatasheetError(f"{shown(path)} is missing" + (f"; {hint}" if hint else ""))
+    return Path(path)
+
+
+# runs
+
+@dataclass
+class Run:
+    number: int
+    command: str
+    folder: Path
+    date: str = ""
+    source: str = ""
+    verdict: str = ""
+    open_rows: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"run {self.number}"
+
+
+def file_date(path):
+    return datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
+
+
+def read_report(folder, command):
+    report = require_file(folder / "report.json", f"run {command} first")
+    try:
+        return json.loads(report.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{shown(report)}: {error}") from None
+
+
+def signoff_run(number, folder, command):
+    data = read_report(folder, command)
+    # a missed row is still printed; a partial run or one that could not be read is not a datasheet's input
+    if data.get("verdict") not in ("PASS", "OPEN", "FAIL"):
+        raise DatasheetError(f"{shown(folder / 'report.json')}: verdict {data.get('verdict')}, "
+                             "not that of a whole run")
+    run = Run(number, command, folder, file_date(folder / "report.json"), verdict=f"SIGNOFF {data['verdict']}")
+    items = data.get("checks", {}).get("spec", {}).get("items", [])
+    run.open_rows = [item["name"] for item in items if item.get("status") != "pass"]
+    return run
+
+
+def sim_run(number, folder, command):
+    """A signoff sim run, which writes no report, dated by its values.csv."""
+    values = require_file(folder / "spec/values.csv", f"run {command} first")
+    return Run(number, command, folder, file_date(values))
+
+
+def netlist_source(run):
+    """The label of what run simulated for lica_core, from its netlist's first line.
+
+    signoff writes 'schematic' for every row of a models configuration, even
+    where lica_core is Magic's extraction, so the netlist itself is read.
+    """
+    path = require_file(run.folder / "netlists/lica_core.spice")
+    first = path.read_text(errors="replace").split("\n", 1)[0]
+    return "extracted core" if "extracted by Magic" in first else "schematic"
+
+
+# figures printed by the benches
+
+_logged = {}
+
+
+def logged(folder):
+    folder = Path(folder)
+    if folder not in _logged:
+        if not folder.is_dir():
+            raise DatasheetError(f"{shown(folder)}: no such run folder")
+        found = {}
+        for log in LOGS:
+            path = folder / log
+            if path.is_file():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE_LINE.match(line)
+                    if match:
+                        found.setdefault(match[1], []).append(match[2])
+        _logged[folder] = found
+    return _logged[folder]
+
+
+def figure(folder, name):
+    texts = logged(folder).get(name)
+    if not texts:
+        raise DatasheetError(f"{shown(folder)}: no figure '{name}' in {', '.join(LOGS)}")
+    try:
+        values = {float(text) for text in texts}
+    except ValueError:
+        raise DatasheetError(f"{shown(folder)}: figure '{name}' is '{texts[0]}', not a number") from None
+    if len(values) > 1:
+        raise DatasheetError(f"{shown(folder)}: figure '{name}' is printed with {len(values)} different values")
+    value = values.pop()
+    if not math.isfinite(value):
+        raise DatasheetError(f"{shown(folder)}: figure '{name}' is {value}")
+    return value
+
+
+class Values:
+    """A whole run's spec/values.csv, to hold the figures read from the logs against."""
+
+    def __init__(self, run, limits):
+        path = require_file(run.folder / "spec/values.csv", "the whole run did not finish")
+        self.path = path
+        self.rows = {}
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{shown(path)}: header is not row, where, value, ...")
+            for entry in reader:
+                self.rows.setdefault(entry["row"], {})[entry["where"]] = entry["value"]
+        self.by_figure = {}
+        for row in limits["spec"]:
+            self.by_figure.setdefault(row["figure"], []).append(row["name"])
+
+    def value(self, row, corner):
+        text = self.rows.get(row, {}).get(corner)
+        if text in (None, ""):
+            raise DatasheetError(f"{shown(self.path)}: row {row} has no value at {corner}")
+        return float(text)
+
+    def check(self, figure_name, corner, value, folder):
+        for row in self.by_figure.get(figure_name, []):
+            text = self.rows.get(row, {}).get(corner)
+            if text in (None, ""):
+                continue
+            if not math.isclose(float(text), value, rel_tol=1e-4, abs_tol=1e-9):
+                raise DatasheetError(
+                    f"{shown(folder)}: {figure_name} = {value:g} in the logs, but row {row} "
+                    f"holds {text} at {corner} in {shown(self.path)}")
+
+
+@dataclass
+class Sweep:
+    """One figure at each corner, with the runs that it came from."""
+
+    values: dict
+    runs: list = field(default_factory=list)
+
+    @property
+    def low(self):
+        return min(self.values.values())
+
+    @property
+    def high(self):
+        return max(self.values.values())
+
+    @property
+    def typ(self):
+        return self.values["typ"]
+
+
+def bench_sweep(run, values, bench, name, corners=CORNERS):
+    found = {}
+    for corner in corners:
+        folder = run.folder / "spec" / bench / corner
+        found[corner] = figure(folder, name)
+        values.check(f"{bench}.{name}", corner, found[corner], folder)
+    return Sweep(found, [run])
+
+
+def sample_sweep(run, values, bench, name, row):
+    """A figure over the mismatch samples at typ, held against values.csv sample by sample."""
+    found = {}
+    for where in values.rows.get(row, {}):
+        match = re.fullmatch(r"typ sample (\d+)", where)
+        if match:
+            folder = run.folder / "spec" / bench / f"typ_sample_{match[1]}"
+            found[where] = figure(folder, name)
+            values.check(f"{bench}.{name}", where, found[where], folder)
+    if len(found) < 2:
+        raise DatasheetError(f"{shown(values.path)}: row {row} has no mismatch samples")
+    return found
+
+
+def supply_sweep(whole, supply, values, name):
+    """A supply figure at every corner, from the whole run where it has the corner."""
+    found = {}
+    runs = []
+    for corner in CORNERS:
+        run = whole if (whole.folder / "spec/supply" / corner).is_dir() else supply
+        folder = run.folder / "spec/supply" / corner
+        found[corner] = figure(folder, name)
+        if run is whole:
+            values.check(f"supply.{name}", corner, found[corner], folder)
+        if run not in runs:
+            runs.append(run)
+
+        # where both ran the corner, they must agree
+        other = supply.folder / "spec/supply" / corner
+        if run is whole and other.is_dir():
+            again = figure(other, name)
+            if not math.isclose(again, found[corner], rel_tol=1e-3, abs_tol=1e-6):
+                raise DatasheetError(f"supply {name} at {corner}: {found[corner]:g} in {whole.label}, "
+                                     f"{again:g} in {shown(other)}")
+    return Sweep(found, runs)
+
+
+# electrical table
+
+@dataclass
+class Line:
+    parameter: str
+    conditions: str
+    low: float = None
+    typ: float = None
+    high: float = None
+    limit: str = ""
+    unit: str = ""
+    source: str = ""
+    digits: int = 2
+
+    def cells(self):
+        def number(value):
+            return "" if value is None else f"{value:.{self.digits}f}"
+        return [self.parameter, self.conditions, number(self.low), number(self.typ), number(self.high),
+                self.limit, self.unit, self.source]
+
+
+def limit_text(limits, name):
+    row = next((row for row in limits["spec"] if row["name"] == name), None)
+    if row is None:
+        raise DatasheetError(f"{shown(LIMITS)}: no row {name}")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts)
+    if row.get("corners"):
+        text += f" at {', '.join(row['corners'])}"
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source_text(kind, runs):
+    numbers = sorted({run.number for run in runs})
+    if len(numbers) == 1:
+        return f"{kind}, run {numbers[0]}"
+    return f"{kind}, runs {', '.join(map(str, numbers[:-1]))} and {numbers[-1]}"
+
+
+def sweep_line(parameter, conditions, sweep, unit, kind, digits=2, limit="", with_min=True):
+    return Line(parameter, conditions, sweep.low if with_min else None, sweep.typ,
+                sweep.high, limit, unit, source_text(kind, sweep.runs), digits)
+
+
+# plots
+
+def save(fig, name):
+    path = DOC / name
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    size = path.stat().st_size
+    if size >= PNG_LIMIT:
+        raise DatasheetError(f"{shown(path)}: {size} bytes, over the {PNG_LIMIT} byte limit")
+    return name
+
+
+def shade_band(axis):
+    axis.axvspan(*BAND_GHZ, color="0.92", zorder=0)
+
+
+def plot_sparam(networks, model_networks):
+    fig, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
+    for corner in CORNERS:
+        network = networks[corner]
+        ghz = network.f / 1e9
+        for axis, (i, j) in zip(axes, [(1, 0), (0, 0), (1, 1)]):
+            axis.plot(ghz, network.s_db[:, i, j], color=COLORS[corner], linewidth=1, label=corner)
+        if model_networks:
+            model = model_networks[corner]
+            axes[0].plot(model.f / 1e9, model.s_db[:, 1, 0], color=COLORS[corner], linewidth=1, linestyle="--")
+    for axis, name in zip(axes, ["S21", "S11", "S22"]):
+        shade_band(axis)
+        axis.set_ylabel(f"{name} (dB)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylim(-10, 30)
+    axes[1].set_ylim(-25, 0)
+    axes[2].set_ylim(-25, 0)
+    axes[2].set_xlim(0, 10)
+    axes[2].set_xlabel("Frequency (GHz)")
+    if model_networks:
+        axes[2].plot([], [], color="0.4", linewidth=1, linestyle="--", label="model")
+    axes[2].legend(fontsize=7, ncol=6 if model_networks else 5, loc="lower right")
+    fig.tight_layout()
+    return save(fig, "datasheet_sparam.png")
+
+
+def plot_noise(curves):
+    fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        ghz, nf = curves[corner]
+        axis.plot(ghz, nf, color=COLORS[corner], linewidth=1, label=corner)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Noise figure (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=5)
+    fig.tight_layout()
+    return save(fig, "datasheet_nf.png")
+
+
+def envelope(path, vdd):
+    _, data = read_table(path, min_rows=10, expect=["time", "v(en)", "v(p2)"])
+    time = data["time"]
+    enabled = wakeup.rising_crossing(time, data["v(en)"], vdd / 2)
+    cycles = int(np.floor((time[-1] - enabled) * TONE + 1e-6))
+    if cycles < 1:
+        raise DatasheetError(f"{shown(path)}: no whole 4 GHz cycle after enable")
+    amplitude = tone.amplitudes(tone.curve(time, data["v(p2)"]), enabled, TONE, cycles)
+    return (np.arange(cycles) + 0.5) / TONE * 1e9, amplitude * 1e3
+
+
+def plot_wakeup(transistors, model):
+    fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        axis.plot(*transistors[corner], color=COLORS[corner], linewidth=1, label=corner)
+        if model:
+            axis.plot(*model[corner], color=COLORS[corner], linewidth=1, linestyle="--")
+    axis.set_xlabel("Time from enable (ns)")
+    axis.set_ylabel("Output amplitude (mV)")
+    axis.set_xlim(left=0)
+    axis.grid(True, linewidth=0.3)
+    if model:
+        axis.plot([], [], color="0.4", linewidth=1, linestyle="--", label="model")
+    axis.legend(fontsize=7, ncol=6 if model else 5, loc="lower right")
+    fig.tight_layout()
+    return save(fig, "datasheet_wakeup.png")
+
+
+def plot_compression(pin, pout, p1db_in):
+    gain = np.mean(pout[:3] - pin[:3])
+    fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    axis.plot(pin, pout, "o-", color=COLORS["slow"], markersize=3, linewidth=1, label="slow, schematic")
+    axis.plot(pin, pin + gain, color="0.5", linewidth=0.8, linestyle=":", label=f"small-signal gain {gain:.1f} dB")
+    axis.plot([p1db_in], [p1db_in + gain - 1], "x", color="black", label=f"input P1dB {p1db_in:.1f} dBm")
+    axis.set_xlabel("Available input power (dBm)")
+    axis.set_ylabel("Output power (dBm)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    return save(fig, "datasheet_compression.png")
+
+
+def plot_iip3(records):
+    fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        ghz, iip3 = records[corner]
+        axis.plot(ghz, iip3, "o-", color=COLORS[corner], markersize=3, linewidth=1, label=corner)
+    shade_band(axis)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=5)
+    fig.tight_layout()
+    return save(fig, "datasheet_iip3.png")
+
+
+# inputs that the whole run does not judge
+
+def compression_curve(run):
+    folder = run.folder / "spec/p1db/slow"
+    tables = sorted(folder.glob("p1db_*.txt"), key=lambda path: float(path.stem.split("_", 1)[1]))
+    if len(tables) != len(p1db_bench.POWERS_DBM):
+        raise DatasheetError(f"{shown(folder)}: {len(tables)} p1db tables, "
+                             f"the bench steps {len(p1db_bench.POWERS_DBM)} powers")
+    pin = np.array([float(path.stem.split("_", 1)[1]) for path in tables])
+    if not np.allclose(pin, p1db_bench.POWERS_DBM):
+        raise DatasheetError(f"{shown(folder)}: p1db tables are not the bench's input powers")
+    pout = []
+    for path in tables:
+        _, data = read_table(path, min_rows=100, expect=["time", "v(p2)"])
+        pout.append(compression.fundamental_dbm(data["time"], data["v(p2)"], p1db_bench.FREQUENCY,
+                                                p1db_bench.PERIODS))
+    pout = np.array(pout)
+
+    # the tables must give back the figure that the bench printed
+    printed = figure(folder, "p1db_in_dbm")
+    again = compression.p1db(pin, pout)
+    if abs(again - printed) > 0.01:
+        raise DatasheetError(f"{shown(folder)}: tables give an input P1dB of {again:.3f} dBm, "
+                             f"the bench printed {printed:.3f} dBm")
+    return pin, pout, printed
+
+
+def iip3_records():
+    path = require_file(IIP3_CSV, "run make iip3")
+    records = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != IIP3_COLUMNS:
+            raise DatasheetError(f"{shown(path)}: columns {reader.fieldnames}, expected {IIP3_COLUMNS}")
+        for number, entry in enumerate(reader, start=2):
+            try:
+                ghz, dbm = float(entry["freq_ghz"]), float(entry["iip3_dbm"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{shown(path)}: line {number} is not a number") from None
+            if not (math.isfinite(ghz) and math.isfinite(dbm)):
+                raise DatasheetError(f"{shown(path)}: line {number} is not finite")
+            records.setdefault(entry["corner"], []).append((ghz, dbm))
+    missing = [corner for corner in CORNERS if corner not in records]
+    if missing:
+        raise DatasheetError(f"{shown(path)}: no records at {', '.join(missing)}")
+    curves = {}
+    for corner in CORNERS:
+        points = sorted(records[corner])
+        ghz = np.array([point[0] for point in points])
+        if ghz[0] > BAND_GHZ[0] + 1e-6 or ghz[-1] < BAND_GHZ[1] - 1e-6:
+            raise DatasheetError(f"{shown(path)}: records at {corner} do not cover 3 to 5 GHz")
+        curves[corner] = ghz, np.array([point[1] for point in points])
+    date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
+    return curves, date
+
+
+def missing_model_files(run):
+    missing = [run.folder / "spec/model" / corner / name for corner in CORNERS for name in MODEL_FILES]
+    missing = [path for path in missing if not path.is_file()]
+    if not IIP3_CSV.is_file():
+        missing.append(IIP3_CSV)
+    return missing
+
+
+def coils():
+    """The seven coils of spice/lica.spice, with the Q of spice/lica_coil.spice."""
+    model = (ROOT / "spice/lica_coil.spice").read_text()
+    loss = re.search(r"\{2\*3\.14159265358979\*([0-9.eE+-]+)\*l/([0-9.]+)\}", model)
+    if loss is None:
+        raise DatasheetError("spice/lica_coil.spice: no series loss of the form 2 pi f l / Q")
+    freq, q = float(loss[1]), float(loss[2])
+    found = []
+    for line in (ROOT / "spice/lica.spice").read_text().splitlines():
+        match = re.match(r"^x(l\d)\s+(\S+)\s+(\S+)\s+lica_coil\s+l=([0-9.]+)n\s*$", line, re.IGNORECASE)
+        if match:
+            inductance = float(match[4])
+            found.append((match[1].upper(), match[2], match[3], inductance, 2 * math.pi * freq * inductance * 1e-9 / q))
+    if [coil[0] for coil in found] != [f"L{i}" for i in range(1, 8)]:
+        raise DatasheetError(f"spice/lica.spice: coils {[coil[0] for coil in found]}, expected L1 to L7")
+    return found, freq, q
+
+
+def fixture_feed():
+    text = (ROOT / "benches/fixture.sp").read_text()
+    inductor = re.search(r"^lsupply\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    resistor = re.search(r"^rsupply\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    if inductor is None or resistor is None:
+        raise DatasheetError("benches/fixture.sp: no lsupply or rsupply")
+    return inductor[1].replace("n", " nH"), resistor[1] + " ohm"
+
+
+def decoupling():
+    """MIM capacitors of lica_bias between VDD and VSS, bare or behind Rd."""
+    path = require_file(BUILD / "xschem/lvs/lica_bias.spice", "run make netlists")
+    bare, damped = [], []
+    for match in re.finditer(r"^X\S+\s+vdd\s+(vss|nd)\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", path.read_text(), re.MULTILINE):
+        area = float(match[2]) * float(match[3]) * 1e12
+        (bare if match[1] == "vss" else damped).append(area)
+    if not bare:
+        raise DatasheetError(f"{shown(path)}: no MIM capacitor from vdd to vss")
+    return bare, damped
+
+
+def layout_size(core, whole):
+    """Area of lica_core from its run's report, and its sides from the very GDS that both runs read."""
+    report = read_report(core.folder, core.command)
+    area = report.get("figures", {}).get("lica_core.area_um2")
+    if not isinstance(area, (int, float)) or not area > 0:
+        raise DatasheetError(f"{shown(core.folder / 'report.json')}: no figure lica_core.area_um2")
+
+    gds = require_file(GDS, "run make layout")
+    digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+    for run in (core, whole):
+        if read_report(run.folder, run.command).get("inputs", {}).get(GDS_KEY) != digest:
+            raise DatasheetError(f"{shown(gds)} is not the GDS that {run.label} ({run.command}) read")
+
+    # the venv has no klayout module, so the kit's Python reads the GDS
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+    script = ("import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); "
+              "box = layout.top_cell().dbbox(); print(box.width(), box.height())")
+    try:
+        done = subprocess.run([python, "-c", script, str(gds)], capture_output=True, text=True, check=False)
+        width, height = map(float, done.stdout.split())
+    except (OSError, ValueError):
+        raise DatasheetError(f"{python} could not read the size of {shown(gds)}") from None
+    if not math.isclose(width * height, area, rel_tol=1e-6):
+        raise DatasheetError(f"{shown(gds)}: {width} by {height} um, but {core.label} gives {area} um2")
+    return area, width, height
+
+
+# rst
+
+def table(headers, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(map(str, widths)))
+    lines.append("")
+    for row in [headers, *rows]:
+        for i, cell in enumerate(row):
+            lines.append((("   * - " if i == 0 else "     - ") + str(cell)).rstrip())
+    return lines + [""]
+
+
+def image(name, caption):
+    caption = textwrap.wrap(caption, 78, initial_indent="   ", subsequent_indent="   ", break_on_hyphens=False)
+    return [f".. figure:: {name}", "   :width: 90%", "", *caption, ""]
+
+
+def paragraph(text):
+    return [textwrap.fill(text, 78, break_on_hyphens=False), ""]
+
+
+def heading(text, mark="-"):
+    return [text, mark * len(text), ""]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="doc/datasheet.py")
+    parser.add_argument("--without-model", action="store_true",
+                        help="leave out the model's rows and plots, which the datasheet then says")
+    args = parser.parse_args(argv)
+    try:
+        write(args.without_model)
+    except (DatasheetError, MeasurementError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def write(without_model):
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if list(corners) != CORNERS:
+        raise DatasheetError(f"{shown(LIMITS)}: corners {list(corners)}, expected {CORNERS}")
+
+    # runs
+    whole = signoff_run(1, WHOLE_RUN, "signoff run signoff/lica.toml")
+    whole.source = netlist_source(whole)
+    core = signoff_run(2, CORE_RUN, "signoff run signoff/lica_core.toml")
+    supply = sim_run(3, SUPPLY_RUN, SUPPLY_COMMAND)
+    if (supply.folder / "netlists/lica_core.spice").read_bytes() != (whole.folder / "netlists/lica_core.spice").read_bytes():
+        raise DatasheetError(f"{shown(SUPPLY_RUN)} simulated another lica_core netlist than {shown(WHOLE_RUN)}; "
+                             "run make supply-corners again")
+    supply.source = netlist_source(supply)
+    values = Values(whole, limits)
+
+    with_model = not without_model
+    if with_model:
+        missing = missing_model_files(whole)
+        if missing:
+            names = "\n  ".join(shown(path) for path in missing)
+            raise DatasheetError(f"the model's outputs are missing (the model bench of signoff/lica.toml "
+                                 f"and make iip3 write them); --without-model leaves them out:\n  {names}")
+
+    # per-corner figures
+    s21_min = bench_sweep(whole, values, "sparam", "s21_min_db")
+    s21_4g = bench_sweep(whole, values, "sparam", "s21_4g_db")
+    s21_samples = sample_sweep(whole, values, "sparam", "s21_4g_db", "s21_mismatch")
+    s11_max = bench_sweep(whole, values, "sparam", "s11_max_db")
+    s22_max = bench_sweep(whole, values, "sparam", "s22_max_db")
+    s12_max = bench_sweep(whole, values, "sparam", "s12_max_db")
+    k_min = bench_sweep(whole, values, "sparam", "k_min")
+    b1_min = bench_sweep(whole, values, "sparam", "b1_min")
+    nf_max = bench_sweep(whole, values, "noise", "nf_max_db")
+    nf_4g = bench_sweep(whole, values, "noise", "nf_4g_db")
+    wake = bench_sweep(whole, values, "wakeup", "wake_ns")
+    gain = bench_sweep(whole, values, "wakeup", "gain_db")
+    power = supply_sweep(whole, supply, values, "power_mw")
+    pdown = supply_sweep(whole, supply, values, "pdown_ua")
+    iref = supply_sweep(whole, supply, values, "iref_ua")
+    iref_pin = supply_sweep(whole, supply, values, "iref_pin_v")
+    sref = supply_sweep(whole, supply, values, "sref_mv")
+    pin, pout, p1db_in = compression_curve(whole)
+    values.check("p1db.p1db_in_dbm", "slow", p1db_in, whole.folder / "spec/p1db/slow")
+    core_area, core_width, core_height = layout_size(core, whole)
+
+    if with_model:
+        iip3_curves, iip3_date = iip3_records()
+        iip3_run = Run(4, "make iip3", IIP3_CSV.parent, iip3_date, "model")
+        model_s21 = bench_sweep(whole, values, "model", "s21_error_db")
+        for corner in CORNERS:
+            if not math.isclose(values.value("model_s21", corner), model_s21.values[corner], rel_tol=1e-4, abs_tol=1e-9):
+                raise DatasheetError(f"model_s21 at {corner} differs between values.csv and the model bench's log")
+        model_s21_max = bench_sweep(whole, values, "model", "s21_error_max_db")
+        model_s11_max = bench_sweep(whole, values, "model", "s11_error_max_db")
+        model_nf = bench_sweep(whole, values, "model", "nf_4g_db")
+        model_nf_transistors = bench_sweep(whole, values, "model", "nf_4g_transistors_db")
+        nf_error = Sweep({corner: abs(model_nf.values[corner] - model_nf_transistors.values[corner])
+                          for corner in CORNERS}, [whole])
+        model_wake = bench_sweep(whole, values, "model", "wake_ns")
+        iip3_4g = bench_sweep(whole, values, "model", "iip3_4g_dbm")
+        iip3_band = Sweep({corner: float(np.min(iip3_curves[corner][1][
+            (iip3_curves[corner][0] >= BAND_GHZ[0] - 1e-6) & (iip3_curves[corner][0] <= BAND_GHZ[1] + 1e-6)]))
+            for corner in CORNERS}, [iip3_run])
+
+    # plots
+    networks = {corner: sparam.network_from_runs(whole.folder / "spec/sparam" / corner / "sparam.txt",
+                                                 whole.folder / "spec/sparam" / corner / "sparam2.txt")
+                for corner in CORNERS}
+    model_networks = None
+    if with_model:
+        model_networks = {corner: sparam.network_from_runs(whole.folder / "spec/model" / corner / "model_sparam.txt",
+                                                           whole.folder / "spec/model" / corner / "model_sparam2.txt")
+                          for corner in CORNERS}
+    noise_curves = {}
+    for corner in CORNERS:
+        path = whole.folder / "spec/noise" / corner / "noise.txt"
+        _, data = read_table(path, min_rows=3, expect=["frequency", "inoise_spectrum"])
+        noise_curves[corner] = data["frequency"] / 1e9, noise.nf_db(data["frequency"], data["inoise_spectrum"])
+    vdd = {corner: float(corners[corner]["vdd"]) for corner in CORNERS}
+    transistor_envelopes = {corner: envelope(whole.folder / "spec/wakeup" / corner / "wakeup.txt", vdd[corner])
+                            for corner in CORNERS}
+    model_envelopes = None
+    if with_model:
+        model_envelopes = {corner: envelope(whole.folder / "spec/model" / corner / "model_wakeup.txt", vdd[corner])
+                           for corner in CORNERS}
+
+    plots = {
+        "sparam": plot_sparam(networks, model_networks),
+        "nf": plot_noise(noise_curves),
+        "wakeup": plot_wakeup(transistor_envelopes, model_envelopes),
+        "compression": plot_compression(pin, pout, p1db_in),
+    }
+    if with_model:
+        plots["iip3"] = plot_iip3(iip3_curves)
+    picture = require_file(LAYOUT_PNG, "run doc/layout_png.py").stat().st_size
+    if picture >= PNG_LIMIT:
+        raise DatasheetError(f"{shown(LAYOUT_PNG)}: {picture} bytes, over the {PNG_LIMIT} byte limit")
+
+    # electrical table
+    extracted = whole.source
+    lines = [
+        sweep_line("S21, least", "3 to 5 GHz", s21_min, "dB", extracted, limit=limit_text(limits, "s21_min")),
+        sweep_line("S21", "4 GHz", s21_4g, "dB", extracted),
+        Line("S21 over mismatch", f"4 GHz, {len(s21_samples)} samples at typ", low=min(s21_samples.values()),
+             high=max(s21_samples.values()), limit=limit_text(limits, "s21_mismatch"), unit="dB",
+             source=source_text(extracted, [whole])),
+        sweep_line("S11, greatest", "3 to 5 GHz", s11_max, "dB", extracted, limit=limit_text(limits, "s11_max")),
+        sweep_line("S22, greatest", "3 to 5 GHz", s22_max, "dB", extracted),
+        sweep_line("S12, greatest", "3 to 5 GHz", s12_max, "dB", extracted, digits=1),
+        sweep_line("Noise figure, greatest", "3 to 5 GHz, 290 K source, coil loss included", nf_max, "dB",
+                   extracted, limit=limit_text(limits, "nf_max")),
+        sweep_line("Noise figure", "4 GHz, 290 K source, coil loss included", nf_4g, "dB", extracted,
+                   limit=limit_text(limits, "nf_4g")),
+        sweep_line("Stability factor K, least", "0.1 to 20 GHz", k_min, "", extracted, limit=limit_text(limits, "k_min")),
+        sweep_line("Stability measure B1, least", "0.1 to 20 GHz", b1_min, "", extracted, digits=3,
+                   limit=limit_text(limits, "b1_min")),
+        sweep_line("Gain of a settled tone", "-40 dBm at 4 GHz", gain, "dB", extracted,
+                   limit=limit_text(limits, "gain")),
+        Line("Input 1 dB compression point", "4 GHz, slow corner only", low=p1db_in, limit=limit_text(limits, "p1db"),
+             unit="dBm", source=source_text("schematic", [whole]), digits=1),
+    ]
+    if with_model:
+        lines += [
+            sweep_line("IIP3", "4 GHz, two tones", iip3_4g, "dBm", "model", digits=1),
+            sweep_line("IIP3, least", "3 to 5 GHz, two tones", iip3_band, "dBm", "model", digits=1),
+        ]
+    lines += [
+        sweep_line("Supply power, enabled", "IREF excluded", power, "mW", supply.source,
+                   limit=limit_text(limits, "power"), with_min=False),
+        sweep_line("Supply current, powered down", "EN low, reference cut", pdown, "uA", supply.source,
+                   digits=3, limit=limit_text(limits, "pdown"), with_min=False),
+        sweep_line("Wake-up time", "EN rising to a -40 dBm 4 GHz output within 1 dB of settled",
+                   wake, "ns", extracted, digits=0, limit=limit_text(limits, "wake")),
+        sweep_line("Reference current", "delivered by the bench mirror", iref, "uA", supply.source, digits=1),
+        sweep_line("IREF pin voltage", "EN high", iref_pin, "V", supply.source, digits=3),
+    ]
+    if with_model:
+        lines += [
+            sweep_line("Model S21 error", "4 GHz, against the transistors", model_s21, "dB", "model",
+                       limit=limit_text(limits, "model_s21"), with_min=False),
+            sweep_line("Model S21 error, greatest", "3 to 5 GHz", model_s21_max, "dB", "model", with_min=False),
+            sweep_line("Model S11 error, greatest", "3 to 5 GHz", model_s11_max, "dB", "model", with_min=False),
+            sweep_line("Model noise figure error", "4 GHz, against the transistors", nf_error, "dB", "model",
+                       with_min=False),
+            sweep_line("Model wake-up time", "same fixture as the transistors", model_wake, "ns", "model", digits=0),
+        ]
+    lines.append(Line("Core area", f"{core_width:.1f} by {core_height:.1f} um", typ=core_area,
+                      unit="um2", source=source_text("layout", [core]), digits=0))
+
+    runs = [whole, core, supply] + ([iip3_run] if with_model else [])
+    rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height)
+    RST.write_text("\n".join(rst).rstrip("\n") + "\n")
+    print(f"{shown(RST)}: {len(lines)} figures from {', '.join(run.label for run in runs)}"
+          + (", without the model" if without_model else ""))
+    for line in lines:
+        print("  " + " | ".join(cell for cell in line.cells() if cell is not None))
+
+
+def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height):
+    whole, core, supply = runs[:3]
+    rst = ["LICA datasheet", "==============", "",
+           ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
+    rst += paragraph(
+        "LICA is a 3 to 5 GHz wideband low-noise amplifier on IHP SG13G2, a hard macro for the receive path "
+        "of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V supply, has a 50 ohm input and output, and "
+        "powers down when EN is low. Its wake-up is specified in time, so the receiver can keep it off "
+        "between bursts. The seven coils of the input network, the stage loads and the output match are "
+        "placed outside the drawn core and belong to the chip.")
+    if not with_model:
+        note = ("This edition leaves out the Verilog-A model, whose outputs did not exist when it was written. "
+                "The IIP3 rows, the model's agreement with the transistors, the model's wake-up time, the IIP3 "
+                "curve and the model's traces in the S21 and wake-up curves are missing.")
+        rst += [".. note::", "", *textwrap.wrap(note, 78, initial_indent="   ", subsequent_indent="   "), ""]
+
+    rst += heading("Features")
+    features = [
+        "Two common-source cascode stages, the first inductively degenerated",
+        "Series-parallel input network (a parallel L1-C1 tank in series with L2 and C2) and added "
+        "gate-source capacitance, for a wideband 50 ohm input match",
+        "Two-section LC output match into 50 ohm, with no output buffer",
+        "Bias from a 200 uA reference current through a mirror under a replica cascode",
+        "Power-down by EN, which pulls the gates low and cuts the mirror and its reference",
+        "One 1.2 V supply, with MIM decoupling inside the core",
+        f"Core of {core_width:.0f} by {core_height:.0f} um, with the coil ends on TopMetal2 pads",
+    ]
+    if with_model:
+        features.append("Verilog-A model for ngspice with gain, input match, noise, compression and enable settling")
+    for feature in features:
+        rst += textwrap.wrap(feature, 78, initial_indent="- ", subsequent_indent="  ", break_on_hyphens=False)
+    rst.append("")
+
+    rst += heading("Pins")
+    rst += table(["Pin", "Direction", "Function"], [
+        ["RFIN", "in", "RF input, 50 ohm, DC-blocked by C2"],
+        ["RFOUT", "out", "RF output into 50 ohm, DC-blocked by C5 in the match"],
+        ["EN", "in", "1.2 V CMOS, high enables"],
+        ["IREF", "in", "200 uA reference current, cut inside the macro when EN is low"],
+        ["VDD", "supply", "1.2 V nominal"],
+        ["VSS", "supply", "ground"],
+    ], [10, 10, 80])
+    rst += paragraph(
+        "The drawn core, lica_core, has the same pins plus t1, t2, s1, d1, d3 and mx, the ends of the coils "
+        "that do not return to VDD or VSS (see Integration).")
+
+    rst += heading("Operating conditions")
+    rst += paragraph(
+        "The macro is specified over a supply of 1.08 to 1.32 V and a die temperature of -40 to 85 C. Every "
+        "figure is taken at the five corners below, which pair slow transistors with low supply and "
+        "worst-case passives, and fast transistors with high supply and best-case passives. The crossings "
+        "that these pairings leave out are reported in Crossings of the corner ranges.")
+    rows = []
+    for name, corner in corners.items():
+        passives = ", ".join(corner.get(kind, "typ") for kind in ("res", "cap", "hbt"))
+        rows.append([name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives])
+    rst += table(["Corner", "MOS process", "VDD", "Temperature", "Resistor, MIM, HBT corners"], rows)
+
+    rst += heading("Electrical characteristics")
+    rst += paragraph(
+        "Min and Max are the least and greatest figure over the five corners, and Typ is the figure at the "
+        "typical corner (tt, 1.2 V, 27 C). A row that names one corner, or the mismatch samples, gives "
+        "only the figures that it has. Limits are the specification's, and a stretch limit gates nothing. "
+        "The source says whether a figure comes from the extracted core with its coils, the schematic "
+        "with estimated wire loads, or the model, and which run made it (see Runs).")
+    rst += table(["Parameter", "Conditions", "Min", "Typ", "Max", "Limit", "Unit", "Source"],
+                 [line.cells() for line in lines], [18, 22, 7, 7, 7, 14, 6, 19])
+    met = p1db_in >= limits_value(limits, "p1db", "min")
+    rst += paragraph(
+        "Supply power does not count the reference current, and its limit holds at the typical corner "
+        "only. The P1dB row stays on the schematic, as the specification sets it, and its stretch limit "
+        + ("is met." if met else "is not met."))
+
+    rst += heading("Runs")
+    made = {1: f"every row, with lica_core as the {whole.source} and the p1db bench on the schematic",
+            2: "DRC, LVS and extraction of lica_core, and its area",
+            3: f"the supply bench at the five corners, with lica_core as the {supply.source}",
+            4: "the model's two-tone IIP3 over frequency"}
+    rst += table(["Run", "Command", "Date", "Simulated"],
+                 [[str(run.number), f"``{run.command}``" + (f" ({run.verdict})" if run.verdict else ""),
+                   run.date, made[run.number]] for run in runs], [6, 40, 12, 42])
+    if whole.open_rows:
+        pending = ", which the project lists as open" if whole.verdict == "SIGNOFF OPEN" else ""
+        rst += paragraph(f"Run {whole.number} ended {whole.verdict} with the row"
+                         + ("s " if len(whole.open_rows) > 1 else " ") + ", ".join(whole.open_rows)
+                         + f" not met{pending}.")
+
+    rst += heading("Curves")
+    model_s21 = ", with the model dashed in S21" if with_model else ""
+    rst += image(plots["sparam"],
+                 f"S21, S11 and S22 at the five corners{model_s21}. Extracted core with its coils, sparam "
+                 f"bench of run {whole.number} ({whole.date}). The band is shaded.")
+    rst += image(plots["nf"],
+                 f"Noise figure at the five corners, referred to a 290 K source. Extracted core with its "
+                 f"coils, noise bench of run {whole.number} ({whole.date}).")
+    model_wake = ", with the model dashed in the same fixture" if with_model else ""
+    rst += image(plots["wakeup"],
+                 f"Output amplitude of a -40 dBm 4 GHz tone, cycle by cycle from the 50% crossing of "
+                 f"EN{model_wake}. Extracted core with its coils, wakeup bench of run {whole.number} "
+                 f"({whole.date}).")
+    rst += image(plots["compression"],
+                 f"Output power against available input power of a 4 GHz tone at the slow corner. Schematic "
+                 f"with estimated wire loads, p1db bench of run {whole.number} ({whole.date}).")
+    if with_model:
+        iip3_run = runs[3]
+        rst += image(plots["iip3"],
+                     f"Two-tone IIP3 of the model against frequency at the five corners, run {iip3_run.number} "
+                     f"({iip3_run.date}).")
+
+    rst += integration(runs, iref_pin, sref, corners)
+
+    rst += heading("Layout")
+    rst += image(LAYOUT_PNG.name,
+                 f"lica_core, {core_width:.1f} by {core_height:.1f} um, drawn by its Magic script (size of "
+                 f"the GDS that run {core.number} of {core.date} checked).")
+    rst += paragraph(
+        "Signal flows left to right, with RFIN at the left edge and RFOUT at the right. The coil ends t1, "
+        "t2, s1, d1, d3 and mx are 10 um TopMetal2 pads along the bottom edge, and VDD, VSS, EN and IREF "
+        "are labelled on Metal3 at the right. Nothing is drawn under the signal MIM capacitors.")
+    return rst
+
+
+def limits_value(limits, name, key):
+    return next(row[key] for row in limits["spec"] if row["name"] == name)
+
+
+def integration(runs, iref_pin, sref, corners):
+    supply = runs[2]
+    found, freq, q = coils()
+    roles = {
+        "L1": "input tank with C1, resonant below the band",
+        "L2": "input series coil, tunes the gate with L3",
+        "L3": "source degeneration of M1",
+        "L4": "stage-1 load",
+        "L5": "stage-2 load",
+        "L6": "output match, shunt",
+        "L7": "output match, series",
+    }
+    rst = heading("Integration")
+    rst += paragraph(
+        "The macro leaves the coils, the pads and their protection, the reference current and the supply "
+        "network to the chip. The benches model each of them as described here, and a chip that differs "
+        "must be simulated again.")
+
+    rst += heading("Coils", "~")
+    rst += paragraph(
+        f"The seven coils are lumped in the benches, each an inductance in series with the resistance that "
+        f"gives a Q of {q:g} at {freq / 1e9:g} GHz at every temperature. The resistor is noisy at the die "
+        f"temperature, so the noise figure includes the coil loss. The values were tuned on the extracted "
+        f"core.")
+    rst += table(["Coil", "Between", "Inductance (nH)", f"Series resistance at Q = {q:g} (ohm)", "Role"],
+                 [[name, f"{a} and {b}", f"{inductance:g}", f"{resistance:.3f}", roles[name]]
+                  for name, a, b, inductance, resistance in found], [8, 18, 14, 20, 40])
+    rst += paragraph(
+        "L3 is the whole source inductance, since the extraction holds none. About 20 pH of it lies in the "
+        "core's own route from M1 to s1, so the coil placed outside must be smaller by that much.")
+
+    rst += heading("Pads and ESD", "~")
+    rst += paragraph(
+        "No bench holds a pad or an ESD device at RFIN or RFOUT. Their capacitance is therefore not part of "
+        "the input or output match, and S11, S22, S21 and the noise figure above assume that RFIN and RFOUT "
+        "meet the coils directly. The kit's bondpad model is an empty placeholder, so the pad capacitance "
+        "must come from the chip's own extraction. The chip must add the pad and ESD capacitance to its "
+        "simulation and retune L1, L2, L6 or L7 where it moves S11 or S22.")
+
+    rst += heading("Reference current", "~")
+    rst += paragraph(
+        "IREF takes 200 uA from the chip's bias generator into a diode-connected mirror behind the switch "
+        "Sref. The benches feed it from an ideal 200 uA source mirrored 1:1 by kit PMOS from the bench's "
+        "own supply, so the current holds at every corner and falls to leakage when Sref opens. The pin sits "
+        "one Vgs of M0 plus the drop across Sref above VSS, and the generator must keep its 200 uA with the "
+        "headroom of the last column. It may stay on while EN is low, since Sref then opens.")
+    rows = []
+    for corner in CORNERS:
+        vdd = float(corners[corner]["vdd"])
+        pin = iref_pin.values[corner]
+        rows.append([corner, f"{vdd:g}", f"{pin:.3f}", f"{sref.values[corner]:.1f}", f"{vdd - pin:.3f}"])
+    rst += table(["Corner", "VDD (V)", "IREF pin (V)", "Across Sref (mV)", "Headroom to VDD (V)"], rows)
+    rst += paragraph(f"Supply bench, {source_text(supply.source, iref_pin.runs)} (see Runs).")
+
+    rst += heading("Supply decoupling", "~")
+    inductance, resistance = fixture_feed()
+    bare, damped = decoupling()
+    side = math.sqrt(bare[0])
+    rst += paragraph(
+        f"Every bench feeds VDD through {inductance} and {resistance} from an ideal source, which stands for "
+        f"the chip's supply route. The core holds its own decoupling: {len(bare)} MIM capacitors of "
+        f"{side:.0f} by {side:.0f} um straight to VSS and {len(damped)} more returned through the damping "
+        f"resistor Rd, about 5.4 pF each at typical. Rd keeps the decoupling from resonating with the feed "
+        f"near 2 GHz, where it once made K negative. Both load coils return to the same VDD pin, so a supply "
+        f"route with more inductance than the benches assume couples the stages, and the chip's own "
+        f"simulation must check K and B1 with it.")
+
+    rst += heading("Using the model", "~")
+    rst += paragraph(
+        "The model is the subcircuit ``lica`` in model/lica_model.spice, with the macro's six pins in the "
+        "macro's order (rfin, rfout, en, iref, vdd, vss), so it drops into the chip's netlist in place of "
+        "the transistor-level macro. It needs the compiled model build/model/lica.osdi, loaded with an "
+        "``osdi`` line in .spiceinit, and one model card for each corner, which ``make model-cards`` "
+        "writes under build/model/.")
+    return rst
+
+
+if __name__ == "__main__":
+    sys.exit(main())
