@@ -19,12 +19,14 @@ from lica.tone import amplitudes, curve, require_resolution  # noqa: E402
 FREQUENCY = 4e9
 AC_GRID = "lin 281 2e9 9e9"
 NOISE_GRID = "lin 109 2.8e9 5.5e9"
-STEPS_DBM = [-50.0, -45.0, -40.0, -36.0]
+STEPS_DBM = [-50.0, -46.0, -42.0, -38.0]
 STEP_STOP = 20e-9
 STEP_TIME = 4e-12
 STEP_WINDOW = 5e-9
 STEP_DRIFT_DB = 0.01
-P1DB_MARGIN_DB = 5.0
+# A cubic compresses 0.3 dB at 5 dB under its P1dB and a harder limit less, so a top
+# step that compresses more than this is too near P1dB for the cubic to be read from it.
+TOP_STEP_COMPRESSION_DB = 0.3
 ENABLE_FALLS = 700e-9
 TWO_TONE_SPACING = 20e6
 TWO_TONE_BELOW_P1DB = [20.0, 12.0]
@@ -51,12 +53,12 @@ set wr_singlescale
 set wr_vecnames
 op
 ac {grid}
-wrdata ac1.txt v(src1) v(p1) v(src2) v(p2)
+wrdata {prefix}.txt v(src1) v(p1) v(src2) v(p2)
 {nodes}
 alter vport1 ac=0
 alter vport2 ac=1
 ac {grid}
-wrdata ac2.txt v(src1) v(p1) v(src2) v(p2)
+wrdata {prefix}2.txt v(src1) v(p1) v(src2) v(p2)
 .endc
 .end
 """
@@ -163,16 +165,10 @@ def model_dut(card):
 # transistor simulations
 
 def transistor_ac(run, dut):
-    nodes = "wrdata nodes.txt v(src1) v(xdut.d1) v(xdut.d3)"
+    nodes = "wrdata core_nodes.txt v(src1) v(xdut.d1) v(xdut.d3)"
     run.simulate("core_ac", "S-parameters and the d1 and d3 transfers of the extracted core", dut,
-                 AC.format(grid=AC_GRID, nodes=nodes))
-    network = sparam.network_from_runs(run.folder / "ac1.txt", run.folder / "ac2.txt")
-    _, data = read_table(run.folder / "nodes.txt", min_rows=10, expect=["frequency", "v(src1)", "v(xdut.d1)", "v(xdut.d3)"])
-    if not np.allclose(data["frequency"], network.f, rtol=1e-9, atol=0):
-        raise MeasurementError("nodes.txt and ac1.txt: frequency grids differ")
-    s = network.s
-    return model.AcData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1],
-                        d1=data["v(xdut.d1)"] / data["v(src1)"], d3=data["v(xdut.d3)"] / data["v(src1)"])
+                 AC.format(grid=AC_GRID, nodes=nodes, prefix="core_sparam"))
+    return model.read_ac(run.folder, "core_sparam", "core_nodes")
 
 
 def noise_figure(run, name, dut):
@@ -232,6 +228,10 @@ def cubic(run, linear):
     k3 = model.fit_cubic(z_d3, amplitudes_d3[1:], compression["v(xdut.d3)"][1:])
     figures = {"d1_compression_db": float(-20 * np.log10(compression["v(xdut.d1)"][-1])),
                "d3_compression_db": float(-20 * np.log10(compression["v(xdut.d3)"][-1]))}
+    if figures["d3_compression_db"] > TOP_STEP_COMPRESSION_DB:
+        raise MeasurementError(
+            f"cubic fit: d3 compresses {figures['d3_compression_db']:.3g} dB at the top step of {STEPS_DBM[-1]:g} dBm, "
+            f"more than {TOP_STEP_COMPRESSION_DB:g} dB, so that step is within 5 dB of P1dB")
     return k3, z_d3, figures
 
 
@@ -314,18 +314,13 @@ def main():
         linear["k3"] = k3
         gain_d3 = model.forward(linear, np.array([FREQUENCY]))["d3"][0]
         p1db = model.input_p1db_dbm(k3, z_d3, gain_d3)
-        if STEPS_DBM[-1] > p1db - P1DB_MARGIN_DB:
-            raise MeasurementError(f"cubic fit: the top step of {STEPS_DBM[-1]:g} dBm is less than "
-                                   f"{P1DB_MARGIN_DB:g} dB under the model's P1dB of {p1db:.3g} dBm")
         linear.update(bias)
         card = folder / f"lica_{corner}.mod"
         write_card(card, corner, linear)
         dut = model_dut(card)
 
-        # the compiled model in the same fixture
-        run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes=""))
-        (folder / "ac1.txt").replace(folder / "model_sparam.txt")
-        (folder / "ac2.txt").replace(folder / "model_sparam2.txt")
+        # the compiled model in the same fixture; its two tones sit under its own P1dB
+        run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes="", prefix="model_sparam"))
         network = sparam.network_from_runs(folder / "model_sparam.txt", folder / "model_sparam2.txt")
         if not np.allclose(network.f, data.freq, rtol=1e-9, atol=0):
             raise MeasurementError("model and transistor grids differ")
@@ -355,7 +350,7 @@ def main():
         "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
         "wake_ns": woken["wake_ns"],
         "gain_db": woken["gain_db"],
-        "p1db_in_dbm": p1db,
+        "p1db_cubic_dbm": p1db,
         "iip3_4g_dbm": iip3["iip3_dbm"],
         **compression,
     }

@@ -21,7 +21,9 @@ from scipy.constants import k as BOLTZMANN
 from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares, nnls
 
+from lica import sparam
 from lica.errors import MeasurementError
+from lica.spicedata import read_table
 
 FIT_BANDS = ((2.8e9, 3.7e9), (4.3e9, 5.5e9))
 EXCLUDED = (3.7e9, 4.3e9)
@@ -64,6 +66,27 @@ class AcData:
     s22: np.ndarray
     d1: np.ndarray
     d3: np.ndarray
+
+
+NODE_COLUMNS = ["frequency", "v(src1)", "v(xdut.d1)", "v(xdut.d3)"]
+
+
+def read_ac(folder, sparam_name, nodes_name):
+    """AcData from the two driven runs NAME.txt and NAME2.txt and the node voltages of a folder."""
+    network = sparam.network_from_runs(folder / f"{sparam_name}.txt", folder / f"{sparam_name}2.txt")
+    _, nodes = read_table(folder / f"{nodes_name}.txt", min_rows=10, expect=NODE_COLUMNS)
+    if nodes["frequency"].shape != network.f.shape or not np.allclose(nodes["frequency"], network.f, rtol=1e-9, atol=0):
+        raise MeasurementError(f"{folder}: {nodes_name}.txt and {sparam_name}.txt have different frequency grids")
+    s = network.s
+    return AcData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1],
+                  d1=nodes["v(xdut.d1)"] / nodes["v(src1)"], d3=nodes["v(xdut.d3)"] / nodes["v(src1)"])
+
+
+def require_finite(data):
+    for name in ("freq", "s11", "s21", "s22", "d1", "d3"):
+        values = getattr(data, name)
+        if values.shape != data.freq.shape or not np.all(np.isfinite(values)) or np.any(values == 0):
+            raise MeasurementError(f"model fit: {name} is not a finite, nonzero response on the frequency grid")
 
 
 def fit_mask(freq):
@@ -182,6 +205,7 @@ def _log_error(model, data):
 
 
 def fit_forward(data):
+    require_finite(data)
     mask = fit_mask(data.freq)
     freq = data.freq[mask]
     names = [name for name, _, _ in FORWARD]
@@ -199,6 +223,7 @@ def fit_forward(data):
 
 
 def fit_output(data):
+    require_finite(data)
     mask = fit_mask(data.freq)
     freq = data.freq[mask]
     names = [name for name, _, _ in OUTPUT]
