@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS := typ slow slow_hot fast fast_cold
 
-.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 touchstone supply-corners datasheet clean
+.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners datasheet clean
 
 all: netlists venv layout model
 
@@ -79,6 +79,16 @@ signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 check: test rules signoff
+
+# Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
+# from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)
+iip3: venv netlists layout model
+	$(VENV)/bin/python benches/iip3.py
+
+# Run by hand after a whole run, never in CI: the model's wake-up envelope against the
+# transistors' at every corner, into doc/model.rst
+envelope: venv
+	$(VENV)/bin/python benches/envelope.py
 
 # Run by hand, never in CI: the corners that the locked ones leave out
 crossings: venv netlists

@@ -11,6 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lica.report import rst_table  # noqa: E402
+
 CONFIG = "benches/crossings.toml"
 BENCHES = ["sparam", "noise", "supply", "wakeup"]
 WORK = ROOT / "build/work/crossings"
@@ -67,13 +71,6 @@ def values_of(out):
         return None
     with open(path) as handle:
         return {entry["row"]: entry["value"] for entry in csv.DictReader(handle)}
-
-
-def rst_table(header, body):
-    widths = [max(len(line[column]) for line in [header, *body]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    show = lambda line: "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-    return [rule, show(header), rule, *map(show, body), rule]
 
 
 def main():

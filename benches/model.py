@@ -2,7 +2,6 @@
 
 import datetime
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lica import model, noise, schematic, sparam, twotone, wakeup  # noqa: E402
+from lica import decks, model, noise, sparam, twotone, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_params, read_table  # noqa: E402
 from lica.tone import amplitudes, curve, require_resolution  # noqa: E402
@@ -35,14 +34,6 @@ TWO_TONE_WINDOW = 100e-9
 TWO_TONE_STEP = 2.5e-12
 CONSISTENCY_DB = 0.05
 BAND = (3e9, 5e9)
-
-HEAD = """* LICA model bench: {title}
-.include {header}
-{dut}
-.include {kit_cells}
-.include {root}/benches/fixture.sp
-.include {root}/spice/lica_coil.spice
-"""
 
 AC = """ven en_in 0 {{vdd}}
 vport1 src1 0 dc 0 ac 1
@@ -112,54 +103,11 @@ wrdata {table} v(xdut.d1) v(xdut.d3) v(p2)
 .end
 """
 
-TWO_TONE = """ven en_in 0 {{vdd}}
-vport1 src1 tone2 sin(0 {emf:.6e} {low:.10g})
-vtone2 tone2 0 sin(0 {emf:.6e} {high:.10g})
-vport2 src2 0 0
-
-.save v(p2)
-.tran {step:g} {stop:g} 0 {step:g}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {table} v(p2)
-.endc
-.end
-"""
-
-
-class Run:
-    """Decks of one corner in the run folder, each simulated by ngspice with one thread."""
-
-    def __init__(self, folder, header):
-        self.folder = folder
-        self.header = header
-        self.kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), schematic.KIT_CELLS)
-
-    def simulate(self, name, title, dut, body):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(HEAD.format(title=title, header=self.header, dut=dut, kit_cells=self.kit_cells,
-                                    root=ROOT) + "\n" + body)
-        log = self.folder / f"{name}.log"
-        with log.open("w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                  stderr=subprocess.STDOUT, check=False)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
-            raise MeasurementError(f"ngspice failed on {deck.name}; see {log}")
-
-
 def extracted_core(netlist):
     text = Path(netlist).read_text(errors="replace")
     if "extracted by Magic" not in text:
         raise MeasurementError(f"{netlist}: lica_core is not the extracted core, which the model is fitted to")
     return f".include {netlist}\n.include {ROOT}/spice/lica.spice"
-
-
-def model_dut(card):
-    return f".include {ROOT}/model/lica_model.spice\n.include {card}"
 
 
 # transistor simulations
@@ -195,7 +143,7 @@ def enable_trace(run, dut, vdd):
 def step_amplitudes(run, pin_dbm):
     """Amplitudes at d1, d3 and RFOUT of a 4 GHz tone on the schematic with its wire loads."""
     name = f"step_{pin_dbm:+05.1f}"
-    dut = schematic.includes() + f"\n.include {ROOT}/spice/lica.spice"
+    dut = decks.schematic_dut()
     run.simulate(name, f"{pin_dbm:g} dBm at 4 GHz on the schematic", dut,
                  STEP.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
                              table=f"{name}.txt"))
@@ -249,15 +197,8 @@ def write_card(path, corner, parameters):
 # model simulations
 
 def model_two_tone(run, dut, centre, pins, tag):
-    freqs = twotone.products(centre, TWO_TONE_SPACING)
-    rows = []
-    for pin in pins:
-        name = f"{tag}_{pin:+05.1f}"
-        run.simulate(name, f"two tones of {pin:g} dBm around {centre:g} Hz", dut,
-                     TWO_TONE.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=TWO_TONE_STEP,
-                                     stop=TWO_TONE_SETTLE + TWO_TONE_WINDOW, table=f"{name}.txt"))
-        _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", "v(p2)"])
-        rows.append(twotone.tone_dbm(data["time"], data["v(p2)"], freqs, TWO_TONE_SETTLE, TWO_TONE_WINDOW))
+    rows = decks.two_tone(run, dut, centre, TWO_TONE_SPACING, pins, tag, TWO_TONE_STEP, TWO_TONE_SETTLE,
+                          TWO_TONE_WINDOW)
     return twotone.intercept(pins, rows)
 
 
@@ -296,7 +237,7 @@ def main():
         print(f"model: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
 
-    run = Run(folder, header)
+    run = decks.Run(folder, header)
     try:
         core = extracted_core(netlist)
 
@@ -317,7 +258,7 @@ def main():
         linear.update(bias)
         card = folder / f"lica_{corner}.mod"
         write_card(card, corner, linear)
-        dut = model_dut(card)
+        dut = decks.model_dut(card)
 
         # the compiled model in the same fixture; its two tones sit under its own P1dB
         run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes="", prefix="model_sparam"))

@@ -50,6 +50,8 @@ PNG_LIMIT = 150_000
 DPI = 100
 TONE = 4e9
 BAND_GHZ = (3, 5)
+# two-tone centres keep both tones and both products in the band
+IIP3_CENTRES_GHZ = (3.1, 4.9)
 MODEL_FILES = ["command.log", "model_wakeup.txt", "model_sparam.txt", "model_sparam2.txt"]
 IIP3_COLUMNS = ["corner", "freq_ghz", "iip3_dbm"]
 
@@ -479,8 +481,8 @@ def iip3_records():
     for corner in CORNERS:
         points = sorted(records[corner])
         ghz = np.array([point[0] for point in points])
-        if ghz[0] > BAND_GHZ[0] + 1e-6 or ghz[-1] < BAND_GHZ[1] - 1e-6:
-            raise DatasheetError(f"{shown(path)}: records at {corner} do not cover 3 to 5 GHz")
+        if ghz[0] > IIP3_CENTRES_GHZ[0] + 1e-6 or ghz[-1] < IIP3_CENTRES_GHZ[1] - 1e-6:
+            raise DatasheetError(f"{shown(path)}: records at {corner} do not cover centres of 3.1 to 4.9 GHz")
         curves[corner] = ghz, np.array([point[1] for point in points])
     date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
     return curves, date

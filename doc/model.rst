@@ -1,0 +1,131 @@
+Behavioural model
+=================
+
+model/lica.va is a Verilog-A model of LICA for system simulation, compiled by
+OpenVAF for ngspice. It is a unilateral two-port with the macro's six pins, a
+bias network that follows IREF and EN, and a supply current. One card for each
+corner carries its parameters. The model bench (benches/model.py, bench
+``model`` of signoff/lica.toml) fits the card at each corner to the extracted
+core with its coils, runs the compiled model in the same fixture as the
+transistors, and prints the model's S21 error at 4 GHz, which the row
+model_s21 holds to 1 dB.
+
+Using it
+--------
+
+The subcircuit ``lica`` in model/lica_model.spice has the macro's pins in the
+macro's order, so it takes the place of spice/lica.spice in a netlist::
+
+    .include model/lica_model.spice
+    .include build/model/lica_typ.mod
+    xlna rfin rfout en iref vdd vss lica
+
+ngspice loads the compiled model with ``osdi build/model/lica.osdi`` in
+.spiceinit, or ``pre_osdi build/model/lica.osdi`` in a control block ahead of
+the circuit. ``make model`` compiles it, and ``make model-cards`` copies the
+five cards of the last whole run into build/model/. IREF must be fed a current
+of about 200 uA, as the transistors need, and EN must swing to VDD.
+
+The form
+--------
+
+The form is fixed. Only the element values are fitted, and each resonator's
+order was chosen once, from the circuit:
+
+========================  ==========================================================  ======
+Part                      Elements                                                    Order
+========================  ==========================================================  ======
+input match               pad capacitance c_pad at RFIN, series r_in and l_in into    3
+                          the gate node, gate capacitance c_in, and c_miller from
+                          the gate to d1
+stage 1                   one band-pass resonator (k1, f1, q1) from the gate          2
+                          voltage to d1
+stage 2                   transconductance gm2 with one pole f2, into d3              1
+d3 node and forward       g_d3, c_d3 and the lossy l5 at d3, then series c5, shunt     5
+match                     l6, series l7 and shunt c6 into an internal 50 ohm
+output match              series ro_s, lo_s, co_s and a parallel ro_p, lo_p, co_p,    4
+                          as seen from RFOUT
+========================  ==========================================================  ======
+
+The voltage on the internal 50 ohm is what RFOUT shows into 50 ohm. A copy of
+the output one-port, driven by that voltage, sets a Norton current at RFOUT, so
+a 50 ohm load sees exactly the forward voltage while any load sees the fitted
+output match. The input match has no tank: L1 and C1 resonate near 2 GHz, below
+the band, and in the band their reactance is folded into l_in and c_in.
+
+The cubic is a current k3 v(d3)^3 out of the d3 node, since d3 compresses first
+in the stepped single tone (d3 loses 0.17 dB at -38 dBm at slow, d1 0.04 dB).
+Noise is white: a voltage sv_in in series with RFIN and a current si_g at the
+gate, both input noise, and a voltage sv_d1 at d1 that shapes the noise figure
+where stage 1's gain falls.
+
+The bias network follows the transistors' start-up. IREF charges vb through the
+reference switch (conductance g_sref) and the mirror diode, whose current law
+``iref0 (softplus((v - vt1) / vs1) / softplus((vb0 - vt1) / vs1))^2`` is that of
+M1 scaled down. g1 and g3 follow vb through rg1 and rg2 onto c_g1 and c_g3. The
+gain of each stage goes as the square root of its current, which follows the
+same law at g1 or g3. EN is read as a level that is 0 below a quarter of VDD
+and 1 above three quarters, smooth between, and the model holds no event
+(no cross, timer, transition, idtmod or absdelay). In power-down every state is
+pulled to VSS and the supply draws i_off.
+
+The fit
+-------
+
+The fit is lica/model.py. It reads, at the bench's corner:
+
+- S11, S21, S22 and the d1 and d3 voltages per source EMF, from an .ac run of
+  the extracted core with its coils, 2 to 9 GHz in 25 MHz steps;
+- the noise figure from a .noise run of the extracted core;
+- vb, g1, g3, the stage currents, the supply current and the IREF pin from a
+  transient without a tone, enable rising at 20 ns and falling at 700 ns, at
+  steps of 1 ns;
+- the amplitudes at d1, d3 and RFOUT of a 4 GHz tone at -50, -46, -42 and
+  -38 dBm, 20 ns each, on the schematic with its wire loads.
+
+Every linear parameter is fitted from 2.8 to 3.7 GHz and from 4.3 to 5.5 GHz,
+and nothing is read between 3.7 and 4.3 GHz, so S21 at 4 GHz is a prediction
+and the row model_s21 tests it. The forward parameters take S11, S21, d1, d3
+and S22 together (S22 holds the forward match to the network that d3 really
+drives), and the output one-port takes S22 alone. The three noise sources come
+from the noise figure by non-negative least squares. The bias states are
+integrated against vb, g1 and g3 with the traced reference current, and the
+current laws come from the stage currents against their gates. k3 comes from the
+gain that d3 loses at each step against the -50 dBm step, with the model's own
+d3 impedance at 4 GHz. The bench refuses a top step that loses more than
+0.3 dB, which a cubic loses 5 dB under its P1dB. It also refuses a settling
+record that still moves, a fit that does not converge to finite values, and a
+compiled model whose S21 departs from the fitted equations by more than
+0.05 dB.
+
+The fit fails only on a simulation or numerical error. A poor residual is
+printed, never refused, because the row must be able to catch a circuit that
+the model cannot follow. tests/test_model_fit.py recovers a synthetic circuit,
+reads a 4 GHz notch as more than 1 dB of error, checks that the fit never reads
+the excluded band, and refuses garbled input.
+
+Agreement
+---------
+
+.. model table begin
+
+.. model table end
+
+Enable envelope
+---------------
+
+.. envelope table begin
+
+.. envelope table end
+
+Limits of the model
+-------------------
+
+The model answers for small signals and for the start-up. Its compression is a
+pure cubic, fitted at least 5 dB under P1dB, so it compresses later than the
+transistors, whose output stage clips. Its P1dB is not a figure of the macro.
+At fast and fast_cold, stage 2 expands slightly as stage 1 compresses, so little
+net cubic is left at 4 GHz and the model's IIP3 there is high. The model's
+S11 and S22 agree with the transistors within about 2 dB in the band, which is
+the error of a fixed, passive form over a reflection that turns through about
+150 degrees.
