@@ -15,30 +15,27 @@ from lica import wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.report import rst_table  # noqa: E402
 from lica.spicedata import read_params, read_table  # noqa: E402
-from lica.tone import amplitudes, curve  # noqa: E402
 
 CORNERS = {"typ": 1.2, "slow": 1.08, "slow_hot": 1.08, "fast": 1.32, "fast_cold": 1.32}
 RUN = ROOT / "build/signoff/lica/spec"
 DOC = ROOT / "doc/model.rst"
 BEGIN, END = ".. envelope table begin", ".. envelope table end"
-# envelope read in windows of 4 cycles, compared from these times after enable
+# envelope compared at these times after enable
 MARKS_NS = [60, 80, 100, 150, 200]
 
 
 def envelope(path, vdd):
     """Wake-up figures, and the envelope in dB under its settled amplitude at MARKS_NS after enable."""
-    folder = path.parent
-    params = read_params(folder / path.name.replace(".txt", ".par"), ["freq", "pin_dbm", "settle_window"])
+    params = read_params(path.with_suffix(".par"), ["freq", "pin_dbm", "settle_window"])
     _, data = read_table(path, min_rows=10, expect=["time", "v(en)", "v(p2)"])
     figures = wakeup.figures(data["time"], data["v(en)"], data["v(p2)"], vdd=vdd, **params)
-    enabled = wakeup.rising_crossing(data["time"], data["v(en)"], vdd / 2)
-    spline = curve(data["time"], data["v(p2)"])
+    times, amplitude = wakeup.envelope(data["time"], data["v(en)"], data["v(p2)"], params["freq"], vdd)
     settled = figures["settled_mv"] * 1e-3
-    period = 1 / params["freq"]
     marks = []
     for mark in MARKS_NS:
-        amplitude = amplitudes(spline, enabled + mark * 1e-9 - 2 * period, params["freq"], 1, 4)[0]
-        marks.append(20 * np.log10(amplitude / settled) if amplitude > 0 else -np.inf)
+        # four cycles either side of the mark
+        near = np.abs(times - mark * 1e-9) <= 4 / params["freq"]
+        marks.append(20 * np.log10(np.mean(amplitude[near]) / settled))
     return figures, marks
 
 

@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import p1db as p1db_bench  # noqa: E402
-from lica import compression, noise, sparam, tone, wakeup  # noqa: E402
+from lica import compression, noise, sparam, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_table  # noqa: E402
 
@@ -378,13 +378,11 @@ def plot_noise(curves):
 
 def envelope(path, vdd):
     _, data = read_table(path, min_rows=10, expect=["time", "v(en)", "v(p2)"])
-    time = data["time"]
-    enabled = wakeup.rising_crossing(time, data["v(en)"], vdd / 2)
-    cycles = int(np.floor((time[-1] - enabled) * TONE + 1e-6))
-    if cycles < 1:
-        raise DatasheetError(f"{shown(path)}: no whole 4 GHz cycle after enable")
-    amplitude = tone.amplitudes(tone.curve(time, data["v(p2)"]), enabled, TONE, cycles)
-    return (np.arange(cycles) + 0.5) / TONE * 1e9, amplitude * 1e3
+    try:
+        times, amplitude = wakeup.envelope(data["time"], data["v(en)"], data["v(p2)"], TONE, vdd)
+    except MeasurementError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+    return times * 1e9, amplitude * 1e3
 
 
 def plot_wakeup(transistors, model):

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. Each reviewer took the
 specification and the plan alone and worked concrete cases through them by
 hand. The table keeps each finding, what was done about it, and the bench or
 run that now covers it. A second reading of the plan added row 9, and rows 10
-to 12 come from measurements on the first sized cut.
+to 12 come from measurements on the first sized cut. Rows 13 to 16 come from
+measurements on the drawn core, and rows M1 to M4 from a reading of the draft
+of the model step by a reviewer who had no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +123,78 @@ to 12 come from measurements on the first sized cut.
        input network that NF needs, and its least is 16.60 dB at slow_hot.
      - rows nf_max, s11_max, s21_min and power on the extracted core; the
        crossings run (doc/crossings.rst)
+   * - 13
+     - P1dB ran without wire loads. benches/p1db.py took its netlists from the
+       schematic list of lica_core in signoff/lica.toml, which names the bare
+       LVS netlists, so the row that stays on the schematic ran on a netlist
+       with no wire load.
+     - medium
+     - The bench builds lica_core from the loaded leaves (lica/schematic.py)
+       and fails on a leaf that holds no cparasitic. The model's cubic steps
+       use the same netlist.
+     - p1db bench; tests/test_schematic.py
+   * - 14
+     - P1dB had no recorded attempt. -27.7 dBm at slow against -20 dBm, with
+       the 4 GHz tone on a peak 7 dB above the band edges.
+     - low (stretch)
+     - An analysis of what bounds P1dB on 1.08 V and three attempts on
+       transistors, in doc/attempts/p1db.rst. The row stays printed as missed
+       with its best figure.
+     - stretch row p1db at slow; doc/attempts/p1db.rst
+   * - 15
+     - Wake-up starts after a dead time. At slow the output stays under 1 mVpp
+       for 60 ns after EN rises while IREF alone charges vb, g1 and C2, which a
+       single RC from EN cannot follow.
+     - medium
+     - The model's bias states (vb fed from IREF through the reference switch,
+       g1 and g3 through their resistors) are fitted to a transient without a
+       tone, and each stage's gain follows the square root of its current.
+       The datasheet shows the transistors' envelope with the model's.
+     - model bench (wake_ns); ``make envelope`` into doc/model.rst; datasheet
+   * - 16
+     - S22 was judged nowhere. It reached -7.66 dB at fast_cold and -6.85 dB at
+       4 GHz at slow.
+     - low
+     - The datasheet gives S22 at every corner, and the model carries an output
+       one-port fitted to S22, whose greatest error the model bench prints.
+     - sparam bench (s22_max_db); model bench (s22_error_max_db); datasheet
+   * - M1
+     - CI time. An enable transient carrying the tone costs as much as the
+       wakeup bench, and 14 cubic steps as much again, so with its fault rerun
+       at five corners CI would reach 31 to 45 minutes.
+     - high
+     - The enable states come from a transient without a tone at steps of
+       1 ns, and the cubic from four 20 ns steps. The model bench takes about
+       50 s a corner.
+     - model bench time per corner; CI time
+   * - M2
+     - The model row could not fail. A fit that reads the same .ac at 4 GHz
+       that the row compares reads near 0 dB whatever the transistors do, and a
+       half-side C1 would be followed by a free-form fit.
+     - high
+     - The model's form is fixed and its input match holds no tank. Every
+       linear parameter is fitted outside 3.7 to 4.3 GHz, the fit fails only on
+       a numerical error, and C1 at half its side is planted in the schematic
+       and the layout together.
+     - fault c1_half_side on spec:model_s21; tests/test_model_fit.py (notch,
+       excluded band); clean error at five corners
+   * - M3
+     - IIP3 away from 4 GHz was free. S21 fixes only the product of the gains
+       before and after the cubic, tones at 3.0 and 5.0 GHz leave the band,
+       and steps near P1dB skew a cubic fit.
+     - medium
+     - The cubic sits at d3, which compresses first, and the d1 and d3
+       transfers join the fit. Centres run from 3.1 to 4.9 GHz with tones
+       20 MHz apart. The bench refuses a top step that loses more than 0.3 dB.
+       The schematic's own two-tone IIP3 at 3.2, 4.0 and 4.8 GHz at typical is
+       recorded beside the model's.
+     - doc/iip3.rst with its schematic check
+   * - M4
+     - The model had no IREF pin, so it could not replace the macro in the
+       fixture and its dead time could not follow IREF.
+     - medium
+     - The subcircuit has the macro's six pins in its order. IREF draws the
+       reference through the reference switch onto the modelled vb, which
+       settles at the transistors' pin voltage, and the switch opens when EN
+       is low.
+     - model bench runs in the unchanged fixture

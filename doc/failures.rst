@@ -157,3 +157,59 @@ No core size in the sign-off report
   lica_core's area but not its width and height. The datasheet reads both from
   the GDS with the kit's Python, after checking the file's hash against the
   one that each run recorded, and holds their product to the reported area.
+
+p1db on the bare netlists
+  benches/p1db.py took lica_core's schematic files from signoff/lica.toml, which
+  names the bare LVS netlists under build/xschem/lvs/, so the row that stays on
+  the schematic ran without its wire loads and read -27.66 dBm at slow. The
+  bench now builds its netlist from the loaded leaves (lica/schematic.py) and
+  fails on a leaf with no cparasitic instance. With the wire loads it read
+  -28.86 dBm (``signoff sim signoff/lica.toml p1db --corner slow``,
+  2026-12-24).
+
+Model stalled at the enable edge
+  The first model read EN through a logistic 20 mV wide. At the kit buffer's
+  edge every pull-down and the reference switch changed within a few
+  picoseconds, and the wake-up run of the model stopped with "Timestep too
+  small" at 20.1 ns (model bench, typ). EN is now read as a smoothstep from a
+  quarter to three quarters of VDD.
+
+Model gain 6.9 dB low
+  A logistic enable 100 mV wide left 0.25% of each pull-down conducting when
+  enabled. The 15 uA that it drew from g1, g3 and vb lowered vb by 60 mV, the
+  stage currents to 6.9 mA in all, and S21 by 6.9 dB, which the bench's check
+  of the compiled model against the fitted equations caught. The smoothstep
+  reaches exactly 1 above three quarters of VDD, so the pull-downs are off.
+
+Forward match left free
+  Fitted to S21 and the d3 transfer alone, the forward match took a 150 MHz pole
+  and a 1.2 S transconductance with a shorted L7 (model bench, typ): the same
+  responses at the fitted points, but no physical network behind them. S22 now
+  takes part in the forward fit, which holds the forward match to the network
+  that d3 really drives, and the output one-port at RFOUT is fitted to S22
+  alone.
+
+Model woke 45 ns early
+  With each stage's gain following gm of its current law and the bias time
+  constants taken from a regression of (vb - g1) on dg1/dt, the model woke in
+  128.5 ns against 173 ns for the transistors at typ. The regression was
+  pulled by the first nanoseconds, where the IREF pin dumps its charge on vb,
+  and gave 22 ns for g1 where the tail shows about 36 ns. The transistors'
+  envelope follows the square root of the product of the stage currents within
+  0.05 dB from 80 ns on, so the gain now follows that, and the bias states are
+  fitted by integrating them against the traced vb, g1 and g3. The model now
+  wakes in 160 ns at typ.
+
+Model noise figure 0.27 dB low at 4 GHz
+  A white input voltage and a white voltage at d1 read 1.87 dB at 4 GHz against
+  2.14 dB for the transistors at typ, because the transistors' noise figure
+  rises above 4.5 GHz while the gain at d1 is still high. A white current at
+  the gate, as the drain noise of M1 appears there, now joins them, and the
+  model reads 2.03 dB.
+
+Fit overflow at fast_cold
+  The forward fit at fast_cold stepped to a point where the response
+  overflowed, and the bench failed with "response is zero or not finite". The
+  search now keeps each parameter within a factor of 1000 of its start and
+  steers away from a point that overflows; it still fails where the answer is
+  not finite.

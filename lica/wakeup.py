@@ -67,3 +67,14 @@ def figures(time, en, out, freq, pin_dbm, vdd, settle_window):
         "settled_mv": float(settled * 1e3),
         "settle_drift_db": float(drift_db),
     }
+
+
+def envelope(time, en, out, freq, vdd):
+    """Times from enable's 50% crossing to the middle of each whole cycle after it, and its amplitude."""
+    time = np.asarray(time, dtype=float)
+    enabled = rising_crossing(time, np.asarray(en, dtype=float), vdd / 2)
+    cycles = int(np.floor((time[-1] - enabled) * freq + 1e-6))
+    if cycles < 1:
+        raise MeasurementError("wakeup: no whole cycle after enable")
+    amplitude = amplitudes(curve(time, out), enabled, freq, cycles)
+    return (np.arange(cycles) + 0.5) / freq, amplitude

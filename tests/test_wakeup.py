@@ -184,3 +184,16 @@ def test_post_unsettled_fails(tmp_path):
     assert result.returncode == 1
     assert "between the last two settle windows" in result.stderr
     assert result.stdout == ""
+
+
+def test_envelope_of_a_tone_that_rises_after_enable():
+    freq = 4e9
+    time = np.arange(0, 200e-9, 5e-12)
+    en = np.where(time >= 20e-9, 1.2, 0.0)
+    amplitude = np.where(time >= 20e-9, 0.1 * (1 - np.exp(-(time - 20e-9) / 30e-9)), 0.0)
+    out = amplitude * np.sin(2 * np.pi * freq * time)
+    times, found = wakeup.envelope(time, en, out, freq, 1.2)
+    assert times[0] == pytest.approx(0.5 / freq, rel=0.05)
+    at_60 = np.argmin(np.abs(times - 60e-9))
+    assert found[at_60] == pytest.approx(0.1 * (1 - np.exp(-2)), rel=0.02)
+    assert np.all(np.diff(found[10:]) > 0)
