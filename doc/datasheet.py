@@ -831,6 +831,14 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "Supply power does not count the reference current, and its limit holds at the typical corner "
         "only. The P1dB row stays on the schematic, as the specification sets it, and its stretch limit "
         + ("is met." if met else "is not met."))
+    if with_model:
+        rst += paragraph(
+            "IIP3 comes from the model, whose cubic term is read from the gain that d3 loses under a "
+            "4 GHz tone at least 5 dB below P1dB. At fast and fast_cold, stage 2 expands slightly while "
+            "stage 1 compresses, so little net third-order term is left and the model's IIP3 is high "
+            "there, while the transistors still compress near -23 dBm as their output stage clips. "
+            "doc/iip3.rst gives the records and the schematic's own two-tone IIP3 at typical, and "
+            "doc/model.rst the model's form and agreement.")
 
     rst += heading("Runs")
     made = {1: f"every row, with lica_core as the {whole.source} and the p1db bench on the schematic",
@@ -958,7 +966,8 @@ def integration(runs, iref_pin, sref, corners):
         "macro's order (rfin, rfout, en, iref, vdd, vss), so it drops into the chip's netlist in place of "
         "the transistor-level macro. It needs the compiled model build/model/lica.osdi, loaded with an "
         "``osdi`` line in .spiceinit, and one model card for each corner, which ``make model-cards`` "
-        "writes under build/model/.")
+        "writes under build/model/. IREF must be fed about 200 uA, as the macro needs, and EN must "
+        "swing to VDD. doc/model.rst describes the model and its limits.")
     return rst
 
 

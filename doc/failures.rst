@@ -213,3 +213,14 @@ Fit overflow at fast_cold
   search now keeps each parameter within a factor of 1000 of its start and
   steers away from a point that overflows; it still fails where the answer is
   not finite.
+
+Bias fit stopped where it started
+  With the bias states integrated by an adaptive solver, the states moved in
+  small jumps as the parameters changed, the search stopped after about ten
+  evaluations next to its starting point, and the model woke in 164 ns against
+  196 ns at slow_hot (``make envelope`` after a whole run). The states are now
+  integrated by backward Euler on the trace's own time points, which is smooth
+  in the parameters, and the resistors are kept between 1 and 10 kohm, since
+  the trace cannot tell g3's charge from vb's and the search otherwise drove
+  c_g3 to zero and RG2 to gigaohms. The model now wakes within 9 ns of the
+  transistors at every corner.

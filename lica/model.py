@@ -18,7 +18,6 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.constants import k as BOLTZMANN
-from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares, nnls
 
 from lica import sparam
@@ -377,18 +376,43 @@ def bias_states(p, time, reference, start, iref0, vb0, vt1, vs1):
 
     c_vb dvb/dt = reference - mirror(vb) - (vb - g1) / rg1 - (vb - g3) / rg2
     c_g1 dg1/dt = (vb - g1) / rg1, c_g3 dg3/dt = (vb - g3) / rg2
-    """
-    def derivative(now, state):
-        vb, g1, g3 = state
-        into = np.interp(now, time, reference) - iref0 * current_law(vb, vt1, vs1, vb0)
-        to1, to3 = (vb - g1) / p["rg1"], (vb - g3) / p["rg2"]
-        return [(into - to1 - to3) / p["c_vb"], to1 / p["c_g1"], to3 / p["c_g3"]]
 
-    solution = solve_ivp(derivative, (time[0], time[-1]), start, method="LSODA", t_eval=time,
-                         rtol=1e-6, atol=1e-7, max_step=2e-9)
-    if not solution.success or solution.y.shape[1] != time.size:
-        raise MeasurementError(f"enable fit: the bias states did not integrate ({solution.message})")
-    return solution.y
+    Integrated by backward Euler on the trace's own time points, which keeps the
+    states smooth in the parameters for the fit; vb alone is stiff, with a time
+    constant of c_vb over the mirror's conductance, near 1 ns.
+    """
+    time = np.asarray(time, dtype=float)
+    states = np.empty((3, time.size))
+    vb, g1, g3 = (float(value) for value in start)
+    states[:, 0] = vb, g1, g3
+    for n in range(1, time.size):
+        h = time[n] - time[n - 1]
+        a1 = h / (p["rg1"] * p["c_g1"])
+        a3 = h / (p["rg2"] * p["c_g3"])
+
+        # g1 and g3 follow the new vb linearly; Newton on vb alone
+        def balance(v):
+            g1_new = (g1 + a1 * v) / (1 + a1)
+            g3_new = (g3 + a3 * v) / (1 + a3)
+            mirror = iref0 * current_law(v, vt1, vs1, vb0)
+            return (p["c_vb"] * (v - vb) / h - reference[n] + mirror
+                    + (v - g1_new) / p["rg1"] + (v - g3_new) / p["rg2"])
+
+        v = vb
+        for _ in range(50):
+            f = balance(v)
+            slope = (balance(v + 1e-6) - f) / 1e-6
+            step = f / slope
+            v -= step
+            if abs(step) < 1e-9:
+                break
+        else:
+            raise MeasurementError(f"enable fit: the bias states did not converge at {time[n]:.6g} s")
+        vb = v
+        g1 = (g1 + a1 * vb) / (1 + a1)
+        g3 = (g3 + a3 * vb) / (1 + a3)
+        states[:, n] = vb, g1, g3
+    return states
 
 
 def fit_enable(trace, vdd, enable_falls, window=50e-9):
@@ -433,9 +457,13 @@ def fit_enable(trace, vdd, enable_falls, window=50e-9):
         states = bias_states(p, t, reference, traced[:, 0], final["reference"], final["vb"], vt1, vs1)
         return (states - traced).ravel()
 
+    # The resistors are kept near the drawn ones, since a charge that the trace cannot tell
+    # apart would otherwise move a capacitance to zero and its resistor to gigaohms.
     start = np.log([1e-12, 3e3, 12e-12, 4e3, 3e-12])
+    low = np.log([0.1e-12, 1e3, 1e-12, 1e3, 0.3e-12])
+    high = np.log([20e-12, 10e3, 100e-12, 10e3, 30e-12])
     try:
-        result = least_squares(residual, start, x_scale="jac", max_nfev=400)
+        result = least_squares(residual, start, bounds=(low, high), x_scale="jac", max_nfev=400)
     except (ValueError, FloatingPointError) as error:
         raise MeasurementError(f"enable fit: {error}") from None
     if not np.all(np.isfinite(result.x)):
