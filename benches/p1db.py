@@ -15,10 +15,15 @@ from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_table  # noqa: E402
 
 FREQUENCY = 4e9
-POWERS_DBM = np.arange(-36.0, -9.0, 2.0)
+# The first three steps set the small-signal gain, so they sit 15 dB or more under P1dB,
+# where the gain has not yet moved; at -36 dBm the output already loses 0.3 dB at slow.
+SMALL_SIGNAL_DBM = [-56.0, -53.0, -50.0]
+POWERS_DBM = np.concatenate([SMALL_SIGNAL_DBM, np.arange(-40.0, -9.0, 2.0)])
+SMALL_SIGNAL_MARGIN_DB = 15.0
 STOP = 40e-9
 STEP = 4e-12
 PERIODS = 40
+DRIFT_DB = 0.02
 
 DECK = """* LICA p1db at {pin:g} dBm
 .include {header}
@@ -64,14 +69,17 @@ def output_dbm(folder, pin_dbm):
     if done.returncode != 0 or "Error" in text or "Timestep too small" in text:
         raise MeasurementError(f"ngspice failed at {pin_dbm:g} dBm; see {log}")
     _, data = read_table(table, min_rows=100, expect=["time", "v(p2)"])
-    return compression.fundamental_dbm(data["time"], data["v(p2)"], FREQUENCY, PERIODS)
+    return compression.fundamental_dbm(data["time"], data["v(p2)"], FREQUENCY, PERIODS, drift_db=DRIFT_DB)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         pout = [output_dbm(folder, pin) for pin in POWERS_DBM]
-        p1db = compression.p1db(POWERS_DBM, pout)
+        p1db = compression.p1db(POWERS_DBM, pout, small_signal_points=len(SMALL_SIGNAL_DBM))
+        if SMALL_SIGNAL_DBM[-1] > p1db - SMALL_SIGNAL_MARGIN_DB:
+            raise MeasurementError(f"the small-signal steps reach {SMALL_SIGNAL_DBM[-1]:g} dBm, less than "
+                                   f"{SMALL_SIGNAL_MARGIN_DB:g} dB under the P1dB of {p1db:.3g} dBm")
     except MeasurementError as error:
         print(f"p1db: {error}", file=sys.stderr)
         return 1

@@ -450,7 +450,7 @@ def compression_curve(run):
 
     # the tables must give back the figure that the bench printed
     printed = figure(folder, "p1db_in_dbm")
-    again = compression.p1db(pin, pout)
+    again = compression.p1db(pin, pout, small_signal_points=len(p1db_bench.SMALL_SIGNAL_DBM))
     if abs(again - printed) > 0.01:
         raise DatasheetError(f"{shown(folder)}: tables give an input P1dB of {again:.3f} dBm, "
                              f"the bench printed {printed:.3f} dBm")

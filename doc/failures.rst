@@ -224,3 +224,14 @@ Bias fit stopped where it started
   the trace cannot tell g3's charge from vb's and the search otherwise drove
   c_g3 to zero and RG2 to gigaohms. The model now wakes within 9 ns of the
   transistors at every corner.
+
+P1dB read against a compressed gain
+  The p1db bench stepped from -36 dBm and took its small-signal gain from the
+  first three steps, where the output already lost 0.35 to 0.7 dB at slow
+  (20 ns steps of the model bench at -50 to -29 dBm, schematic, 2026-12-24).
+  It read -28.86 dBm where the gain had fallen 1 dB under a level that was
+  itself compressed. The bench now takes the small-signal gain from -56, -53
+  and -50 dBm, refuses a P1dB that lies less than 15 dB above them, and
+  refuses a step whose last two windows of 40 periods differ by more than
+  0.02 dB. It reads -30.69 dBm at slow (``signoff sim signoff/lica.toml p1db
+  --corner slow``, 2026-12-24).

@@ -64,3 +64,14 @@ def test_never_compressed_fails():
     pin = np.arange(-30.0, -10.0)
     with pytest.raises(MeasurementError, match="never 1 dB"):
         compression.p1db(pin, pin + 20 - 0.01 * (pin + 30))
+
+
+def test_settling_tone_is_refused():
+    freq = 4e9
+    time = np.arange(0, 40e-9, 4e-12)
+    rising = 0.1 * (1 - np.exp(-time / 10e-9)) * np.sin(2 * np.pi * freq * time)
+    with pytest.raises(MeasurementError, match="not settled"):
+        compression.fundamental_dbm(time, rising, freq, 40, drift_db=0.02)
+    steady = 0.1 * np.sin(2 * np.pi * freq * time)
+    assert compression.fundamental_dbm(time, steady, freq, 40, drift_db=0.02) == pytest.approx(
+        10 * np.log10(0.1 ** 2 / 100 / 1e-3), abs=0.01)
