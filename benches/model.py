@@ -87,22 +87,6 @@ wrdata enable.txt v(en) v(iref) v(xdut.xcore.vb) v(xdut.xcore.xinput_g1) v(xdut.
 ENABLE_COLUMNS = ["time", "v(en)", "v(iref)", "v(xdut.xcore.vb)", "v(xdut.xcore.xinput_g1)",
                   "v(xdut.xcore.xoutput_g3)", "i(vsupply)", "i(viref)", "i(l.xdut.xl3.l1)", "i(l.xdut.xl5.l1)"]
 
-STEP = """ven en_in 0 {{vdd}}
-vport1 src1 0 sin(0 {emf:.6e} {freq:g})
-vport2 src2 0 0
-
-.save v(p2) v(xdut.d1) v(xdut.d3)
-.tran {step:g} {stop:g} 0 {step:g}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {table} v(xdut.d1) v(xdut.d3) v(p2)
-.endc
-.end
-"""
-
 def extracted_core(netlist):
     text = Path(netlist).read_text(errors="replace")
     if "extracted by Magic" not in text:
@@ -145,8 +129,8 @@ def step_amplitudes(run, pin_dbm):
     name = f"step_{pin_dbm:+05.1f}"
     dut = decks.schematic_dut()
     run.simulate(name, f"{pin_dbm:g} dBm at 4 GHz on the schematic", dut,
-                 STEP.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
-                             table=f"{name}.txt"))
+                 decks.SINGLE_TONE.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
+                                          nodes="v(xdut.d1) v(xdut.d3) v(p2)", table=f"{name}.txt"))
     _, data = read_table(run.folder / f"{name}.txt", min_rows=100,
                          expect=["time", "v(xdut.d1)", "v(xdut.d3)", "v(p2)"])
     time = data["time"]

@@ -18,6 +18,22 @@ HEAD = """* LICA {title}
 .include {root}/spice/lica_coil.spice
 """
 
+SINGLE_TONE = """ven en_in 0 {{vdd}}
+vport1 src1 0 sin(0 {emf:.6e} {freq:g})
+vport2 src2 0 0
+
+.save {nodes}
+.tran {step:g} {stop:g} 0 {step:g}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {nodes}
+.endc
+.end
+"""
+
 TWO_TONE = """ven en_in 0 {{vdd}}
 vport1 src1 tone2 sin(0 {emf:.6e} {low:.10g})
 vtone2 tone2 0 sin(0 {emf:.6e} {high:.10g})
