@@ -22,7 +22,7 @@ from lica.errors import MeasurementError  # noqa: E402
 CORNERS = ["typ", "slow", "slow_hot", "fast", "fast_cold"]
 CENTRES_GHZ = [3.1, 3.2, 3.4, 3.6, 3.8, 4.0, 4.2, 4.4, 4.6, 4.8, 4.9]
 SPACING = 20e6
-BELOW_P1DB = [20.0, 12.0]
+BELOW_SCALE = [20.0, 12.0]
 SETTLE = 20e-9
 WINDOW = 100e-9
 MODEL_STEP = 2.5e-12
@@ -47,10 +47,10 @@ def card_parameters(card):
 
 
 def model_pins(parameters, centre):
-    """Per-tone powers under the model's own P1dB at the centre."""
+    """Per-tone powers under the P1dB of a compressing cubic as large as the model's, at the centre."""
     response = model.forward(parameters, np.array([centre]))
-    p1db = model.input_p1db_dbm(parameters["k3"], response["z_d3"][0], response["d3"][0])
-    return [p1db - below for below in BELOW_P1DB]
+    scale = model.cubic_scale_dbm(parameters["k3"], response["z_d3"][0], response["d3"][0])
+    return [scale - below for below in BELOW_SCALE]
 
 
 def fresh_cards():

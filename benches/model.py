@@ -18,7 +18,7 @@ from lica.tone import amplitudes, curve, require_resolution  # noqa: E402
 FREQUENCY = 4e9
 AC_GRID = "lin 281 2e9 9e9"
 NOISE_GRID = "lin 109 2.8e9 5.5e9"
-STEPS_DBM = [-50.0, -46.0, -42.0, -38.0]
+STEPS_DBM = [-40.0, -36.0, -32.0, -28.0]
 STEP_STOP = 20e-9
 STEP_TIME = 4e-12
 STEP_WINDOW = 5e-9
@@ -28,7 +28,7 @@ STEP_DRIFT_DB = 0.01
 TOP_STEP_COMPRESSION_DB = 0.3
 ENABLE_FALLS = 700e-9
 TWO_TONE_SPACING = 20e6
-TWO_TONE_BELOW_P1DB = [20.0, 12.0]
+TWO_TONE_BELOW_SCALE = [20.0, 12.0]
 TWO_TONE_SETTLE = 20e-9
 TWO_TONE_WINDOW = 100e-9
 TWO_TONE_STEP = 2.5e-12
@@ -239,12 +239,14 @@ def main():
         linear["k3"] = k3
         gain_d3 = model.forward(linear, np.array([FREQUENCY]))["d3"][0]
         p1db = model.input_p1db_dbm(k3, z_d3, gain_d3)
+        scale = model.cubic_scale_dbm(k3, z_d3, gain_d3)
         linear.update(bias)
         card = folder / f"lica_{corner}.mod"
         write_card(card, corner, linear)
         dut = decks.model_dut(card)
 
-        # the compiled model in the same fixture; its two tones sit under its own P1dB
+        # the compiled model in the same fixture; its two tones sit under the P1dB of a
+        # compressing cubic as large as its own, which is its P1dB where the cubic compresses
         run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes="", prefix="model_sparam"))
         network = sparam.network_from_runs(folder / "model_sparam.txt", folder / "model_sparam2.txt")
         if not np.allclose(network.f, data.freq, rtol=1e-9, atol=0):
@@ -256,7 +258,7 @@ def main():
                                    f"{CONSISTENCY_DB:g} dB, so model/lica.va and lica/model.py disagree")
         nf_model_freq, nf_model = noise_figure(run, "model_noise", dut)
         woken = model_wakeup(run, dut, vdd)
-        pins = [p1db - below for below in TWO_TONE_BELOW_P1DB]
+        pins = [scale - below for below in TWO_TONE_BELOW_SCALE]
         iip3 = model_two_tone(run, dut, FREQUENCY, pins, "model_two_tone")
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -275,10 +277,14 @@ def main():
         "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
         "wake_ns": woken["wake_ns"],
         "gain_db": woken["gain_db"],
-        "p1db_cubic_dbm": p1db,
         "iip3_4g_dbm": iip3["iip3_dbm"],
+        "k3": k3,
         **compression,
     }
+    if np.isfinite(p1db):
+        figures["p1db_cubic_dbm"] = p1db
+    else:
+        print(f"model: the stepped tone expands at d3 (k3 = {k3:.3g}), so the model has no P1dB", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -287,9 +287,11 @@ def compression_factor(k3, z_d3, amplitude):
 def fit_cubic(z_d3, amplitudes, compressions):
     """k3 from d3 amplitudes and the gain left at each (linear, 1 is none).
 
-    Each step gives |1 + 0.75 k3 z A^2| = 1 / c, a quadratic in k3 whose
-    positive root is taken; the steps are averaged with weights A^4, since the
-    smallest steps carry the least compression and the most relative error.
+    Each step gives |1 + 0.75 k3 z A^2| = 1 / c, a quadratic in k3 whose root
+    nearest zero is taken: positive where the gain falls (c < 1), negative where
+    it rises (c > 1), and the vertex where a rise is more than a cubic can give.
+    The steps are averaged with weights A^4, since the smallest steps carry the
+    least compression and the most relative error.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     compressions = np.asarray(compressions, dtype=float)
@@ -307,13 +309,16 @@ def fit_cubic(z_d3, amplitudes, compressions):
         a0 = 1 - compression ** -2
         disc = a1 * a1 - 4 * a2 * a0
         root = (-a1 + np.sqrt(max(disc, 0.0))) / (2 * a2)
-        roots.append(max(root, 0.0) / (0.75 * amplitude ** 2))
+        roots.append(root / (0.75 * amplitude ** 2))
     weights = amplitudes ** 4
     return float(np.sum(weights * np.array(roots)) / np.sum(weights))
 
 
 def input_p1db_dbm(k3, z_d3, gain_d3):
-    """Available input power at which the fundamental at d3 is 1 dB down, for gain_d3 per EMF."""
+    """Available input power at which the fundamental at d3 is 1 dB down, for gain_d3 per EMF.
+
+    A cubic that expands (k3 <= 0) never compresses, so its P1dB is infinite.
+    """
     if k3 <= 0:
         return float("inf")
     ratio = 10 ** (-1 / 20)
@@ -324,6 +329,16 @@ def input_p1db_dbm(k3, z_d3, gain_d3):
     amplitude = np.sqrt(a / (0.75 * k3))
     emf = amplitude / ratio / abs(gain_d3)
     return float(10 * np.log10(emf ** 2 / (8 * R0) / 1e-3))
+
+
+def cubic_scale_dbm(k3, z_d3, gain_d3):
+    """P1dB of a compressing cubic as large as k3: the power scale under which two tones are set.
+
+    It is finite whether the fitted cubic compresses or expands; a cubic of zero fails.
+    """
+    if not np.isfinite(k3) or k3 == 0:
+        raise MeasurementError(f"cubic term is {k3!r}, so no third-order figure can be placed")
+    return input_p1db_dbm(abs(k3), z_d3, gain_d3)
 
 
 # enable and bias

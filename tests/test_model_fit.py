@@ -150,6 +150,26 @@ def test_cubic_fit_recovers_k3():
     assert fitted == pytest.approx(k3, rel=1e-3)
 
 
+def test_cubic_fit_recovers_an_expanding_k3():
+    z_d3 = 60 - 25j
+    k3 = -0.02
+    linear = np.array([0.05, 0.1, 0.2])
+    amplitude = linear.copy()
+    for _ in range(200):
+        amplitude = linear * model.compression_factor(k3, z_d3, amplitude)
+    fitted = model.fit_cubic(z_d3, amplitude, amplitude / linear)
+    assert fitted == pytest.approx(k3, rel=1e-3)
+
+
+def test_cubic_scale_is_finite_for_either_sign_and_fails_at_zero():
+    up = model.cubic_scale_dbm(0.02, 100 + 0j, 10.0)
+    assert up == pytest.approx(model.input_p1db_dbm(0.02, 100 + 0j, 10.0))
+    assert model.cubic_scale_dbm(-0.02, 100 + 0j, 10.0) == pytest.approx(up)
+    assert model.input_p1db_dbm(-0.02, 100 + 0j, 10.0) == float("inf")
+    with pytest.raises(MeasurementError):
+        model.cubic_scale_dbm(0.0, 100 + 0j, 10.0)
+
+
 def test_cubic_fit_refuses_bad_steps():
     with pytest.raises(MeasurementError):
         model.fit_cubic(50 + 0j, [0.1], [0.99])
