@@ -55,8 +55,8 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
   parameter real lo_p = 1.4e-9 from (0:inf);      // H
   parameter real co_p = 0.7e-12 from (0:inf);     // F
 
-  // compression: cubic current k3 * v(d3)^3 out of the d3 node
-  parameter real k3 = 0 from [0:inf);             // A/V^3
+  // compression: cubic current k3 * v(d3)^3 out of the d3 node; k3 > 0 compresses, k3 < 0 expands
+  parameter real k3 = 0 from (-inf:inf);             // A/V^3
 
   // white noise: a voltage in series with RFIN, a current at the gate and a voltage at d1
   parameter real sv_in = 0 from [0:inf);          // V^2/Hz
