@@ -3,8 +3,8 @@
 # Device sizes: w is per finger, a MIM is its square side (split into units above 75 x 75 um)
 set size(M1)   {w 2.7 l 0.13 nf 99}
 set size(M2)   {w 2.7 l 0.13 nf 99}
-set size(M3)   {w 2.7 l 0.13 nf 34}
-set size(M4)   {w 2.7 l 0.13 nf 34}
+set size(M3)   {w 2.7 l 0.13 nf 40}
+set size(M4)   {w 2.7 l 0.13 nf 80}
 set size(M0)   {w 2.7 l 0.13 nf 2}
 set size(M0C)  {w 2.7 l 0.13 nf 2}
 set size(SG1)  {w 1 l 0.13 nf 1}
@@ -21,7 +21,7 @@ set size(SVB)  {w 1 l 0.13 nf 1}
 set size(C1)   {side 113.5}
 set size(C2)   {side 90.6}
 set size(C3)   {side 15.8}
-set size(CC)   {side 50.2}
+set size(CC)   {side 16.1}
 set size(C5)   {side 21.4}
 set size(C6)   {side 12.45}
 set size(CVB)  {side 30}
@@ -33,8 +33,8 @@ set size(CD4)  {side 60}
 set size(CD5)  {side 60}
 set size(RG1)  {w 0.5 l 5}
 set size(RG2)  {w 0.5 l 8}
-set size(RQ)   {w 2 l 4}
-set size(RQ2)  {w 2 l 1.06}
+set size(RQ)   {w 2 l 1.3}
+set size(RQ2)  {w 2 l 3.72}
 set size(RD)   {w 10 l 4}
 
 # Layout constants in um
@@ -385,7 +385,9 @@ proc cascode {lower upper x} {
     set nf [dict get $bottom nf]
     strips $bottom 1 m1 [expr {$y_s1 + 0.1}]
     strips $bottom 0 m2 [expr {$y_x1 + 0.1}]
-    rect m2 [expr {[finger $bottom 0] - 0.1}] $y_x1 [expr {[finger $bottom $nf] + 0.1}] [expr {$y_x1 + $bar_h}]
+    # the upper device may have more fingers than the lower one, so the bar spans both
+    set x_end [expr {max([finger $bottom $nf], [finger $top [dict get $top nf]])}]
+    rect m2 [expr {[finger $bottom 0] - 0.1}] $y_x1 [expr {$x_end + 0.1}] [expr {$y_x1 + $bar_h}]
     strips $top 1 m2 [expr {$y_x1 + $bar_h - 0.1}]
     strips $top 0 m1 [expr {$y_d1 + $near_h - 0.1}]
     return [list $bottom $top]
@@ -558,7 +560,8 @@ if {[catch {
     set nf3 [dict get $m3 nf]
     set g3_gate [gate_strap $m3]
     set vc_gate2 [gate_strap $m4]
-    set x_m3_end [dict get $m3 x2]
+    set nf4 [dict get $m4 nf]
+    set x_m3_end [expr {max([dict get $m3 x2], [dict get $m4 x2])}]
 
     # M3 source bus to vss: strapped bus, a column on the left up to the ties
     rect m1 $x_vss2 $y_s1 [expr {[finger $m3 $nf3] + 0.13}] [expr {$y_s1 + $near_h}]
@@ -577,7 +580,7 @@ if {[catch {
     rect m6 [expr {$cc_x2 - 2.0}] [lindex $g3_drop 1] $x_g3_2 [lindex $g3_drop 3]
 
     # d3: drain bus out to the right, Metal5 to C5 and to its pad
-    lassign [drain_bus $m4 $nf3] x_d3_1 x_d3_2
+    lassign [drain_bus $m4 $nf4] x_d3_1 x_d3_2
 
     # Output match: C5 (bottom d3, top mx), C6 (bottom vss, top rfout)
     set x_c5 [expr {$x_d3_2 + 4.0}]

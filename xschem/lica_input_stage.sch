@@ -19,7 +19,7 @@ C {iopin.sym} -400 -30 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=113.5e-6 l=113.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=t1}
-T {tank C1, 19.5 pF: with L1 of 0.33 nH it resonates near 2.0 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
+T {tank C1, 19.5 pF: with L1 of 0.53 nH it resonates near 1.6 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=90.6e-6 l=90.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=g1}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
 T {g1 pull-down in power-down; small, its drain adds little to Ct} 640 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ w=2e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l21 lab=d1}
 C {lab_pin.sym} 600 430 0 0 {name=l22 lab=vdd}
-T {Rq, 550 ohm de-Q across L4, so that stage 1 spans the band; lower costs NF} 620 390 0 0 0.2 0.2 {}
+T {Rq, 200 ohm de-Q across L4: flattens stage 1 and keeps its 4 GHz gain low for P1dB; lower costs NF} 620 390 0 0 0.2 0.2 {}
 
 T {Wire loads until the core is drawn; each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}

@@ -15,29 +15,29 @@ C {iopin.sym} -400 -120 0 0 {name=p7 lab=enb}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
 
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=50.2e-6 l=50.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=16.1e-6 l=16.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=g3}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=d1}
-T {Cc, 3.8 pF coupling: over 20 times Cgs3, so little of d1's swing is lost} 20 -10 0 0 0.2 0.2 {}
+T {Cc, 0.39 pF coupling: with Cgs3 it passes d1 to g3 3.5 dB down, so M3 sees less swing at 4 GHz (P1dB)} 20 -10 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.13u w=91.8u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.13u w=108u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l3 lab=x3}
 C {lab_pin.sym} -20 200 0 0 {name=l4 lab=g3}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l6 lab=vss}
-T {M3, 3.3 mA: 34 fingers of M0's 2.7 um unit, so 17 times IREF; the rest of 15 mW after M1} 40 190 0 0 0.2 0.2 {}
+T {M3, 3.8 mA: 40 fingers of M0's 2.7 um unit, so 20 times IREF; the rest of 16 mW after M1} 40 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=0.13u w=91.8u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=0.13u w=216u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l7 lab=d3}
 C {lab_pin.sym} -20 400 0 0 {name=l8 lab=vc}
 C {lab_pin.sym} 20 430 0 0 {name=l9 lab=x3}
 C {lab_pin.sym} 20 400 0 0 {name=l10 lab=vss}
-T {M4 cascode, same as M3 so that M0c's replica holds for both stages} 40 390 0 0 0.2 0.2 {}
+T {M4 cascode, twice M3's fingers: its lower Vgs lifts x3, the headroom that limits P1dB at slow} 40 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RG2 w=0.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} 600 30 0 0 {name=l12 lab=g3}
-T {RG2, 4.3 kohm: well above the 50 ohm level of d1, settles with Cc in about 10 ns} 620 -10 0 0 0.2 0.2 {}
+T {RG2, 4.3 kohm: well above the 50 ohm level of d1, settles with Cc in a few ns} 620 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=SG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l13 lab=g3}
@@ -46,10 +46,10 @@ C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {g3 pull-down in power-down} 640 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=1.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=3.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l17 lab=d3}
 C {lab_pin.sym} 600 430 0 0 {name=l18 lab=vdd}
-T {Rq2, 175 ohm: sets the output resistance that the match brings to 50 ohm, so S22 and B1 hold} 620 390 0 0 0.2 0.2 {}
+T {Rq2, 515 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.4e-6 l=21.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=mx}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1200 230 0 0 {name=l22 lab=vss}
 T {C6, 0.24 pF shunt after L7: second, low-pass section, trims S22 at 5 GHz} 1220 190 0 0 0.2 0.2 {}
 
 T {Wire loads until the core is drawn; each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=38f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 570 0 0 {name=l23 lab=d1}
 C {lab_pin.sym} 600 630 0 0 {name=l24 lab=vss}
 T {d1: 20 fF of wire and Cc's bottom plate} 620 590 0 0 0.2 0.2 {}
