@@ -9,9 +9,11 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists venv layout rules test signoff check crossings clean
+CORNERS := typ slow slow_hot fast fast_cold
 
-all: netlists venv layout
+.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners datasheet clean
+
+all: netlists venv layout model
 
 netlists: $(NETLISTS)
 
@@ -46,6 +48,23 @@ build/gds/lica_core.gds: layout/lica_core.tcl
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/lica_core.gds lica_core
 
+# the Verilog-A model, loaded by every simulation of signoff/lica.toml
+model: build/model/lica.osdi
+
+build/model/lica.osdi: model/lica.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
+# each corner's card from the last whole run, for simulations of one's own
+model-cards: model
+	@for corner in $(CORNERS); do \
+	  card=build/signoff/lica/spec/model/$$corner/lica_$$corner.mod; \
+	  test -s $$card || { echo "model-cards: $$card is missing; run make signoff first" >&2; exit 1; }; \
+	  cp $$card build/model/; \
+	done
+	@ls build/model/*.mod
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -56,14 +75,45 @@ $(VENV)/.done: requirements.txt
 test: venv netlists
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv netlists layout
+signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 check: test rules signoff
 
+# Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
+# from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)
+iip3: venv netlists layout model
+	$(VENV)/bin/python benches/iip3.py
+
+# Run by hand after a whole run, never in CI: the model's wake-up envelope against the
+# transistors' at every corner, into doc/model.rst
+envelope: venv
+	$(VENV)/bin/python benches/envelope.py
+
 # Run by hand, never in CI: the corners that the locked ones leave out
 crossings: venv netlists
 	$(VENV)/bin/python benches/crossings.py
+
+# Touchstone files of the last whole run, one for each locked corner; mismatch samples are left out
+touchstone:
+	@for corner in $(CORNERS); do \
+	  test -s build/signoff/lica/spec/sparam/$$corner/sparam.s2p || \
+	    { echo "touchstone: build/signoff/lica/spec/sparam/$$corner/sparam.s2p is missing; run signoff run signoff/lica.toml" >&2; exit 1; }; \
+	done
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	for corner in $(CORNERS); do cp build/signoff/lica/spec/sparam/$$corner/sparam.s2p build/touchstone/lica_$$corner.s2p || exit 1; done
+
+# The whole run judges supply power at typ and power-down at fast only, so the
+# datasheet takes both, and the IREF pin, from this run at every corner. signoff
+# sim exits 1 here because it holds power to its typ limit at every corner, so
+# its status is ignored, and the datasheet fails on any figure that is missing.
+supply-corners: venv netlists layout
+	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/supply_corners -j 1
+
+# Run by hand after a whole run, never in CI. DATASHEET_FLAGS=--without-model
+# leaves out the model's rows and plots, and that datasheet is not committed.
+datasheet: venv supply-corners
+	$(VENV)/bin/python doc/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

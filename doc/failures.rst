@@ -134,3 +134,104 @@ Odd via cuts on Rd
 Load resistors left open
   A stack 0.29 um tall on the Rq and Rq2 terminals got no via cuts, so d1 and
   d3 lost their load resistors (LVS). The stacks are now 0.89 um tall.
+
+Supply figures at two corners only
+  A whole run simulates a bench only at the corners of the rows that read it,
+  so the supply bench ran at typ and fast alone (``signoff run
+  signoff/lica.toml``, 2026-12-24). The datasheet then had no greatest supply
+  power and no IREF pin voltage at slow. ``make supply-corners`` now runs the
+  supply bench at all five corners with ``signoff sim`` into
+  build/signoff/supply_corners, and the datasheet takes the missing corners
+  from there. It refuses a run on another lica_core netlist and one that
+  disagrees with the whole run at typ or fast.
+
+Supply corners run exits 1
+  With ``--corner``, ``signoff sim`` holds the power row to its limit at every
+  corner, and 17.3 mW at fast is above the 16 mW that the specification sets
+  at typical only, so the command exits 1 although every run finished
+  (``make supply-corners``, 2026-12-24). The make target ignores that status,
+  and the datasheet fails on any figure that a run did not print.
+
+No core size in the sign-off report
+  The report of ``signoff run signoff/lica_core.toml`` (2026-12-24) holds
+  lica_core's area but not its width and height. The datasheet reads both from
+  the GDS with the kit's Python, after checking the file's hash against the
+  one that each run recorded, and holds their product to the reported area.
+
+p1db on the bare netlists
+  benches/p1db.py took lica_core's schematic files from signoff/lica.toml, which
+  names the bare LVS netlists under build/xschem/lvs/, so the row that stays on
+  the schematic ran without its wire loads and read -27.66 dBm at slow. The
+  bench now builds its netlist from the loaded leaves (lica/schematic.py) and
+  fails on a leaf with no cparasitic instance. With the wire loads it read
+  -28.86 dBm (``signoff sim signoff/lica.toml p1db --corner slow``,
+  2026-12-24).
+
+Model stalled at the enable edge
+  The first model read EN through a logistic 20 mV wide. At the kit buffer's
+  edge every pull-down and the reference switch changed within a few
+  picoseconds, and the wake-up run of the model stopped with "Timestep too
+  small" at 20.1 ns (model bench, typ). EN is now read as a smoothstep from a
+  quarter to three quarters of VDD.
+
+Model gain 6.9 dB low
+  A logistic enable 100 mV wide left 0.25% of each pull-down conducting when
+  enabled. The 15 uA that it drew from g1, g3 and vb lowered vb by 60 mV, the
+  stage currents to 6.9 mA in all, and S21 by 6.9 dB, which the bench's check
+  of the compiled model against the fitted equations caught. The smoothstep
+  reaches exactly 1 above three quarters of VDD, so the pull-downs are off.
+
+Forward match left free
+  Fitted to S21 and the d3 transfer alone, the forward match took a 150 MHz pole
+  and a 1.2 S transconductance with a shorted L7 (model bench, typ): the same
+  responses at the fitted points, but no physical network behind them. S22 now
+  takes part in the forward fit, which holds the forward match to the network
+  that d3 really drives, and the output one-port at RFOUT is fitted to S22
+  alone.
+
+Model woke 45 ns early
+  With each stage's gain following gm of its current law and the bias time
+  constants taken from a regression of (vb - g1) on dg1/dt, the model woke in
+  128.5 ns against 173 ns for the transistors at typ. The regression was
+  pulled by the first nanoseconds, where the IREF pin dumps its charge on vb,
+  and gave 22 ns for g1 where the tail shows about 36 ns. The transistors'
+  envelope follows the square root of the product of the stage currents within
+  0.05 dB from 80 ns on, so the gain now follows that, and the bias states are
+  fitted by integrating them against the traced vb, g1 and g3. The model now
+  wakes in 160 ns at typ.
+
+Model noise figure 0.27 dB low at 4 GHz
+  A white input voltage and a white voltage at d1 read 1.87 dB at 4 GHz against
+  2.14 dB for the transistors at typ, because the transistors' noise figure
+  rises above 4.5 GHz while the gain at d1 is still high. A white current at
+  the gate, as the drain noise of M1 appears there, now joins them, and the
+  model reads 2.03 dB.
+
+Fit overflow at fast_cold
+  The forward fit at fast_cold stepped to a point where the response
+  overflowed, and the bench failed with "response is zero or not finite". The
+  search now keeps each parameter within a factor of 1000 of its start and
+  steers away from a point that overflows; it still fails where the answer is
+  not finite.
+
+Bias fit stopped where it started
+  With the bias states integrated by an adaptive solver, the states moved in
+  small jumps as the parameters changed, the search stopped after about ten
+  evaluations next to its starting point, and the model woke in 164 ns against
+  196 ns at slow_hot (``make envelope`` after a whole run). The states are now
+  integrated by backward Euler on the trace's own time points, which is smooth
+  in the parameters, and the resistors are kept between 1 and 10 kohm, since
+  the trace cannot tell g3's charge from vb's and the search otherwise drove
+  c_g3 to zero and RG2 to gigaohms. The model now wakes within 9 ns of the
+  transistors at every corner.
+
+P1dB read against a compressed gain
+  The p1db bench stepped from -36 dBm and took its small-signal gain from the
+  first three steps, where the output already lost 0.35 to 0.7 dB at slow
+  (20 ns steps of the model bench at -50 to -29 dBm, schematic, 2026-12-24).
+  It read -28.86 dBm where the gain had fallen 1 dB under a level that was
+  itself compressed. The bench now takes the small-signal gain from -56, -53
+  and -50 dBm, refuses a P1dB that lies less than 15 dB above them, and
+  refuses a step whose last two windows of 40 periods differ by more than
+  0.02 dB. It reads -30.69 dBm at slow (``signoff sim signoff/lica.toml p1db
+  --corner slow``, 2026-12-24).
