@@ -170,13 +170,13 @@ of the model step by a reviewer who had no part in it.
    * - M2
      - The model row could not fail. A fit that reads the same .ac at 4 GHz
        that the row compares reads near 0 dB whatever the transistors do, and a
-       half-side C1 would be followed by a free-form fit.
+       mis-sized C1 would be followed by a free-form fit.
      - high
      - The model's form is fixed and its input match holds no tank. Every
        linear parameter is fitted outside 3.7 to 4.3 GHz, the fit fails only on
-       a numerical error, and C1 at half its side is planted in the schematic
-       and the layout together.
-     - fault c1_half_side on spec:model_s21; tests/test_model_fit.py (notch,
+       a numerical error, and a C1 that tunes the tank into the band is
+       planted in the schematic and the layout together.
+     - fault c1_tuned_in_band on spec:model_s21; tests/test_model_fit.py (notch,
        excluded band); clean error at five corners
    * - M3
      - IIP3 away from 4 GHz was free. S21 fixes only the product of the gains

@@ -50,11 +50,14 @@ output match              series ro_s, lo_s, co_s and a parallel ro_p, lo_p, co_
 The voltage on the internal 50 ohm is what RFOUT shows into 50 ohm. A copy of
 the output one-port, driven by that voltage, sets a Norton current at RFOUT, so
 a 50 ohm load sees exactly the forward voltage while any load sees the fitted
-output match. The input match has no tank: L1 and C1 resonate near 2 GHz, below
-the band, and in the band their reactance is folded into l_in and c_in.
+output match. The input match has no tank: L1 and C1 resonate near 1.6 GHz,
+below the band, and in the band their reactance is folded into l_in and c_in.
 
 The cubic is a current k3 v(d3)^3 out of the d3 node, since d3 compresses first
-in the stepped single tone (d3 loses 0.17 dB at -38 dBm at slow, d1 0.04 dB).
+in the stepped single tone (at slow, d3 loses 0.12 dB at -28 dBm and d1
+0.03 dB; model bench, ``signoff sim signoff/lica.toml model``, 2026-12-24).
+k3 is positive where the circuit compresses and negative where it expands, as
+it does slightly at fast_cold.
 Noise is white: a voltage sv_in in series with RFIN and a current si_g at the
 gate, both input noise, and a voltage sv_d1 at d1 that shapes the noise figure
 where stage 1's gain falls.
@@ -80,8 +83,9 @@ The fit is lica/model.py. It reads, at the bench's corner:
 - vb, g1, g3, the stage currents, the supply current and the IREF pin from a
   transient without a tone, enable rising at 20 ns and falling at 700 ns, at
   steps of 1 ns;
-- the amplitudes at d1, d3 and RFOUT of a 4 GHz tone at -50, -46, -42 and
-  -38 dBm, 20 ns each, on the schematic with its wire loads.
+- the amplitudes at d1, d3 and RFOUT of a 4 GHz tone at -40, -36, -32 and
+  -28 dBm, 20 ns each, on the schematic with its wire loads. The top step lies
+  8 dB under P1dB at slow, the corner where P1dB is lowest.
 
 Every linear parameter is fitted from 2.8 to 3.7 GHz and from 4.3 to 5.5 GHz,
 and nothing is read between 3.7 and 4.3 GHz, so S21 at 4 GHz is a prediction
@@ -91,8 +95,11 @@ drives), and the output one-port takes S22 alone. The three noise sources come
 from the noise figure by non-negative least squares. The bias states are
 integrated against vb, g1 and g3 with the traced reference current, and the
 current laws come from the stage currents against their gates. k3 comes from the
-gain that d3 loses at each step against the -50 dBm step, with the model's own
-d3 impedance at 4 GHz. The bench refuses a top step that loses more than
+gain that d3 loses at each step against the -40 dBm step, with the model's own
+d3 impedance at 4 GHz, keeping its sign. The model's two tones at 4 GHz sit 20
+and 12 dB under the P1dB of a compressing cubic as large as the fitted one,
+which is the model's own P1dB where it compresses and stays finite where it
+expands. The bench refuses a top step that loses more than
 0.3 dB, which a cubic loses 5 dB under its P1dB. It also refuses a settling
 record that still moves, a fit that does not converge to finite values, and a
 compiled model whose S21 departs from the fitted equations by more than
@@ -110,6 +117,32 @@ Agreement
 .. model table begin
 
 .. model table end
+
+Circuit fault
+-------------
+
+The fault c1_tuned_in_band (tests/faults/c1_tuned_in_band.patch) draws C1 with
+a side of 45.4 um instead of 113.5 um in the schematic and the layout, which
+tunes the tank to L1 at 4 GHz. Its parallel resistance then stands in series
+with RFIN at the frequency that the row judges and that the fit never reads.
+Two slips were tried with the model bench (``signoff sim signoff/lica.toml
+model`` on the patched tree, extracted core, 2026-12-24):
+
+================================  ============================================  =========
+Slip                              s21_error_db, typ / slow / slow_hot /          Caught
+                                  fast / fast_cold
+================================  ============================================  =========
+C1 at half its side (56.75 um),   0.85 / 0.14 / 0.12 / 1.20 / 0.91              fast only
+  resonant near 3.1 GHz
+C1 at 45.4 um, resonant near      4.97 / 1.81 / 1.78 / 2.87 / 4.12              all five
+  4 GHz
+================================  ============================================  =========
+
+Half the side was the slip planted first, when L1 was 0.322 nH and the tank
+resonated near 2 GHz; it then put the tank at 4 GHz and was caught at all five
+corners (1.34 to 3.96 dB). With L1 at 0.526 nH it puts the tank near 3.1 GHz,
+inside the band that the fit reads, where a series resonance absorbs most of
+it, so the planted slip is the one that tunes the tank to 4 GHz.
 
 Enable envelope
 ---------------
@@ -136,8 +169,9 @@ Limits of the model
 The model answers for small signals and for the start-up. Its compression is a
 pure cubic, fitted at least 5 dB under P1dB, so it compresses later than the
 transistors, whose output stage clips. Its P1dB is not a figure of the macro.
-At fast and fast_cold, stage 2 expands slightly as stage 1 compresses, so little
-net cubic is left at 4 GHz and the model's IIP3 there is high. The model's
+At fast and fast_cold little net cubic is left at 4 GHz in the stepped tone
+(fast_cold even expands slightly), so the model's IIP3 there is high and its
+P1dB at fast_cold is infinite. The model's
 S11 and S22 agree with the transistors within about 2 dB in the band, which is
 the error of a fixed, passive form over a reflection that turns through about
 150 degrees.

@@ -55,7 +55,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} -20 500 0 0 {name=l26 lab=vc}
 C {lab_pin.sym} 20 530 0 0 {name=l27 lab=x0}
 C {lab_pin.sym} 20 500 0 0 {name=l28 lab=vss}
-T {M0c, 2 units: same density as M2 and M4, so x0 sits where x1 and x3 do} 40 490 0 0 0.2 0.2 {}
+T {M0c, 2 units: same density as M2, so x0 sits where x1 does; M4 runs at half that density, which lifts x3 for P1dB} 40 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M0 l=0.13u w=5.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l29 lab=x0}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vb}

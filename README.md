@@ -10,7 +10,7 @@ The first stage carries the technique of the design: a series-parallel input
 network (a parallel L1-C1 tank in series with L2 and C2) ahead of an
 inductively degenerated common-source cascode with an added gate-source
 capacitor C3. C3 lowers the Q of the gate's series resonance, which is what
-makes the match wideband. The tank resonates near 2.0 GHz, below the band, and
+makes the match wideband. The tank resonates near 1.6 GHz, below the band, and
 adds little in-band reactance. A second
 cascode drives 50 ohm through a two-section LC match with no buffer. A current
 mirror under a replica cascode biases both stages from IREF through gate
@@ -63,7 +63,7 @@ pin. Run one corner at a time with `signoff sim signoff/lica.toml supply
 | fast | 201.8 | 45.8 | 17.4 | 17.34 | 0.613 | 36.2 |
 | fast_cold | 201.4 | 43.4 | 16.7 | 16.49 | 0.671 | 38.3 |
 
-M1 is 49.5 times M0 in fingers and M3 is 17 times. The drop across the series
+M1 is 49.5 times M0 in fingers and M3 is 20 times. The drop across the series
 resistance of L3 brings M1's current ratio down to about 43.
 
 What is not built yet, and every row still missed, is listed in
@@ -175,8 +175,8 @@ kit's largest MIM (75 by 75 um), so each is drawn as equal parallel units,
 which LVS merges. Nothing is drawn under the signal MIMs. The source route
 of M1 to s1 is 14 um of 5 um wide Metal5, and with a third of the 50 um
 source bus it adds about 20 pH to L3. The extraction has no inductance, so
-the 0.734 nH of L3 in spice/lica.spice is the whole source inductance, and
-the coil itself is 0.71 nH. Sizes are set in a
+the 0.765 nH of L3 in spice/lica.spice is the whole source inductance, and
+the coil itself is 0.745 nH. Sizes are set in a
 block at the top of the script, one line for each schematic instance.
 
 signoff/lica_core.toml runs DRC, LVS and extraction on it, and the S21 row
