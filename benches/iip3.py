@@ -27,9 +27,10 @@ SETTLE = 20e-9
 WINDOW = 100e-9
 MODEL_STEP = 2.5e-12
 
-# the schematic at typical, at powers far enough under its P1dB of about -26 dBm
+# the schematic at typical, 14 dB and more under its P1dB of -16 dBm at 4 GHz
+# (p1db bench at typ, schematic, 2026-12-24)
 CHECK_CENTRES_GHZ = [3.2, 4.0, 4.8]
-CHECK_PINS_DBM = [-42.0, -36.0]
+CHECK_PINS_DBM = [-36.0, -30.0]
 CHECK_STEP = 4e-12
 
 OUT = ROOT / "build/iip3"

@@ -137,9 +137,11 @@ of the model step by a reviewer who had no part in it.
      - P1dB had no recorded attempt. -27.7 dBm at slow against -20 dBm, with
        the 4 GHz tone on a peak 7 dB above the band edges.
      - low (stretch)
-     - An analysis of what bounds P1dB on 1.08 V and three attempts on
-       transistors, in doc/attempts/p1db.rst. The row stays printed as missed
-       with its best figure.
+     - An analysis of what bounds P1dB on 1.08 V (M3's drain headroom under
+       M4) and three attempts on transistors, in doc/attempts/p1db.rst. Gain
+       moved from stage 1 into stage 2 and M4 has twice M3's fingers; the row
+       reads -19.69 dBm at slow and every other row holds at all five corners
+       on the extracted core.
      - stretch row p1db at slow; doc/attempts/p1db.rst
    * - 15
      - Wake-up starts after a dead time. At slow the output stays under 1 mVpp

@@ -235,3 +235,21 @@ P1dB read against a compressed gain
   refuses a step whose last two windows of 40 periods differ by more than
   0.02 dB. It reads -30.69 dBm at slow (``signoff sim signoff/lica.toml p1db
   --corner slow``, 2026-12-24).
+
+Model bench without a cubic after the re-sized stage 2
+  With gain moved from stage 1 into stage 2 for P1dB, the model bench's steps
+  at -50 to -38 dBm lay 18 dB or more under P1dB: d3 lost 1e-5 dB at the top
+  step at typical, the fit clipped an expanding step to k3 = 0, and the model's
+  P1dB came out infinite, so the bench asked ngspice for two tones at +inf dBm
+  and failed at fast (``signoff run signoff/lica.toml``, 2026-12-24). The
+  steps are now -40 to -28 dBm, the fit keeps the sign of k3, the card allows a
+  negative k3 (fast_cold expands by 0.01 dB at the top step), and the two
+  tones sit under the P1dB of a compressing cubic as large as the fitted one.
+
+Planted C1 fault missed after the coils were re-tuned
+  C1 at half its side resonated with L1 at 4 GHz while L1 was 0.322 nH. With
+  L1 at 0.526 nH it resonates near 3.1 GHz, inside the band that the fit reads,
+  and the model row read 0.12 to 1.20 dB, over the limit at fast only (model
+  bench on the patched tree, 2026-12-24). The fault now draws the side that
+  tunes the tank to 4 GHz (45.4 um), which the row catches at all five
+  corners (1.78 to 4.97 dB).

@@ -235,7 +235,106 @@ After
   ripples 3.6 dB across the band at slow instead of 7.5 dB. The whole run
   below holds every row.
 
-Whole runs
-----------
+Whole run
+---------
 
-RESULTS_PLACEHOLDER
+``signoff run signoff/lica.toml`` of 2026-12-24 on the kept core (extracted
+core with its coils, p1db on the schematic; 17 min 48 s on 8 cores) ended in
+SIGNOFF PASS, with both planted faults caught. Its figures, with the first
+drawn core's from the run before it:
+
+.. list-table:: Worst figure over the five corners, first core and kept core
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - First core
+     - Kept core
+   * - S21, least from 3 to 5 GHz
+     - at least 15 dB
+     - 16.60 (slow_hot)
+     - 16.00 (slow_hot)
+   * - S11, greatest from 3 to 5 GHz
+     - at most -7 dB
+     - -8.81 (fast)
+     - -8.53 (fast_cold)
+   * - Noise figure, greatest from 3 to 5 GHz
+     - at most 4.5 dB
+     - 3.86 (slow_hot)
+     - 3.94 (slow_hot)
+   * - K, least from 0.1 to 20 GHz
+     - at least 1
+     - 9.49 (slow)
+     - 1.50 (slow)
+   * - B1, least from 0.1 to 20 GHz
+     - at least 0
+     - 0.35 (slow)
+     - 0.16 (slow)
+   * - Supply power, typ
+     - at most 16 mW
+     - 14.72
+     - 15.54
+   * - Power-down current, fast
+     - at most 2 uA
+     - 0.36
+     - 0.33
+   * - Wake-up
+     - at most 300 ns
+     - 202 (slow)
+     - 169.5 (slow)
+   * - Settled gain at 4 GHz
+     - at least 15 dB
+     - 23.52 (slow_hot)
+     - 19.55 (slow_hot)
+   * - Model S21 error at 4 GHz
+     - at most 1 dB
+     - 0.20 (fast_cold)
+     - 0.35 (fast_cold)
+   * - P1dB at slow, schematic (stretch)
+     - at least -20 dBm
+     - -30.69
+     - -19.69
+   * - S22, greatest from 3 to 5 GHz (no row)
+     -
+     - -6.83
+     - -1.55 (slow)
+
+What it cost: S22
+-----------------
+
+No row holds S22, and the kept core gives it up: -2.05, -1.55, -2.03, -2.46
+and -2.08 dB at typ, slow, slow_hot, fast and fast_cold (sparam bench of the
+whole run above), where the first core gave -6.83 dB at worst. Gain had to
+move behind g3, and it came from Rq2 of 515 ohm and M4 of 80 fingers, so d3
+is a high resistance with a large capacitance. By Bode and Fano, a lossless
+match of such a load over 3 to 5 GHz cannot reach a small reflection, and the
+two sections with coils of Q 10 reach less.
+
+A search outside CI measured that trade. The impedance at d3 was taken from
+an .ac run of each corner's extracted core with C5 removed and a current
+driven into d3, and the output network (L5, C5, L6, L7, C6 and Rq2) was then
+solved in Python with lumped coils of Q 10, MIMs of 1.51 fF/um2 and Rq2
+scaled from its drawn value; that model gave S22 within 0.05 dB of the whole
+run with the kept values. Differential evolution maximised the least S21
+over the five corners with S22 held at each target:
+
+.. list-table:: Output network re-solved for S22 on the kept core (model of the d3 impedance, 2026-12-24)
+   :header-rows: 1
+
+   * - S22 target, worst corner
+     - Least S21 over the corners
+   * - -1.55 (kept)
+     - 16.00
+   * - -4
+     - 15.57
+   * - -6
+     - 14.40
+   * - -8
+     - 13.45
+   * - -10
+     - 12.70
+
+S22 of -6 dB or better would break the S21 row at the P1dB that the stretch
+row asks for, and -4 dB would leave 0.57 dB of margin on it. The core is kept
+with the S22 above, which the datasheet gives at every corner, and an
+integrator who needs a matched output must add it outside the macro.
