@@ -27,10 +27,12 @@ SETTLE = 20e-9
 WINDOW = 100e-9
 MODEL_STEP = 2.5e-12
 
-# the schematic at typical, 14 dB and more under its P1dB of -16 dBm at 4 GHz
-# (p1db bench at typ, schematic, 2026-12-24)
+# the schematic at typical, 14 dB and more under its P1dB of -16 dBm at 4 GHz (p1db bench at
+# typ, schematic, 2026-12-24). Its products follow the cube over different powers at different
+# centres, so each pair of adjacent powers gives its own intercept.
 CHECK_CENTRES_GHZ = [3.2, 4.0, 4.8]
-CHECK_PINS_DBM = [-36.0, -30.0]
+CHECK_PINS_DBM = [-42.0, -36.0, -30.0]
+CHECK_PAIRS = list(zip(CHECK_PINS_DBM[:-1], CHECK_PINS_DBM[1:]))
 CHECK_STEP = 4e-12
 
 OUT = ROOT / "build/iip3"
@@ -102,9 +104,15 @@ def schematic_checks(folders):
             try:
                 rows = decks.two_tone(run, dut, ghz * 1e9, SPACING, CHECK_PINS_DBM, f"{name}_{ghz:.1f}",
                                       CHECK_STEP, SETTLE, WINDOW)
-                found[name] = twotone.intercept(CHECK_PINS_DBM, rows)
             except MeasurementError as error:
                 found[name] = {"error": str(error)}
+                continue
+            found[name] = {"pairs": [], "gain_db": float(np.mean(rows[0][:2]) - CHECK_PINS_DBM[0])}
+            for index, pair in enumerate(CHECK_PAIRS):
+                try:
+                    found[name]["pairs"].append(twotone.intercept(list(pair), rows[index:index + 2]))
+                except MeasurementError as error:
+                    found[name]["pairs"].append({"error": str(error)})
         return found
 
     with ThreadPoolExecutor(len(CHECK_CENTRES_GHZ)) as pool:
@@ -162,9 +170,13 @@ def write_doc(records, checks, date):
         cells = [f"{check['freq_ghz']:.1f}"]
         for name in ("schematic", "model"):
             found = check[name]
-            cells += (["failed", ""] if "error" in found
-                      else [f"{found['iip3_dbm']:.1f}", f"{found['gain_db']:.2f}"])
+            if "error" in found:
+                cells += ["failed"] * len(CHECK_PAIRS) + [""]
+                continue
+            cells += [f"{pair['iip3_dbm']:.1f}" if "error" not in pair else "not cubic" for pair in found["pairs"]]
+            cells.append(f"{found['gain_db']:.2f}")
         check_body.append(cells)
+    pair_heads = [f"{low:g}/{high:g}" for low, high in CHECK_PAIRS]
 
     lines = [
         "IIP3 records",
@@ -174,7 +186,8 @@ def write_doc(records, checks, date):
         "the cards of a fresh run of the model bench at each corner (`signoff sim signoff/lica.toml model`).",
         "Two tones 20 MHz apart are centred at each frequency, so that both tones and both third-order",
         "products stay inside 3 to 5 GHz. Each record takes two powers per tone, 20 and 12 dB under the",
-        "model's own 1 dB compression point at that centre, and is refused unless the tones grow with a",
+        "1 dB compression point that a compressing cubic as large as the model's would have at that centre",
+        "(the model's own P1dB where its cubic compresses), and is refused unless the tones grow with a",
         "slope within 0.1 of 1 and the products within 0.3 of 3. IIP3 is the mean over the two powers of",
         "the input power plus half the distance from the tones down to the products, per tone.",
         "",
@@ -196,15 +209,24 @@ def write_doc(records, checks, date):
         "---------------",
         "",
         "The schematic with its wire loads at typical was run with the same two tones at "
-        f"{CHECK_PINS_DBM[0]:g} and {CHECK_PINS_DBM[1]:g} dBm per tone, beside the typical card at the same",
-        "powers. Its agreement checks the model's cubic term, which was read from a single tone at 4 GHz,",
-        "and the split of the gain before and after the cubic, which sets how IIP3 moves across the band.",
-        "Gain is that of each tone, from the available input power to the power into 50 ohm.",
+        + ", ".join(f"{pin:g}" for pin in CHECK_PINS_DBM) + " dBm per tone, beside the typical card at the",
+        "same powers. Its agreement checks the model's cubic term, which was read from a single tone at",
+        "4 GHz, and the split of the gain before and after the cubic, which sets how IIP3 moves across the",
+        "band. Each pair of adjacent powers gives its own IIP3 (columns headed by the pair, in dBm per",
+        "tone), and a pair whose products do not grow as the cube is printed as not cubic. Gain is that of",
+        "each tone at the lowest power, from the available input power to the power into 50 ohm.",
         "",
-        *rst_table(["GHz", "IIP3 schematic (dBm)", "gain schematic (dB)", "IIP3 model (dBm)", "gain model (dB)"],
-                   check_body),
+        *rst_table(["GHz", *[f"schematic {head}" for head in pair_heads], "gain schematic (dB)",
+                    *[f"model {head}" for head in pair_heads], "gain model (dB)"], check_body),
         "",
     ]
+    check_failures = [f"- {name} at {check['freq_ghz']:.1f} GHz: {check[name]['error']}"
+                      for check in checks for name in ("schematic", "model") if "error" in check[name]]
+    check_failures += [f"- {name} at {check['freq_ghz']:.1f} GHz, {low:g} and {high:g} dBm: {pair['error']}"
+                       for check in checks for name in ("schematic", "model") if "pairs" in check[name]
+                       for (low, high), pair in zip(CHECK_PAIRS, check[name]["pairs"]) if "error" in pair]
+    if check_failures:
+        lines += ["Checks that failed:", "", *check_failures, ""]
     DOC.write_text("\n".join(lines))
 
 
@@ -227,9 +249,13 @@ def main():
     plot(records)
     write_doc(records, checks, datetime.date.today().isoformat())
     failed = [r for r in records if r["status"] != "ok"]
-    check_failed = [c for c in checks if any("error" in c[name] for name in ("schematic", "model"))]
+    def cubic_pair(found):
+        return "pairs" in found and any("error" not in pair for pair in found["pairs"])
+
+    check_failed = [c for c in checks if not (cubic_pair(c["schematic"]) and cubic_pair(c["model"]))]
     print(f"iip3: {len(records) - len(failed)} of {len(records)} records passed; "
-          f"{len(checks) - len(check_failed)} of {len(checks)} schematic checks ran")
+          f"{len(checks) - len(check_failed)} of {len(checks)} schematic checks found a pair of powers "
+          "that follows the cube on the schematic and on the model")
     return 1 if failed or check_failed else 0
 
 

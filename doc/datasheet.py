@@ -363,17 +363,25 @@ def plot_sparam(networks, model_networks):
     return save(fig, "datasheet_sparam.png")
 
 
-def plot_noise(curves):
+def plot_against_frequency(curves, ylabel, name, markers=False, band=False):
+    """One curve for each corner against frequency in GHz."""
     fig, axis = plt.subplots(figsize=(6.4, 3.4))
+    style = {"marker": "o", "markersize": 3} if markers else {}
     for corner in CORNERS:
-        ghz, nf = curves[corner]
-        axis.plot(ghz, nf, color=COLORS[corner], linewidth=1, label=corner)
+        ghz, values = curves[corner]
+        axis.plot(ghz, values, color=COLORS[corner], linewidth=1, label=corner, **style)
+    if band:
+        shade_band(axis)
     axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("Noise figure (dB)")
+    axis.set_ylabel(ylabel)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=5)
     fig.tight_layout()
-    return save(fig, "datasheet_nf.png")
+    return save(fig, name)
+
+
+def plot_noise(curves):
+    return plot_against_frequency(curves, "Noise figure (dB)", "datasheet_nf.png")
 
 
 def envelope(path, vdd):
@@ -417,17 +425,7 @@ def plot_compression(pin, pout, p1db_in):
 
 
 def plot_iip3(records):
-    fig, axis = plt.subplots(figsize=(6.4, 3.4))
-    for corner in CORNERS:
-        ghz, iip3 = records[corner]
-        axis.plot(ghz, iip3, "o-", color=COLORS[corner], markersize=3, linewidth=1, label=corner)
-    shade_band(axis)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("IIP3 (dBm)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, ncol=5)
-    fig.tight_layout()
-    return save(fig, "datasheet_iip3.png")
+    return plot_against_frequency(records, "IIP3 (dBm)", "datasheet_iip3.png", markers=True, band=True)
 
 
 # inputs that the whole run does not judge
@@ -765,7 +763,8 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
            ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
     rst += paragraph(
         "LICA is a 3 to 5 GHz wideband low-noise amplifier on IHP SG13G2, a hard macro for the receive path "
-        "of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V supply, has a 50 ohm input and output, and "
+        "of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V supply, has a 50 ohm input match, drives a "
+        "50 ohm load with an output match that trades S22 for input P1dB, and "
         "powers down when EN is low. Its wake-up is specified in time, so the receiver can keep it off "
         "between bursts. The seven coils of the input network, the stage loads and the output match are "
         "placed outside the drawn core and belong to the chip.")
@@ -780,7 +779,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "Two common-source cascode stages, the first inductively degenerated",
         "Series-parallel input network (a parallel L1-C1 tank in series with L2 and C2) and added "
         "gate-source capacitance, for a wideband 50 ohm input match",
-        "Two-section LC output match into 50 ohm, with no output buffer",
+        "Two-section LC output match into 50 ohm, with no output buffer, whose S22 is traded for input P1dB",
         "Bias from a 200 uA reference current through a mirror under a replica cascode",
         "Power-down by EN, which pulls the gates low and cuts the mirror and its reference",
         "One 1.2 V supply, with MIM decoupling inside the core",
@@ -834,9 +833,9 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
     if with_model:
         rst += paragraph(
             "IIP3 comes from the model, whose cubic term is read from the gain that d3 loses under a "
-            "4 GHz tone at least 5 dB below P1dB. At fast and fast_cold, stage 2 expands slightly while "
-            "stage 1 compresses, so little net third-order term is left and the model's IIP3 is high "
-            "there, while the transistors still compress near -23 dBm as their output stage clips. "
+            "4 GHz tone 8 dB and more below P1dB. At fast and fast_cold little net third-order term is "
+            "left at 4 GHz (fast_cold even expands slightly), so the model's IIP3 is high there, while "
+            "the transistors still compress as M3 runs out of drain headroom under M4. "
             "doc/iip3.rst gives the records and the schematic's own two-tone IIP3 at typical, and "
             "doc/model.rst the model's form and agreement.")
 

@@ -5,10 +5,11 @@ LICA datasheet
 
 LICA is a 3 to 5 GHz wideband low-noise amplifier on IHP SG13G2, a hard macro
 for the receive path of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V
-supply, has a 50 ohm input and output, and powers down when EN is low. Its
-wake-up is specified in time, so the receiver can keep it off between bursts.
-The seven coils of the input network, the stage loads and the output match are
-placed outside the drawn core and belong to the chip.
+supply, has a 50 ohm input match, drives a 50 ohm load with an output match
+that trades S22 for input P1dB, and powers down when EN is low. Its wake-up is
+specified in time, so the receiver can keep it off between bursts. The seven
+coils of the input network, the stage loads and the output match are placed
+outside the drawn core and belong to the chip.
 
 Features
 --------
@@ -16,13 +17,14 @@ Features
 - Two common-source cascode stages, the first inductively degenerated
 - Series-parallel input network (a parallel L1-C1 tank in series with L2 and
   C2) and added gate-source capacitance, for a wideband 50 ohm input match
-- Two-section LC output match into 50 ohm, with no output buffer
+- Two-section LC output match into 50 ohm, with no output buffer, whose S22 is
+  traded for input P1dB
 - Bias from a 200 uA reference current through a mirror under a replica
   cascode
 - Power-down by EN, which pulls the gates low and cuts the mirror and its
   reference
 - One 1.2 V supply, with MIM decoupling inside the core
-- Core of 401 by 233 um, with the coil ends on TopMetal2 pads
+- Core of 391 by 228 um, with the coil ends on TopMetal2 pads
 - Verilog-A model for ngspice with gain, input match, noise, compression and
   enable settling
 
@@ -125,95 +127,95 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - Source
    * - S21, least
      - 3 to 5 GHz
-     - 16.60
-     - 18.13
-     - 19.21
+     - 16.00
+     - 17.12
+     - 18.09
      - at least 15
      - dB
      - extracted core, run 1
    * - S21
      - 4 GHz
-     - 23.70
-     - 25.15
-     - 26.17
+     - 19.61
+     - 20.64
+     - 21.71
      -
      - dB
      - extracted core, run 1
    * - S21 over mismatch
      - 4 GHz, 16 samples at typ
-     - 24.57
+     - 20.27
      -
-     - 25.72
+     - 21.48
      - at least 15
      - dB
      - extracted core, run 1
    * - S11, greatest
      - 3 to 5 GHz
-     - -9.55
-     - -9.55
-     - -8.81
+     - -9.68
+     - -9.07
+     - -8.53
      - at most -7
      - dB
      - extracted core, run 1
    * - S22, greatest
      - 3 to 5 GHz
-     - -8.07
-     - -8.07
-     - -6.83
+     - -2.46
+     - -2.05
+     - -1.55
      -
      - dB
      - extracted core, run 1
    * - S12, greatest
      - 3 to 5 GHz
-     - -51.4
-     - -50.6
-     - -49.4
+     - -42.0
+     - -40.5
+     - -38.7
      -
      - dB
      - extracted core, run 1
    * - Noise figure, greatest
      - 3 to 5 GHz, 290 K source, coil loss included
-     - 2.31
-     - 3.05
-     - 3.86
+     - 2.42
+     - 3.16
+     - 3.94
      - at most 4.5
      - dB
      - extracted core, run 1
    * - Noise figure
      - 4 GHz, 290 K source, coil loss included
-     - 1.63
-     - 2.14
-     - 2.70
+     - 1.82
+     - 2.36
+     - 2.94
      - at most 3 at typ (stretch)
      - dB
      - extracted core, run 1
    * - Stability factor K, least
      - 0.1 to 20 GHz
-     - 9.48
-     - 12.14
-     - 14.71
+     - 1.50
+     - 2.21
+     - 2.93
      - at least 1
      -
      - extracted core, run 1
    * - Stability measure B1, least
      - 0.1 to 20 GHz
-     - 0.353
-     - 0.424
-     - 0.507
+     - 0.164
+     - 0.225
+     - 0.289
      - at least 0
      -
      - extracted core, run 1
    * - Gain of a settled tone
      - -40 dBm at 4 GHz
-     - 23.52
-     - 25.02
-     - 26.06
+     - 19.55
+     - 20.59
+     - 21.66
      - at least 15
      - dB
      - extracted core, run 1
    * - Input 1 dB compression point
      - 4 GHz, slow corner only
-     - -28.9
+     - -19.7
      -
      -
      - at least -20 at slow (stretch)
@@ -221,25 +223,25 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - schematic, run 1
    * - IIP3
      - 4 GHz, two tones
-     - -20.5
-     - -14.0
-     - 1.2
+     - -9.3
+     - -1.8
+     - 3.8
      -
      - dBm
      - model, run 1
    * - IIP3, least
      - 3 to 5 GHz, two tones
-     - -20.7
-     - -14.3
-     - 0.6
+     - -9.3
+     - -1.9
+     - 3.6
      -
      - dBm
      - model, run 4
    * - Supply power, enabled
      - IREF excluded
      -
-     - 14.72
-     - 17.34
+     - 15.54
+     - 18.30
      - at most 16 at typ
      - mW
      - extracted core, runs 1 and 3
@@ -247,15 +249,15 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - EN low, reference cut
      -
      - 0.015
-     - 0.356
+     - 0.332
      - at most 2 at fast
      - uA
      - extracted core, runs 1 and 3
    * - Wake-up time
      - EN rising to a -40 dBm 4 GHz output within 1 dB of settled
-     - 137
-     - 173
-     - 202
+     - 110
+     - 142
+     - 170
      - at most 300
      - ns
      - extracted core, run 1
@@ -270,7 +272,7 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - IREF pin voltage
      - EN high
      - 0.613
-     - 0.706
+     - 0.707
      - 0.788
      -
      - V
@@ -278,47 +280,47 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model S21 error
      - 4 GHz, against the transistors
      -
-     - 0.09
-     - 0.20
+     - 0.23
+     - 0.35
      - at most 1
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 3 to 5 GHz
      -
-     - 0.29
      - 0.32
+     - 0.37
      -
      - dB
      - model, run 1
    * - Model S11 error, greatest
      - 3 to 5 GHz
      -
-     - 2.17
-     - 2.22
+     - 0.56
+     - 0.87
      -
      - dB
      - model, run 1
    * - Model noise figure error
      - 4 GHz, against the transistors
      -
-     - 0.11
-     - 0.18
+     - 0.07
+     - 0.09
      -
      - dB
      - model, run 1
    * - Model wake-up time
      - same fixture as the transistors
-     - 137
-     - 160
-     - 196
+     - 118
+     - 149
+     - 181
      -
      - ns
      - model, run 1
    * - Core area
-     - 401.3 by 232.8 um
+     - 390.7 by 228.2 um
      -
-     - 93426
+     - 89133
      -
      -
      - um2
@@ -326,13 +328,13 @@ with estimated wire loads, or the model, and which run made it (see Runs).
 
 Supply power does not count the reference current, and its limit holds at the
 typical corner only. The P1dB row stays on the schematic, as the specification
-sets it, and its stretch limit is not met.
+sets it, and its stretch limit is met.
 
 IIP3 comes from the model, whose cubic term is read from the gain that d3
-loses under a 4 GHz tone at least 5 dB below P1dB. At fast and fast_cold,
-stage 2 expands slightly while stage 1 compresses, so little net third-order
-term is left and the model's IIP3 is high there, while the transistors still
-compress near -23 dBm as their output stage clips. doc/iip3.rst gives the
+loses under a 4 GHz tone 8 dB and more below P1dB. At fast and fast_cold
+little net third-order term is left at 4 GHz (fast_cold even expands
+slightly), so the model's IIP3 is high there, while the transistors still
+compress as M3 runs out of drain headroom under M4. doc/iip3.rst gives the
 records and the schematic's own two-tone IIP3 at typical, and doc/model.rst
 the model's form and agreement.
 
@@ -348,7 +350,7 @@ Runs
      - Date
      - Simulated
    * - 1
-     - ``signoff run signoff/lica.toml`` (SIGNOFF FAIL)
+     - ``signoff run signoff/lica.toml`` (SIGNOFF PASS)
      - 2026-12-24
      - every row, with lica_core as the extracted core and the p1db bench on the schematic
    * - 2
@@ -363,8 +365,6 @@ Runs
      - ``make iip3``
      - 2026-12-24
      - the model's two-tone IIP3 over frequency
-
-Run 1 ended SIGNOFF FAIL with the row pending/model_s21 not met.
 
 Curves
 ------
@@ -428,38 +428,38 @@ coil loss. The values were tuned on the extracted core.
      - Role
    * - L1
      - rfin and t1
-     - 0.322
-     - 0.809
+     - 0.526
+     - 1.322
      - input tank with C1, resonant below the band
    * - L2
      - t1 and t2
-     - 2.74
-     - 6.886
+     - 2.497
+     - 6.276
      - input series coil, tunes the gate with L3
    * - L3
      - s1 and vss
-     - 0.734
-     - 1.845
+     - 0.765
+     - 1.923
      - source degeneration of M1
    * - L4
      - d1 and vdd
-     - 3.64
-     - 9.148
+     - 3.551
+     - 8.925
      - stage-1 load
    * - L5
      - d3 and vdd
-     - 3.43
-     - 8.621
+     - 2.902
+     - 7.294
      - stage-2 load
    * - L6
      - mx and vss
-     - 7.08
-     - 17.794
+     - 6.676
+     - 16.779
      - output match, shunt
    * - L7
      - mx and rfout
-     - 0.12
-     - 0.302
+     - 0.331
+     - 0.832
      - output match, series
 
 L3 is the whole source inductance, since the extraction holds none. About 20
@@ -497,9 +497,9 @@ Sref then opens.
      - Headroom to VDD (V)
    * - typ
      - 1.2
-     - 0.706
+     - 0.707
      - 43.5
-     - 0.494
+     - 0.493
    * - slow
      - 1.08
      - 0.788
@@ -543,7 +543,8 @@ macro's six pins in the macro's order (rfin, rfout, en, iref, vdd, vss), so it
 drops into the chip's netlist in place of the transistor-level macro. It needs
 the compiled model build/model/lica.osdi, loaded with an ``osdi`` line in
 .spiceinit, and one model card for each corner, which ``make model-cards``
-writes under build/model/.
+writes under build/model/. IREF must be fed about 200 uA, as the macro needs,
+and EN must swing to VDD. doc/model.rst describes the model and its limits.
 
 Layout
 ------
@@ -551,7 +552,7 @@ Layout
 .. figure:: lica_core_layout.png
    :width: 90%
 
-   lica_core, 401.3 by 232.8 um, drawn by its Magic script (size of the GDS
+   lica_core, 390.7 by 228.2 um, drawn by its Magic script (size of the GDS
    that run 2 of 2026-12-24 checked).
 
 Signal flows left to right, with RFIN at the left edge and RFOUT at the right.

@@ -159,6 +159,8 @@ of the model step by a reviewer who had no part in it.
      - low
      - The datasheet gives S22 at every corner, and the model carries an output
        one-port fitted to S22, whose greatest error the model bench prints.
+       The core kept for P1dB gives S22 up to -1.55 dB at slow; its cost and
+       the S21 that a better S22 would take are in doc/attempts/p1db.rst.
      - sparam bench (s22_max_db); model bench (s22_error_max_db); datasheet
    * - M1
      - CI time. An enable transient carrying the tone costs as much as the

@@ -253,3 +253,15 @@ Planted C1 fault missed after the coils were re-tuned
   bench on the patched tree, 2026-12-24). The fault now draws the side that
   tunes the tank to 4 GHz (45.4 um), which the row catches at all five
   corners (1.78 to 4.97 dB).
+
+Schematic IIP3 checks out of the third-order region
+  After the re-sizing for P1dB, the schematic checks of ``make iip3`` were
+  moved to -36 and -30 dBm per tone, under the new P1dB of -16 dBm at typical.
+  Two of three failed their slope check (2.48 at 3.2 GHz, 3.31 at 4.0 GHz,
+  2026-12-24). Two-tone transients of the schematic at typical from -42 to
+  -30 dBm in 3 dB steps showed why: at 4.0 GHz the products grow as the cube
+  up to -36 dBm and faster above it, and at 3.2 GHz they do not grow as the
+  cube anywhere in that range (the IIP3 read at each step moved from -1.8 to
+  +3.8 dBm), as a third-order term that nearly cancels would do. The checks
+  are back at -42 and -36 dBm, and a centre whose products do not follow the
+  cube is printed as failed with its slopes.

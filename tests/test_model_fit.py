@@ -138,22 +138,11 @@ def test_noise_fit_recovers_the_sources():
         assert fitted[name] == pytest.approx(p[name], rel=1e-3)
 
 
-def test_cubic_fit_recovers_k3():
+@pytest.mark.parametrize("k3", [0.05, -0.02], ids=["compressing", "expanding"])
+def test_cubic_fit_recovers_k3(k3):
     z_d3 = 60 - 25j
-    k3 = 0.05
     linear = np.array([0.05, 0.1, 0.2])
     # fundamental at d3 of a current into z with a cubic current k3 v^3 out of the node
-    amplitude = linear.copy()
-    for _ in range(200):
-        amplitude = linear * model.compression_factor(k3, z_d3, amplitude)
-    fitted = model.fit_cubic(z_d3, amplitude, amplitude / linear)
-    assert fitted == pytest.approx(k3, rel=1e-3)
-
-
-def test_cubic_fit_recovers_an_expanding_k3():
-    z_d3 = 60 - 25j
-    k3 = -0.02
-    linear = np.array([0.05, 0.1, 0.2])
     amplitude = linear.copy()
     for _ in range(200):
         amplitude = linear * model.compression_factor(k3, z_d3, amplitude)

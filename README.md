@@ -69,7 +69,7 @@ M1 is 49.5 times M0 in fingers and M3 is 20 times. The drop across the series
 resistance of L3 brings M1's current ratio down to about 43.
 
 What is not built yet, and every row still missed, is listed in
-signoff/pending, which CI prints. The datasheet, doc/datasheet.rst, gives the
+signoff/pending, which CI prints. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the
 least, typical and greatest figure of every row over the five corners, with
 S22, the integration notes and the main curves.
 
@@ -114,7 +114,7 @@ Targets run by hand after a whole run, never in CI:
 | `make model-cards` | copies each corner's model card to build/model/ |
 | `make touchstone` | copies each corner's S-parameters to build/touchstone/lica_CORNER.s2p |
 | `make iip3` | two-tone IIP3 of the model across the band at every corner, with schematic checks at typical, into doc/iip3.rst |
-| `make envelope` | the model's wake-up envelope against the transistors', into doc/model.rst |
+| `make envelope` | the model's agreement table and its wake-up envelope against the transistors', into doc/model.rst |
 | `make datasheet` | doc/datasheet.rst and its plots, after the two targets above |
 | `make crossings` | the short benches at the crossings of the corner ranges, into doc/crossings.rst |
 
