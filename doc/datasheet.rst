@@ -128,48 +128,48 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - S21, least
      - 3 to 5 GHz
      - 16.00
-     - 17.12
-     - 18.09
+     - 17.11
+     - 18.10
      - at least 15
      - dB
      - extracted core, run 1
    * - S21
      - 4 GHz
-     - 19.61
-     - 20.64
-     - 21.71
+     - 19.72
+     - 20.75
+     - 21.83
      -
      - dB
      - extracted core, run 1
    * - S21 over mismatch
      - 4 GHz, 16 samples at typ
-     - 20.27
+     - 20.37
      -
-     - 21.48
+     - 21.59
      - at least 15
      - dB
      - extracted core, run 1
    * - S11, greatest
      - 3 to 5 GHz
-     - -9.68
-     - -9.07
-     - -8.53
+     - -9.66
+     - -9.04
+     - -8.49
      - at most -7
      - dB
      - extracted core, run 1
    * - S22, greatest
      - 3 to 5 GHz
-     - -2.46
-     - -2.05
-     - -1.55
+     - -2.38
+     - -1.98
+     - -1.49
      -
      - dB
      - extracted core, run 1
    * - S12, greatest
      - 3 to 5 GHz
-     - -42.0
-     - -40.5
-     - -38.7
+     - -41.8
+     - -40.3
+     - -38.5
      -
      - dB
      - extracted core, run 1
@@ -191,31 +191,31 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - extracted core, run 1
    * - Stability factor K, least
      - 0.1 to 20 GHz
-     - 1.50
-     - 2.21
-     - 2.93
+     - 1.42
+     - 2.12
+     - 2.83
      - at least 1
      -
      - extracted core, run 1
    * - Stability measure B1, least
      - 0.1 to 20 GHz
-     - 0.164
-     - 0.225
-     - 0.289
+     - 0.126
+     - 0.181
+     - 0.238
      - at least 0
      -
      - extracted core, run 1
    * - Gain of a settled tone
      - -40 dBm at 4 GHz
-     - 19.55
-     - 20.59
-     - 21.66
+     - 19.66
+     - 20.69
+     - 21.78
      - at least 15
      - dB
      - extracted core, run 1
    * - Input 1 dB compression point
      - 4 GHz, slow corner only
-     - -19.7
+     - -19.8
      -
      -
      - at least -20 at slow (stretch)
@@ -223,17 +223,17 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - schematic, run 1
    * - IIP3
      - 4 GHz, two tones
-     - -9.3
-     - -1.8
-     - 3.8
+     - -9.4
+     - -2.3
+     - 2.0
      -
      - dBm
      - model, run 1
    * - IIP3, least
      - 3 to 5 GHz, two tones
      - -9.3
-     - -1.9
-     - 3.6
+     - -2.4
+     - 1.7
      -
      - dBm
      - model, run 4
@@ -280,32 +280,32 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model S21 error
      - 4 GHz, against the transistors
      -
-     - 0.23
-     - 0.35
+     - 0.33
+     - 0.45
      - at most 1
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 3 to 5 GHz
      -
-     - 0.32
-     - 0.37
+     - 0.35
+     - 0.46
      -
      - dB
      - model, run 1
    * - Model S11 error, greatest
      - 3 to 5 GHz
      -
-     - 0.56
-     - 0.87
+     - 0.57
+     - 0.97
      -
      - dB
      - model, run 1
    * - Model noise figure error
      - 4 GHz, against the transistors
      -
-     - 0.07
      - 0.09
+     - 0.10
      -
      - dB
      - model, run 1
@@ -448,18 +448,18 @@ coil loss. The values were tuned on the extracted core.
      - stage-1 load
    * - L5
      - d3 and vdd
-     - 2.902
-     - 7.294
+     - 3.03
+     - 7.615
      - stage-2 load
    * - L6
      - mx and vss
-     - 6.676
-     - 16.779
+     - 7.27
+     - 18.272
      - output match, shunt
    * - L7
      - mx and rfout
-     - 0.331
-     - 0.832
+     - 0.28
+     - 0.704
      - output match, series
 
 L3 is the whole source inductance, since the extraction holds none. About 20

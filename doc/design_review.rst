@@ -140,7 +140,7 @@ of the model step by a reviewer who had no part in it.
      - An analysis of what bounds P1dB on 1.08 V (M3's drain headroom under
        M4) and three attempts on transistors, in doc/attempts/p1db.rst. Gain
        moved from stage 1 into stage 2 and M4 has twice M3's fingers; the row
-       reads -19.69 dBm at slow and every other row holds at all five corners
+       reads -19.77 dBm at slow and every other row holds at all five corners
        on the extracted core.
      - stretch row p1db at slow; doc/attempts/p1db.rst
    * - 15
@@ -159,7 +159,7 @@ of the model step by a reviewer who had no part in it.
      - low
      - The datasheet gives S22 at every corner, and the model carries an output
        one-port fitted to S22, whose greatest error the model bench prints.
-       The core kept for P1dB gives S22 up to -1.55 dB at slow; its cost and
+       The core kept for P1dB gives S22 up to -1.49 dB at slow; its cost and
        the S21 that a better S22 would take are in doc/attempts/p1db.rst.
      - sparam bench (s22_max_db); model bench (s22_error_max_db); datasheet
    * - M1

@@ -265,3 +265,14 @@ Schematic IIP3 checks out of the third-order region
   +3.8 dBm), as a third-order term that nearly cancels would do. The checks
   are back at -42 and -36 dBm, and a centre whose products do not follow the
   cube is printed as failed with its slopes.
+
+S21 under 15 dB at a crossing after the P1dB sizing
+  With gain moved behind g3 for P1dB, S21 at 3 GHz fell to 14.87 dB where ss
+  transistors meet bcs passives at 85 C and 1.08 V (``make crossings``,
+  2026-12-24), while the five locked corners held 16.00 dB at worst. The bcs
+  passives move every resonance up, and the low band edge had the least
+  margin. L5, L6 and L7, outside the core, were re-tuned with that crossing
+  beside the five corners (Nelder-Mead on .ac runs of the extracted core, B1
+  held above 0.12): 3.03, 7.27 and 0.28 nH in place of 2.902, 6.676 and
+  0.331 nH. The crossing then read 15.15 dB on those runs, and P1dB at slow
+  -19.77 dBm.

@@ -17,9 +17,11 @@ xl3 s1 vss lica_coil l=0.765n
 
 * stage loads, tuned with the drain and next-gate capacitance
 xl4 d1 vdd lica_coil l=3.551n
-xl5 d3 vdd lica_coil l=2.902n
+* L5, L6 and L7 set lower in frequency than for the five corners alone, so that S21 at
+* 3 GHz holds 15 dB where ss transistors meet bcs passives at 85 C; B1 stays above 0.12
+xl5 d3 vdd lica_coil l=3.03n
 
 * output match: shunt L6 after C5, then a short series L7 into C6
-xl6 mx vss lica_coil l=6.676n
-xl7 mx rfout lica_coil l=0.331n
+xl6 mx vss lica_coil l=7.27n
+xl7 mx rfout lica_coil l=0.28n
 .ends lica

@@ -4,9 +4,10 @@ Input P1dB at slow
 The stretch row p1db asks for an input 1 dB compression point of -20 dBm or
 better for a 4 GHz tone at the slow corner (ss, 1.08 V, -40 C), on the
 schematic with its estimated wire loads. The first drawn core read
--30.69 dBm with 25.78 dB of small-signal gain. After three attempts it
-reads -19.69 dBm with 21.42 dB, and every other row still holds on the
-extracted core at all five corners.
+-30.69 dBm with 25.78 dB of small-signal gain. After three attempts, and a
+re-tune of the output coils for a crossing of the corner ranges, it reads
+-19.77 dBm with 21.55 dB, and every other row still holds on the extracted
+core at all five corners. The cost is S22 (see the end of this record).
 
 Every P1dB figure in the attempts below is from ``signoff sim
 signoff/lica.toml p1db --corner slow`` on the schematic, 2026-12-24, with
@@ -238,10 +239,18 @@ After
 Whole run
 ---------
 
-``signoff run signoff/lica.toml`` of 2026-12-24 on the kept core (extracted
-core with its coils, p1db on the schematic; 17 min 48 s on 8 cores) ended in
-SIGNOFF PASS, with both planted faults caught. Its figures, with the first
-drawn core's from the run before it:
+A first whole run of attempt 3 (``signoff run signoff/lica.toml``,
+2026-12-24, SIGNOFF PASS) held every row at the five corners, but ``make
+crossings`` then read S21 of 14.87 dB at 3 GHz where ss transistors meet bcs
+passives at 85 C. L5, L6 and L7, outside the core, were re-tuned with that
+crossing beside the five corners, to 3.03, 7.27 and 0.28 nH (doc/failures.rst
+gives the search). P1dB at slow then read -19.77 dBm with 21.55 dB of gain
+(schematic), and the crossing 15.15 dB on the .ac runs of the search.
+
+``signoff run signoff/lica.toml`` of 2026-12-24 on the kept core with those
+coils (extracted core with its coils, p1db on the schematic; 13 min 24 s on
+8 cores) ended in SIGNOFF PASS, with both planted faults caught. Its figures,
+with the first drawn core's from the run before it:
 
 .. list-table:: Worst figure over the five corners, first core and kept core
    :header-rows: 1
@@ -257,7 +266,7 @@ drawn core's from the run before it:
    * - S11, greatest from 3 to 5 GHz
      - at most -7 dB
      - -8.81 (fast)
-     - -8.53 (fast_cold)
+     - -8.49 (fast_cold)
    * - Noise figure, greatest from 3 to 5 GHz
      - at most 4.5 dB
      - 3.86 (slow_hot)
@@ -265,11 +274,11 @@ drawn core's from the run before it:
    * - K, least from 0.1 to 20 GHz
      - at least 1
      - 9.49 (slow)
-     - 1.50 (slow)
+     - 1.42 (slow)
    * - B1, least from 0.1 to 20 GHz
      - at least 0
      - 0.35 (slow)
-     - 0.16 (slow)
+     - 0.13 (slow)
    * - Supply power, typ
      - at most 16 mW
      - 14.72
@@ -281,29 +290,29 @@ drawn core's from the run before it:
    * - Wake-up
      - at most 300 ns
      - 202 (slow)
-     - 169.5 (slow)
+     - 169.75 (slow)
    * - Settled gain at 4 GHz
      - at least 15 dB
      - 23.52 (slow_hot)
-     - 19.55 (slow_hot)
+     - 19.66 (slow_hot)
    * - Model S21 error at 4 GHz
      - at most 1 dB
      - 0.20 (fast_cold)
-     - 0.35 (fast_cold)
+     - 0.45 (fast_cold)
    * - P1dB at slow, schematic (stretch)
      - at least -20 dBm
      - -30.69
-     - -19.69
+     - -19.77
    * - S22, greatest from 3 to 5 GHz (no row)
      -
      - -6.83
-     - -1.55 (slow)
+     - -1.49 (slow)
 
 What it cost: S22
 -----------------
 
-No row holds S22, and the kept core gives it up: -2.05, -1.55, -2.03, -2.46
-and -2.08 dB at typ, slow, slow_hot, fast and fast_cold (sparam bench of the
+No row holds S22, and the kept core gives it up: -1.98, -1.49, -1.96, -2.38
+and -2.00 dB at typ, slow, slow_hot, fast and fast_cold (sparam bench of the
 whole run above), where the first core gave -6.83 dB at worst. Gain had to
 move behind g3, and it came from Rq2 of 515 ohm and M4 of 80 fingers, so d3
 is a high resistance with a large capacitance. By Bode and Fano, a lossless
@@ -316,14 +325,15 @@ driven into d3, and the output network (L5, C5, L6, L7, C6 and Rq2) was then
 solved in Python with lumped coils of Q 10, MIMs of 1.51 fF/um2 and Rq2
 scaled from its drawn value; that model gave S22 within 0.05 dB of the whole
 run with the kept values. Differential evolution maximised the least S21
-over the five corners with S22 held at each target:
+over the five corners with S22 held at each target. The search was made with
+the output coils of the first whole run, before the crossing re-tune:
 
 .. list-table:: Output network re-solved for S22 on the kept core (model of the d3 impedance, 2026-12-24)
    :header-rows: 1
 
    * - S22 target, worst corner
      - Least S21 over the corners
-   * - -1.55 (kept)
+   * - -1.55 (first whole run)
      - 16.00
    * - -4
      - 15.57
