@@ -203,11 +203,15 @@ def _log_error(model, data):
     return error
 
 
-def fit_forward(data):
+def _fit_grid(data, parameters):
+    """The mask of fitted points, their frequencies and the parameter names, after checking the data."""
     require_finite(data)
     mask = fit_mask(data.freq)
-    freq = data.freq[mask]
-    names = [name for name, _, _ in FORWARD]
+    return mask, data.freq[mask], [name for name, _, _ in parameters]
+
+
+def fit_forward(data):
+    mask, freq, names = _fit_grid(data, FORWARD)
 
     def residual(x):
         p = dict(zip(names, np.exp(x)))
@@ -222,10 +226,7 @@ def fit_forward(data):
 
 
 def fit_output(data):
-    require_finite(data)
-    mask = fit_mask(data.freq)
-    freq = data.freq[mask]
-    names = [name for name, _, _ in OUTPUT]
+    mask, freq, names = _fit_grid(data, OUTPUT)
 
     def residual(x):
         error = _log_error(gamma(output_impedance(dict(zip(names, np.exp(x))), freq)), data.s22[mask])
