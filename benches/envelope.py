@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from lica import wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.report import rst_table  # noqa: E402
-from lica.spicedata import read_params, read_table  # noqa: E402
+from lica.spicedata import printed_figures, read_params, read_table  # noqa: E402
 
 CORNERS = {"typ": 1.2, "slow": 1.08, "slow_hot": 1.08, "fast": 1.32, "fast_cold": 1.32}
 RUN = ROOT / "build/signoff/lica/spec"
@@ -48,16 +48,14 @@ def envelope(path, vdd):
     return figures, marks
 
 
-def printed_figures(path):
-    """The "name = number" lines of a command bench's log; a line that does not parse fails."""
+def printed_numbers(path):
+    """The figures of a command bench's log as numbers; a value that is not a number fails."""
     figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise MeasurementError(f"{path}: {line!r} is not a number") from error
+    for name, text in printed_figures(path):
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {text} is not a number") from None
     return figures
 
 
@@ -72,7 +70,7 @@ def replace_block(begin, end, block):
 def agreement(date):
     body = []
     for corner in CORNERS:
-        figures = printed_figures(RUN / "model" / corner / "command.log")
+        figures = printed_numbers(RUN / "model" / corner / "command.log")
         cells = [corner]
         for name, _, paired in AGREEMENT:
             if name not in figures or (paired and paired not in figures):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from lica import decks, model, noise, sparam, twotone, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_params, read_table  # noqa: E402
-from lica.tone import amplitudes, curve, require_resolution  # noqa: E402
+from lica.tone import settled_amplitude  # noqa: E402
 
 FREQUENCY = 4e9
 AC_GRID = "lin 281 2e9 9e9"
@@ -133,19 +133,9 @@ def step_amplitudes(run, pin_dbm):
                                           nodes="v(xdut.d1) v(xdut.d3) v(p2)", table=f"{name}.txt"))
     _, data = read_table(run.folder / f"{name}.txt", min_rows=100,
                          expect=["time", "v(xdut.d1)", "v(xdut.d3)", "v(p2)"])
-    time = data["time"]
     periods = int(round(STEP_WINDOW * FREQUENCY))
-    start = time[-1] - 2 * periods / FREQUENCY
-    require_resolution(time, start, FREQUENCY, 2 * periods, name)
-    found = {}
-    for node in ("v(xdut.d1)", "v(xdut.d3)", "v(p2)"):
-        before, last = amplitudes(curve(time, data[node]), start, FREQUENCY, 2, periods)
-        drift = 20 * np.log10(last / before)
-        if abs(drift) > STEP_DRIFT_DB:
-            raise MeasurementError(f"{name}: {node} moves {drift:+.3g} dB between its last two windows, "
-                                   f"more than {STEP_DRIFT_DB:g} dB, so it has not settled")
-        found[node] = last
-    return found
+    return {node: settled_amplitude(data["time"], data[node], FREQUENCY, periods, STEP_DRIFT_DB, f"{name}: {node}")
+            for node in ("v(xdut.d1)", "v(xdut.d3)", "v(p2)")}
 
 
 def cubic(run, linear):

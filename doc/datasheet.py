@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import p1db as p1db_bench  # noqa: E402
 from lica import compression, noise, sparam, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
-from lica.spicedata import read_table  # noqa: E402
+from lica.spicedata import printed_figures, read_table  # noqa: E402
 
 CORNERS = ["typ", "slow", "slow_hot", "fast", "fast_cold"]
 COLORS = {"typ": "black", "slow": "tab:blue", "slow_hot": "tab:purple", "fast": "tab:red", "fast_cold": "tab:orange"}
@@ -56,7 +56,6 @@ MODEL_FILES = ["command.log", "model_wakeup.txt", "model_sparam.txt", "model_spa
 IIP3_COLUMNS = ["corner", "freq_ghz", "iip3_dbm"]
 
 # ngspice's .meas lines carry "from= ... to= ..." after the value, so only the first field counts
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 LOGS = ("post.log", "command.log", "run.log")
 
 
@@ -147,10 +146,8 @@ def logged(folder):
         for log in LOGS:
             path = folder / log
             if path.is_file():
-                for line in path.read_text(errors="replace").splitlines():
-                    match = FIGURE_LINE.match(line)
-                    if match:
-                        found.setdefault(match[1], []).append(match[2])
+                for name, text in printed_figures(path):
+                    found.setdefault(name, []).append(text)
         _logged[folder] = found
     return _logged[folder]
 

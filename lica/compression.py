@@ -3,33 +3,28 @@
 import numpy as np
 
 from lica.errors import MeasurementError
-from lica.tone import amplitudes, curve, require_resolution
+from lica.tone import amplitudes, curve, require_resolution, settled_amplitude
 
 
 def fundamental_dbm(time, v, freq, periods, r=50, drift_db=None):
     """Power into r of the tone at freq over the last whole periods of the record.
 
-    With drift_db, the window of as many periods before it is read too, and the
-    record is refused where the two differ by more than drift_db: a tone still
-    settling would be read too low.
+    With drift_db, the record is refused where the tone still moves by more
+    than that between its last two windows (lica.tone.settled_amplitude).
     """
+    if drift_db is not None:
+        amplitude = settled_amplitude(time, v, freq, periods, drift_db, "compression")
+        return float(10 * np.log10(amplitude ** 2 / (2 * r) / 1e-3))
     time = np.asarray(time, dtype=float)
-    windows = 1 if drift_db is None else 2
-    start = time[-1] - windows * periods / freq
+    start = time[-1] - periods / freq
     if periods < 1 or start < time[0]:
         raise MeasurementError(
-            f"compression: record is shorter than {windows * periods} periods of {freq:.6g} Hz")
-    require_resolution(time, start, freq, windows * periods, "compression")
-    found = amplitudes(curve(time, v), start, freq, windows, periods)
-    if np.any(found <= 0):
+            f"compression: record is shorter than {periods} periods of {freq:.6g} Hz")
+    require_resolution(time, start, freq, periods, "compression")
+    amplitude = amplitudes(curve(time, v), start, freq, 1, periods)[0]
+    if amplitude <= 0:
         raise MeasurementError("compression: record holds no tone")
-    if drift_db is not None:
-        drift = 20 * np.log10(found[1] / found[0])
-        if abs(drift) > drift_db:
-            raise MeasurementError(
-                f"compression: the tone moves {drift:+.3g} dB between the last two windows of {periods} periods, "
-                f"more than {drift_db:g} dB, so it has not settled")
-    return float(10 * np.log10(found[-1] ** 2 / (2 * r) / 1e-3))
+    return float(10 * np.log10(amplitude ** 2 / (2 * r) / 1e-3))
 
 
 def p1db(pin_dbm, pout_dbm, small_signal_points=3):

@@ -1,11 +1,15 @@
-"""Reader for ngspice wrdata tables and bench parameter files."""
+"""Reader for ngspice wrdata tables, bench parameter files and the figures that benches print."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 from lica.errors import MeasurementError
+
+# a figure as a bench prints it: "name = value"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 def _is_number(text):
@@ -123,3 +127,9 @@ def read_params(path, required):
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     return params
+
+
+def printed_figures(path):
+    """The figures that a bench printed into its log, as name and the text of each value, in order."""
+    text = Path(path).read_text(errors="replace")
+    return [(match[1], match[2]) for match in map(FIGURE_LINE.match, text.splitlines()) if match]
