@@ -276,3 +276,11 @@ S21 under 15 dB at a crossing after the P1dB sizing
   held above 0.12): 3.03, 7.27 and 0.28 nH in place of 2.902, 6.676 and
   0.331 nH. The crossing then read 15.15 dB on those runs, and P1dB at slow
   -19.77 dBm.
+
+K at 1.14 after coils tuned on an edited netlist
+  In the third P1dB attempt the coils were first tuned on the extracted
+  netlist of the previous core with the new sizes edited into it. On the
+  extraction of the drawn core K fell to 1.14 at slow, because the real
+  extraction moved the wiring around the resized M4, Cc and Rq2. The coils
+  were tuned again on the real extraction (doc/attempts/p1db.rst, attempt 3),
+  and K then read 1.50 at slow.
