@@ -280,7 +280,8 @@ S21 under 15 dB at a crossing after the P1dB sizing
 K at 1.14 after coils tuned on an edited netlist
   In the third P1dB attempt the coils were first tuned on the extracted
   netlist of the previous core with the new sizes edited into it. On the
-  extraction of the drawn core K fell to 1.14 at slow, because the real
-  extraction moved the wiring around the resized M4, Cc and Rq2. The coils
+  extraction of the drawn core K fell to 1.14 at slow: the edited netlist
+  kept the old core's wiring parasitics, not those of the redrawn M4, Cc and
+  Rq2 (the cause was not traced further). The coils
   were tuned again on the real extraction (doc/attempts/p1db.rst, attempt 3),
   and K then read 1.50 at slow.
