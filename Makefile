@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS := typ slow slow_hot fast fast_cold
 
-.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners datasheet clean
+.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet clean
 
 all: netlists venv layout model
 
@@ -110,9 +110,16 @@ touchstone:
 supply-corners: venv netlists layout
 	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/supply_corners -j 1
 
+# The whole run holds the P1dB stretch row at slow only, so the datasheet takes P1dB at
+# every corner from this run. signoff sim holds the slow row's limit at every corner and
+# may exit 1, so its status is ignored, and the datasheet fails on any figure that is
+# missing and on a slow figure that differs from the whole run's.
+p1db-corners: venv netlists
+	-signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/p1db_corners -j 5
+
 # Run by hand after a whole run, never in CI. DATASHEET_FLAGS=--without-model
 # leaves out the model's rows and plots, and that datasheet is not committed.
-datasheet: venv supply-corners
+datasheet: venv supply-corners p1db-corners
 	$(VENV)/bin/python doc/datasheet.py $(DATASHEET_FLAGS)
 
 clean:

@@ -1,5 +1,6 @@
 """make iip3: two-tone IIP3 of the fitted model across the band at every corner, and the
-schematic's own at three centres at typical. Writes build/iip3/ and doc/iip3.rst with doc/iip3.png."""
+schematic's own at three centres at typical and slow beside the model's at the same powers.
+Writes build/iip3/ and doc/iip3.rst with doc/iip3.png; exits 1 for a record or check that fails."""
 
 import csv
 import datetime
@@ -27,13 +28,20 @@ SETTLE = 20e-9
 WINDOW = 100e-9
 MODEL_STEP = 2.5e-12
 
-# the schematic at typical, 14 dB and more under its P1dB of -16 dBm at 4 GHz (p1db bench at
-# typ, schematic, 2026-12-24). Its products follow the cube over different powers at different
-# centres, so each pair of adjacent powers gives its own intercept.
+# The schematic's checks: two powers per tone in its third-order region at each corner, 14 dB
+# and more under its P1dB (-16 dBm at typ, -19.8 dBm at slow, p1db bench, 2026-12-24). The
+# products grew with slopes of 2.97 to 3.11 there at reltol=1e-6.
 CHECK_CENTRES_GHZ = [3.2, 4.0, 4.8]
-CHECK_PINS_DBM = [-42.0, -36.0, -30.0]
-CHECK_PAIRS = list(zip(CHECK_PINS_DBM[:-1], CHECK_PINS_DBM[1:]))
+CHECK_PINS_DBM = {"typ": [-36.0, -30.0], "slow": [-42.0, -36.0]}
 CHECK_STEP = 4e-12
+# A schematic IIP3 stands at the loosest reltol whose figure moves by CONVERGED_DB or less
+# against a run ten times tighter; at 1e-4 a product 7 dB above the converged one was read.
+RELTOLS = [1e-6, 1e-7, 1e-8]
+CONVERGED_DB = 0.3
+# the model must lie within this of the schematic at each check
+AGREEMENT_DB = 1.5
+# ngspice runs at once, one thread each, on the 8 cores
+WORKERS = 8
 
 OUT = ROOT / "build/iip3"
 MODEL_RUN = OUT / "model"
@@ -44,7 +52,7 @@ PLOT = ROOT / "doc/iip3.png"
 def card_parameters(card):
     text = card.read_text()
     parameters = {name: float(value) for name, value in re.findall(r"^\+ (\w+)=(\S+)$", text, re.MULTILINE)}
-    if "k3" not in parameters or "f1" not in parameters:
+    if "c3" not in parameters or "f1" not in parameters:
         raise MeasurementError(f"{card}: not a LICA model card")
     return parameters
 
@@ -52,7 +60,7 @@ def card_parameters(card):
 def model_pins(parameters, centre):
     """Per-tone powers under the P1dB of a compressing cubic as large as the model's, at the centre."""
     response = model.forward(parameters, np.array([centre]))
-    scale = model.cubic_scale_dbm(parameters["k3"], response["z_d3"][0], response["d3"][0])
+    scale = model.cubic_scale_dbm(parameters["c3"], response["g3"][0])
     return [scale - below for below in BELOW_SCALE]
 
 
@@ -82,7 +90,8 @@ def sweep_corner(corner, folder):
         pins = model_pins(parameters, ghz * 1e9)
         record = {"corner": corner, "freq_ghz": ghz, "pin_low_dbm": pins[0], "pin_high_dbm": pins[1]}
         try:
-            rows = decks.two_tone(run, dut, ghz * 1e9, SPACING, pins, f"tones_{ghz:.1f}", MODEL_STEP, SETTLE, WINDOW)
+            rows = decks.two_tone(run, dut, ghz * 1e9, SPACING, pins, f"tones_{ghz:.1f}", MODEL_STEP, SETTLE, WINDOW,
+                                  options=decks.TIGHT)
             record.update(twotone.intercept(pins, rows))
             record["status"] = "ok"
         except MeasurementError as error:
@@ -91,32 +100,68 @@ def sweep_corner(corner, folder):
     return records
 
 
-def schematic_checks(folders):
-    """IIP3 of the schematic with its wire loads and of the typical card at the same powers."""
-    work = OUT / "work/schematic"
-    work.mkdir(parents=True, exist_ok=True)
-    run = decks.Run(work, folders["typ"] / "header.spice")
-    card = folders["typ"] / "lica_typ.mod"
+def reltol_options(reltol):
+    return f".options reltol={reltol:g}"
 
-    def one(ghz):
-        found = {"freq_ghz": ghz}
-        for name, dut in (("schematic", decks.schematic_dut()), ("model", decks.model_dut(card))):
-            try:
-                rows = decks.two_tone(run, dut, ghz * 1e9, SPACING, CHECK_PINS_DBM, f"{name}_{ghz:.1f}",
-                                      CHECK_STEP, SETTLE, WINDOW)
-            except MeasurementError as error:
-                found[name] = {"error": str(error)}
-                continue
-            found[name] = {"pairs": [], "gain_db": float(np.mean(rows[0][:2]) - CHECK_PINS_DBM[0])}
-            for index, pair in enumerate(CHECK_PAIRS):
-                try:
-                    found[name]["pairs"].append(twotone.intercept(list(pair), rows[index:index + 2]))
-                except MeasurementError as error:
-                    found[name]["pairs"].append({"error": str(error)})
+
+def schematic_iip3(work, folder, ghz, pins, reltol):
+    """IIP3 of the schematic with its wire loads at one reltol, or the reason it has none."""
+    run = decks.Run(work, folder / "header.spice")
+    try:
+        rows = decks.two_tone(run, decks.schematic_dut(), ghz * 1e9, SPACING, pins,
+                              f"schematic_{ghz:.1f}_{reltol:g}", CHECK_STEP, SETTLE, WINDOW, options=reltol_options(reltol))
+        return twotone.intercept(pins, rows)
+    except MeasurementError as error:
+        return {"error": str(error)}
+
+
+def converged(work, folder, ghz, pins, pool):
+    """The schematic's IIP3 at the loosest reltol that moves CONVERGED_DB or less against ten times tighter."""
+    found = {RELTOLS[0]: pool.submit(schematic_iip3, work, folder, ghz, pins, RELTOLS[0]),
+             RELTOLS[1]: pool.submit(schematic_iip3, work, folder, ghz, pins, RELTOLS[1])}
+    found = {reltol: future.result() for reltol, future in found.items()}
+    for loose, tight in zip(RELTOLS[:-1], RELTOLS[1:]):
+        if tight not in found:
+            found[tight] = schematic_iip3(work, folder, ghz, pins, tight)
+        if "error" in found[loose] or "error" in found[tight]:
+            continue
+        moved = found[tight]["iip3_dbm"] - found[loose]["iip3_dbm"]
+        if abs(moved) <= CONVERGED_DB:
+            return {**found[loose], "reltol": loose, "tighter_dbm": found[tight]["iip3_dbm"], "moved_db": moved}
+    errors = [f"reltol={reltol:g}: {figure['error']}" for reltol, figure in found.items() if "error" in figure]
+    moves = [f"{figure['iip3_dbm']:.2f} dBm at reltol={reltol:g}" for reltol, figure in found.items()
+             if "error" not in figure]
+    return {"error": "not converged: " + "; ".join(moves + errors)}
+
+
+def schematic_checks(folders):
+    """The schematic's converged IIP3 and the model's at the same powers, at each corner and centre."""
+    cases = [(corner, ghz) for corner in CHECK_PINS_DBM for ghz in CHECK_CENTRES_GHZ]
+
+    def one(case, pool):
+        corner, ghz = case
+        pins = CHECK_PINS_DBM[corner]
+        work = OUT / "work/schematic" / corner
+        work.mkdir(parents=True, exist_ok=True)
+        found = {"corner": corner, "freq_ghz": ghz, "pins": pins,
+                 "schematic": converged(work, folders[corner], ghz, pins, pool)}
+        run = decks.Run(work, folders[corner] / "header.spice")
+        try:
+            rows = decks.two_tone(run, decks.model_dut(folders[corner] / f"lica_{corner}.mod"), ghz * 1e9, SPACING,
+                                  pins, f"model_{ghz:.1f}", MODEL_STEP, SETTLE, WINDOW, options=decks.TIGHT)
+            found["model"] = twotone.intercept(pins, rows)
+        except MeasurementError as error:
+            found["model"] = {"error": str(error)}
+        if "error" in found["schematic"] or "error" in found["model"]:
+            found["status"] = "failed"
+        else:
+            found["difference_db"] = found["model"]["iip3_dbm"] - found["schematic"]["iip3_dbm"]
+            found["status"] = "met" if abs(found["difference_db"]) <= AGREEMENT_DB else "missed"
         return found
 
-    with ThreadPoolExecutor(len(CHECK_CENTRES_GHZ)) as pool:
-        return list(pool.map(one, CHECK_CENTRES_GHZ))
+    # each case holds one worker while it waits on its two reltols, which run in a pool of their own
+    with ThreadPoolExecutor(WORKERS) as runs, ThreadPoolExecutor(len(cases)) as pool:
+        return list(pool.map(lambda case: one(case, runs), cases))
 
 
 def write_csv(records):
@@ -132,6 +177,17 @@ def write_csv(records):
         for record in records:
             if record["status"] == "ok":
                 writer.writerow([record["corner"], f"{record['freq_ghz']:g}", f"{record['iip3_dbm']:.3f}"])
+
+
+def write_checks(checks):
+    fields = ["corner", "freq_ghz", "schematic_dbm", "model_dbm", "difference_db", "status"]
+    with open(OUT / "checks.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fields)
+        for check in checks:
+            figures = [check[name].get("iip3_dbm") for name in ("schematic", "model")] + [check.get("difference_db")]
+            writer.writerow([check["corner"], f"{check['freq_ghz']:g}",
+                             *("" if value is None else f"{value:.3f}" for value in figures), check["status"]])
 
 
 def plot(records):
@@ -167,16 +223,16 @@ def write_doc(records, checks, date):
 
     check_body = []
     for check in checks:
-        cells = [f"{check['freq_ghz']:.1f}"]
-        for name in ("schematic", "model"):
-            found = check[name]
-            if "error" in found:
-                cells += ["failed"] * len(CHECK_PAIRS) + [""]
-                continue
-            cells += [f"{pair['iip3_dbm']:.1f}" if "error" not in pair else "not cubic" for pair in found["pairs"]]
-            cells.append(f"{found['gain_db']:.2f}")
+        sch, mod = check["schematic"], check["model"]
+        cells = [check["corner"], f"{check['freq_ghz']:.1f}", "/".join(f"{pin:g}" for pin in check["pins"])]
+        if "error" in sch:
+            cells += ["failed", "", ""]
+        else:
+            cells += [f"{sch['iip3_dbm']:.2f}", f"{sch['reltol']:g}", f"{sch['moved_db']:+.2f}"]
+        cells.append("failed" if "error" in mod else f"{mod['iip3_dbm']:.2f}")
+        cells.append(f"{check['difference_db']:+.2f}" if "difference_db" in check else "")
+        cells.append(check["status"])
         check_body.append(cells)
-    pair_heads = [f"{low:g}/{high:g}" for low, high in CHECK_PAIRS]
 
     lines = [
         "IIP3 records",
@@ -189,7 +245,8 @@ def write_doc(records, checks, date):
         "1 dB compression point that a compressing cubic as large as the model's would have at that centre",
         "(the model's own P1dB where its cubic compresses), and is refused unless the tones grow with a",
         "slope within 0.1 of 1 and the products within 0.3 of 3. IIP3 is the mean over the two powers of",
-        "the input power plus half the distance from the tones down to the products, per tone.",
+        "the input power plus half the distance from the tones down to the products, per tone. The model",
+        "runs at reltol=1e-6.",
         "",
         "IIP3 per tone (dBm), model:",
         "",
@@ -205,28 +262,30 @@ def write_doc(records, checks, date):
     lines += [
         ".. image:: iip3.png",
         "",
-        "Schematic check",
-        "---------------",
+        "Schematic checks",
+        "----------------",
         "",
-        "The schematic with its wire loads at typical was run with the same two tones at "
-        + ", ".join(f"{pin:g}" for pin in CHECK_PINS_DBM) + " dBm per tone, beside the typical card at the",
-        "same powers. Its agreement checks the model's cubic term, which was read from a single tone at",
-        "4 GHz, and the split of the gain before and after the cubic, which sets how IIP3 moves across the",
-        "band. Each pair of adjacent powers gives its own IIP3 (columns headed by the pair, in dBm per",
-        "tone), and a pair whose products do not grow as the cube is printed as not cubic. Gain is that of",
-        "each tone at the lowest power, from the available input power to the power into 50 ohm.",
+        "The schematic with its wire loads was run with the same two tones at typical and at slow, the",
+        "corner of the P1dB row, at two powers per tone in its third-order region, beside the corner's",
+        "card at the same powers. Each check names the reltol at which the schematic's IIP3 stands: the",
+        "loosest of " + ", ".join(f"{r:g}" for r in RELTOLS) + f" whose IIP3 moves by {CONVERGED_DB:g} dB or less",
+        "against a run ten times tighter (the column moved gives that change). The model must lie within",
+        f"{AGREEMENT_DB:g} dB of the schematic; a check outside that is a miss, and `make iip3` exits 1 for it.",
+        "IIP3 is in dBm per tone. The attempts at a check that misses are in the attempt record Model IIP3",
+        "against the schematic.",
         "",
-        *rst_table(["GHz", *[f"schematic {head}" for head in pair_heads], "gain schematic (dB)",
-                    *[f"model {head}" for head in pair_heads], "gain model (dB)"], check_body),
+        *rst_table(["corner", "GHz", "dBm per tone", "schematic", "reltol", "moved (dB)", "model",
+                    "model - schematic (dB)", "check"], check_body),
         "",
     ]
-    check_failures = [f"- {name} at {check['freq_ghz']:.1f} GHz: {check[name]['error']}"
+    check_failures = [f"- {check['corner']} at {check['freq_ghz']:.1f} GHz, {name}: {check[name]['error']}"
                       for check in checks for name in ("schematic", "model") if "error" in check[name]]
-    check_failures += [f"- {name} at {check['freq_ghz']:.1f} GHz, {low:g} and {high:g} dBm: {pair['error']}"
-                       for check in checks for name in ("schematic", "model") if "pairs" in check[name]
-                       for (low, high), pair in zip(CHECK_PAIRS, check[name]["pairs"]) if "error" in pair]
+    misses = [f"- {check['corner']} at {check['freq_ghz']:.1f} GHz: the model lies {check['difference_db']:+.2f} dB "
+              "from the schematic" for check in checks if check["status"] == "missed"]
     if check_failures:
         lines += ["Checks that failed:", "", *check_failures, ""]
+    if misses:
+        lines += ["Checks that missed:", "", *misses, ""]
     DOC.write_text("\n".join(lines))
 
 
@@ -242,21 +301,23 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(MODEL_RUN / "spice")
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         sweeps = list(pool.map(lambda corner: sweep_corner(corner, folders[corner]), CORNERS))
-        checks = schematic_checks(folders)
+    checks = schematic_checks(folders)
     records = [record for sweep in sweeps for record in sweep]
 
     write_csv(records)
+    write_checks(checks)
     plot(records)
     write_doc(records, checks, datetime.date.today().isoformat())
     failed = [r for r in records if r["status"] != "ok"]
-    def cubic_pair(found):
-        return "pairs" in found and any("error" not in pair for pair in found["pairs"])
-
-    check_failed = [c for c in checks if not (cubic_pair(c["schematic"]) and cubic_pair(c["model"]))]
-    print(f"iip3: {len(records) - len(failed)} of {len(records)} records passed; "
-          f"{len(checks) - len(check_failed)} of {len(checks)} schematic checks found a pair of powers "
-          "that follows the cube on the schematic and on the model")
-    return 1 if failed or check_failed else 0
+    met = [c for c in checks if c["status"] == "met"]
+    print(f"iip3: {len(records) - len(failed)} of {len(records)} records passed; {len(met)} of {len(checks)} "
+          f"schematic checks converged with the model within {AGREEMENT_DB:g} dB of them")
+    for check in checks:
+        if check["status"] != "met":
+            reason = (f"model {check['difference_db']:+.2f} dB from the schematic" if "difference_db" in check else
+                      "; ".join(check[name]["error"] for name in ("schematic", "model") if "error" in check[name]))
+            print(f"iip3: {check['corner']} at {check['freq_ghz']:.1f} GHz {check['status']}: {reason}")
+    return 1 if failed or len(met) != len(checks) else 0
 
 
 if __name__ == "__main__":

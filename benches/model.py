@@ -23,9 +23,16 @@ STEP_STOP = 20e-9
 STEP_TIME = 4e-12
 STEP_WINDOW = 5e-9
 STEP_DRIFT_DB = 0.01
+# At the corner headers' reltol of 1e-4 the top step's compression read 0.025 dB against
+# 0.033 dB at 1e-6 (typical corner), a cubic a quarter small, so the steps run at decks.TIGHT.
 # A cubic compresses 0.3 dB at 5 dB under its P1dB and a harder limit less, so a top
 # step that compresses more than this is too near P1dB for the cubic to be read from it.
 TOP_STEP_COMPRESSION_DB = 0.3
+# M3's gate in the schematic's netlist
+SCHEMATIC_G3 = "v(xdut.xcore.xoutput.g3)"
+# the model's S21 error is also read out of band, where a system simulation puts its blockers
+OUT_OF_BAND = {"s21_error_2g4_db": (2.4e9, 2.4e9), "s21_error_6_9g_db": (6e9, 9e9),
+               "s21_error_2_8g_db": (2e9, 8e9)}
 ENABLE_FALLS = 700e-9
 TWO_TONE_SPACING = 20e6
 TWO_TONE_BELOW_SCALE = [20.0, 12.0]
@@ -97,8 +104,8 @@ def extracted_core(netlist):
 # transistor simulations
 
 def transistor_ac(run, dut):
-    nodes = "wrdata core_nodes.txt v(src1) v(xdut.d1) v(xdut.d3)"
-    run.simulate("core_ac", "S-parameters and the d1 and d3 transfers of the extracted core", dut,
+    nodes = "wrdata core_nodes.txt " + " ".join(model.NODE_COLUMNS[1:])
+    run.simulate("core_ac", "S-parameters and the d1, g3 and d3 transfers of the extracted core", dut,
                  AC.format(grid=AC_GRID, nodes=nodes, prefix="core_sparam"))
     return model.read_ac(run.folder, "core_sparam", "core_nodes")
 
@@ -112,7 +119,7 @@ def noise_figure(run, name, dut):
     return data["frequency"], noise.nf_db(data["frequency"], data["inoise_spectrum"])
 
 
-def enable_trace(run, dut, vdd):
+def enable_trace(run, dut, vdd, problems):
     stop = ENABLE_FALLS + 1000e-9
     run.simulate("core_enable", "enable transient without a tone", dut,
                  ENABLE.format(falls=ENABLE_FALLS, falls_end=ENABLE_FALLS + 0.1e-9, stop=stop))
@@ -121,40 +128,32 @@ def enable_trace(run, dut, vdd):
     trace = dict(zip(names, (data[column] for column in ENABLE_COLUMNS)))
     trace["supply"] = -trace["supply"]
     trace["i3"] = -trace["i3"]
-    return model.fit_enable(trace, vdd, ENABLE_FALLS)
+    return model.fit_enable(trace, vdd, ENABLE_FALLS, problems=problems)
 
 
 def step_amplitudes(run, pin_dbm):
-    """Amplitudes at d1, d3 and RFOUT of a 4 GHz tone on the schematic with its wire loads."""
+    """Amplitudes at g3 and d3 of a 4 GHz tone on the schematic with its wire loads."""
     name = f"step_{pin_dbm:+05.1f}"
-    dut = decks.schematic_dut()
-    run.simulate(name, f"{pin_dbm:g} dBm at 4 GHz on the schematic", dut,
-                 decks.SINGLE_TONE.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
-                                          nodes="v(xdut.d1) v(xdut.d3) v(p2)", table=f"{name}.txt"))
-    _, data = read_table(run.folder / f"{name}.txt", min_rows=100,
-                         expect=["time", "v(xdut.d1)", "v(xdut.d3)", "v(p2)"])
+    nodes = [SCHEMATIC_G3, "v(xdut.d3)"]
+    body = decks.SINGLE_TONE.format(emf=twotone.emf(pin_dbm), freq=FREQUENCY, step=STEP_TIME, stop=STEP_STOP,
+                                    nodes=" ".join(nodes), table=f"{name}.txt")
+    run.simulate(name, f"{pin_dbm:g} dBm at 4 GHz on the schematic", decks.schematic_dut(), decks.TIGHT + "\n" + body)
+    _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", *nodes])
     periods = int(round(STEP_WINDOW * FREQUENCY))
-    return {node: settled_amplitude(data["time"], data[node], FREQUENCY, periods, STEP_DRIFT_DB, f"{name}: {node}")
-            for node in ("v(xdut.d1)", "v(xdut.d3)", "v(p2)")}
+    return [settled_amplitude(data["time"], data[node], FREQUENCY, periods, STEP_DRIFT_DB, f"{name}: {node}")
+            for node in nodes]
 
 
-def cubic(run, linear):
-    steps = [step_amplitudes(run, pin) for pin in STEPS_DBM]
-    emfs = twotone.emf(STEPS_DBM)
-    compression = {}
-    for node in ("v(xdut.d1)", "v(xdut.d3)"):
-        gain = np.array([step[node] for step in steps]) / emfs
-        compression[node] = gain / gain[0]
-    z_d3 = model.forward(linear, np.array([FREQUENCY]))["z_d3"][0]
-    amplitudes_d3 = np.array([step["v(xdut.d3)"] for step in steps])
-    k3 = model.fit_cubic(z_d3, amplitudes_d3[1:], compression["v(xdut.d3)"][1:])
-    figures = {"d1_compression_db": float(-20 * np.log10(compression["v(xdut.d1)"][-1])),
-               "d3_compression_db": float(-20 * np.log10(compression["v(xdut.d3)"][-1]))}
-    if figures["d3_compression_db"] > TOP_STEP_COMPRESSION_DB:
-        raise MeasurementError(
-            f"cubic fit: d3 compresses {figures['d3_compression_db']:.3g} dB at the top step of {STEPS_DBM[-1]:g} dBm, "
-            f"more than {TOP_STEP_COMPRESSION_DB:g} dB, so that step is within 5 dB of P1dB")
-    return k3, z_d3, figures
+def cubic(run, problems):
+    """M3's cubic c3 from the gain to d3 against the g3 amplitude over the steps."""
+    steps = np.array([step_amplitudes(run, pin) for pin in STEPS_DBM])
+    drive, gain = steps[:, 0], steps[:, 1] / twotone.emf(STEPS_DBM)
+    c3, small_signal = model.fit_cubic(drive, gain)
+    compression = float(-20 * np.log10(gain[-1] / small_signal))
+    if compression > TOP_STEP_COMPRESSION_DB:
+        problems.append(f"cubic fit: d3 compresses {compression:.3g} dB at the top step of {STEPS_DBM[-1]:g} dBm, "
+                        f"more than {TOP_STEP_COMPRESSION_DB:g} dB, so that step is within 5 dB of P1dB")
+    return c3, {"d3_compression_db": compression, "g3_top_step_v": float(drive[-1])}
 
 
 # the card
@@ -162,7 +161,8 @@ def cubic(run, linear):
 def write_card(path, corner, parameters):
     today = datetime.date.today().isoformat()
     lines = [f"* LICA model card, corner {corner}: written by benches/model.py on {today} from the extracted",
-             "* core (S-parameters, noise, enable transient) and the schematic (cubic term)",
+             "* core (S-parameters, the d1, g3 and d3 transfers, noise, enable transient) and the",
+             "* schematic (M3's cubic, from stepped tones at reltol=1e-6)",
              ".model lica_card lica_model"]
     lines += [f"+ {name}={value:.9g}" for name, value in parameters.items()]
     path.write_text("\n".join(lines) + "\n")
@@ -172,7 +172,7 @@ def write_card(path, corner, parameters):
 
 def model_two_tone(run, dut, centre, pins, tag):
     rows = decks.two_tone(run, dut, centre, TWO_TONE_SPACING, pins, tag, TWO_TONE_STEP, TWO_TONE_SETTLE,
-                          TWO_TONE_WINDOW)
+                          TWO_TONE_WINDOW, options=decks.TIGHT)
     return twotone.intercept(pins, rows)
 
 
@@ -187,9 +187,11 @@ def model_wakeup(run, dut, vdd):
     return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"], vdd=vdd, **params)
 
 
-def band_error(freq, model_values, transistor_values):
+def band_error(freq, model_values, transistor_values, band=BAND):
     error = np.abs(model.db(model_values) - model.db(transistor_values))
-    inside = (freq >= BAND[0] * (1 - 1e-9)) & (freq <= BAND[1] * (1 + 1e-9))
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasurementError(f"no point from {band[0]:g} to {band[1]:g} Hz on the grid")
     return float(np.max(error[inside]))
 
 
@@ -218,18 +220,19 @@ def main():
         # transistors
         data = transistor_ac(run, core)
         nf_freq, nf_core = noise_figure(run, "core_noise", core)
-        bias = enable_trace(run, core, vdd)
+        # a parameter at a bound or not fixed by the data is listed, not raised, so that the
+        # model is still measured; the row model_fit fails on any
+        problems = []
+        bias = enable_trace(run, core, vdd, problems)
 
         # fit
-        linear, _ = model.fit_forward(data)
-        output, _ = model.fit_output(data)
-        linear.update(output)
-        linear.update(model.fit_noise(linear, nf_freq, nf_core))
-        k3, z_d3, compression = cubic(run, linear)
-        linear["k3"] = k3
-        gain_d3 = model.forward(linear, np.array([FREQUENCY]))["d3"][0]
-        p1db = model.input_p1db_dbm(k3, z_d3, gain_d3)
-        scale = model.cubic_scale_dbm(k3, z_d3, gain_d3)
+        linear = model.fit_forward(data, problems).values
+        linear.update(model.fit_output(data, problems).values)
+        linear.update(model.fit_noise(linear, nf_freq, nf_core, problems))
+        linear["c3"], compression = cubic(run, problems)
+        g3_4g = model.forward(linear, np.array([FREQUENCY]))["g3"][0]
+        p1db = model.input_p1db_dbm(linear["c3"], g3_4g)
+        scale = model.cubic_scale_dbm(linear["c3"], g3_4g)
         linear.update(bias)
         card = folder / f"lica_{corner}.mod"
         write_card(card, corner, linear)
@@ -249,7 +252,13 @@ def main():
         nf_model_freq, nf_model = noise_figure(run, "model_noise", dut)
         woken = model_wakeup(run, dut, vdd)
         pins = [scale - below for below in TWO_TONE_BELOW_SCALE]
-        iip3 = model_two_tone(run, dut, FREQUENCY, pins, "model_two_tone")
+        try:
+            iip3 = model_two_tone(run, dut, FREQUENCY, pins, "model_two_tone")
+        except MeasurementError as error:
+            # the model's own products out of the third-order region: listed with the fit's
+            # failures, so that the model is still measured and the row model_fit fails
+            problems.append(f"the model's two tones at 4 GHz: {error}")
+            iip3 = None
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -267,14 +276,20 @@ def main():
         "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
         "wake_ns": woken["wake_ns"],
         "gain_db": woken["gain_db"],
-        "iip3_4g_dbm": iip3["iip3_dbm"],
-        "k3": k3,
+        "c3": linear["c3"],
         **compression,
+        "fit_problems": len(problems),
     }
+    if iip3 is not None:
+        figures["iip3_4g_dbm"] = iip3["iip3_dbm"]
+    for name, (low, high) in OUT_OF_BAND.items():
+        figures[name] = band_error(data.freq, ms[:, 1, 0], data.s21, (low, high))
     if np.isfinite(p1db):
         figures["p1db_cubic_dbm"] = p1db
     else:
-        print(f"model: the stepped tone expands at d3 (k3 = {k3:.3g}), so the model has no P1dB", file=sys.stderr)
+        print(f"model: the stepped tone expands (c3 = {linear['c3']:.3g}), so the model has no P1dB", file=sys.stderr)
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -45,6 +45,10 @@ LAYOUT_PNG = DOC / "lica_core_layout.png"
 GDS_KEY = "build/gds/lica_core.gds"
 GDS = ROOT / GDS_KEY
 SUPPLY_COMMAND = "signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold"
+P1DB_RUN = BUILD / "signoff/p1db_corners"
+P1DB_COMMAND = "signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold"
+CHECKS_CSV = BUILD / "iip3/checks.csv"
+CHECK_COLUMNS = ["corner", "freq_ghz", "schematic_dbm", "model_dbm", "difference_db", "status"]
 
 PNG_LIMIT = 150_000
 DPI = 100
@@ -266,6 +270,28 @@ def supply_sweep(whole, supply, values, name):
                 raise DatasheetError(f"supply {name} at {corner}: {found[corner]:g} in {whole.label}, "
                                      f"{again:g} in {shown(other)}")
     return Sweep(found, runs)
+
+
+def p1db_sweep(whole, p1db_run, p1db_slow):
+    """Input P1dB at every corner from the p1db run, which must read the whole run's figure at slow."""
+    found = {corner: figure(p1db_run.folder / "spec/p1db" / corner, "p1db_in_dbm") for corner in CORNERS}
+    if not math.isclose(found["slow"], p1db_slow, abs_tol=0.01):
+        raise DatasheetError(f"p1db at slow: {p1db_slow:g} dBm in {whole.label}, {found['slow']:g} dBm in "
+                             f"{shown(p1db_run.folder)}; run make p1db-corners again")
+    return Sweep(found, [p1db_run])
+
+
+def iip3_checks():
+    """The schematic two-tone checks of make iip3, beside the model's at the same powers."""
+    path = require_file(CHECKS_CSV, "run make iip3")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != CHECK_COLUMNS:
+            raise DatasheetError(f"{shown(path)}: columns {reader.fieldnames}, expected {CHECK_COLUMNS}")
+        checks = list(reader)
+    if len(checks) != 6 or any(check["status"] not in ("met", "missed", "failed") for check in checks):
+        raise DatasheetError(f"{shown(path)}: expected six checks, each met, missed or failed")
+    return checks
 
 
 # electrical table
@@ -639,6 +665,8 @@ def write(without_model):
     sref = supply_sweep(whole, supply, values, "sref_mv")
     pin, pout, p1db_in = compression_curve(whole)
     values.check("p1db.p1db_in_dbm", "slow", p1db_in, whole.folder / "spec/p1db/slow")
+    p1db_run = sim_run(5, P1DB_RUN, P1DB_COMMAND)
+    p1db_all = p1db_sweep(whole, p1db_run, p1db_in)
     core_area, core_width, core_height = layout_size(core, whole)
 
     if with_model:
@@ -650,6 +678,10 @@ def write(without_model):
                 raise DatasheetError(f"model_s21 at {corner} differs between values.csv and the model bench's log")
         model_s21_max = bench_sweep(whole, values, "model", "s21_error_max_db")
         model_s11_max = bench_sweep(whole, values, "model", "s11_error_max_db")
+        model_s21_2g4 = bench_sweep(whole, values, "model", "s21_error_2g4_db")
+        model_s21_6_9 = bench_sweep(whole, values, "model", "s21_error_6_9g_db")
+        model_s21_2_8 = bench_sweep(whole, values, "model", "s21_error_2_8g_db")
+        checks = iip3_checks()
         model_nf = bench_sweep(whole, values, "model", "nf_4g_db")
         model_nf_transistors = bench_sweep(whole, values, "model", "nf_4g_transistors_db")
         nf_error = Sweep({corner: abs(model_nf.values[corner] - model_nf_transistors.values[corner])
@@ -716,6 +748,7 @@ def write(without_model):
                    limit=limit_text(limits, "gain")),
         Line("Input 1 dB compression point", "4 GHz, slow corner only", low=p1db_in, limit=limit_text(limits, "p1db"),
              unit="dBm", source=source_text("schematic", [whole]), digits=1),
+        sweep_line("Input 1 dB compression point", "4 GHz, five corners", p1db_all, "dBm", "schematic", digits=1),
     ]
     if with_model:
         lines += [
@@ -738,6 +771,9 @@ def write(without_model):
                        limit=limit_text(limits, "model_s21"), with_min=False),
             sweep_line("Model S21 error, greatest", "3 to 5 GHz", model_s21_max, "dB", "model", with_min=False),
             sweep_line("Model S11 error, greatest", "3 to 5 GHz", model_s11_max, "dB", "model", with_min=False),
+            sweep_line("Model S21 error", "2.4 GHz", model_s21_2g4, "dB", "model", with_min=False),
+            sweep_line("Model S21 error, greatest", "6 to 9 GHz", model_s21_6_9, "dB", "model", with_min=False),
+            sweep_line("Model S21 error, greatest", "2 to 8 GHz", model_s21_2_8, "dB", "model", with_min=False),
             sweep_line("Model noise figure error", "4 GHz, against the transistors", nf_error, "dB", "model",
                        with_min=False),
             sweep_line("Model wake-up time", "same fixture as the transistors", model_wake, "ns", "model", digits=0),
@@ -745,8 +781,9 @@ def write(without_model):
     lines.append(Line("Core area", f"{core_width:.1f} by {core_height:.1f} um", typ=core_area,
                       unit="um2", source=source_text("layout", [core]), digits=0))
 
-    runs = [whole, core, supply] + ([iip3_run] if with_model else [])
-    rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height)
+    runs = [whole, core, supply] + ([iip3_run] if with_model else []) + [p1db_run]
+    rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
+                   checks if with_model else None)
     RST.write_text("\n".join(rst).rstrip("\n") + "\n")
     print(f"{shown(RST)}: {len(lines)} figures from {', '.join(run.label for run in runs)}"
           + (", without the model" if without_model else ""))
@@ -754,7 +791,8 @@ def write(without_model):
         print("  " + " | ".join(cell for cell in line.cells() if cell is not None))
 
 
-def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height):
+def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
+             checks=None):
     whole, core, supply = runs[:3]
     rst = ["LICA datasheet", "==============", "",
            ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
@@ -829,18 +867,32 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         + ("is met." if met else "is not met."))
     if with_model:
         rst += paragraph(
-            "IIP3 comes from the model, whose cubic term is read from the gain that d3 loses under a "
-            "4 GHz tone 8 dB and more below P1dB. At fast and fast_cold little net third-order term is "
-            "left at 4 GHz (fast_cold even expands slightly), so the model's IIP3 is high there, while "
-            "the transistors still compress as M3 runs out of drain headroom under M4. "
-            "doc/iip3.rst gives the records and the schematic's own two-tone IIP3 at typical, and "
-            "doc/model.rst the model's form and agreement.")
+            "IIP3 comes from the model, whose cubic is on M3's current as a function of its gate voltage g3, "
+            "read from the gain to d3 that a 4 GHz tone 8 dB and more below P1dB loses (at reltol=1e-6). "
+            "The IIP3 records give the model across the band at every corner and six checks of it against "
+            "the schematic's own converged two-tone IIP3 at typical and slow, and Behavioural model gives "
+            "the model's form and agreement.")
+        misses = [check for check in checks if check["status"] != "met"]
+        if misses:
+            told = "; ".join(
+                f"{check['corner']} at {float(check['freq_ghz']):.1f} GHz, "
+                + (f"where it lies {abs(float(check['difference_db'])):.1f} dB "
+                   + ("under the schematic's, so it is a lower bound there" if float(check["difference_db"]) < 0
+                      else "over the schematic's")
+                   if check["status"] == "missed" else "where the check could not be made")
+                for check in misses)
+            rst += paragraph(
+                "The model's IIP3 is not to be trusted where its check misses the schematic by more than "
+                f"1.5 dB: {told}.")
+        else:
+            rst += paragraph("The model lies within 1.5 dB of the schematic at all six checks.")
 
     rst += heading("Runs")
     made = {1: f"every row, with lica_core as the {whole.source} and the p1db bench on the schematic",
             2: "DRC, LVS and extraction of lica_core, and its area",
             3: f"the supply bench at the five corners, with lica_core as the {supply.source}",
-            4: "the model's two-tone IIP3 over frequency"}
+            4: "the model's two-tone IIP3 over frequency, and the schematic's at typical and slow",
+            5: "the p1db bench at the five corners, on the schematic"}
     rst += table(["Run", "Command", "Date", "Simulated"],
                  [[str(run.number), f"``{run.command}``" + (f" ({run.verdict})" if run.verdict else ""),
                    run.date, made[run.number]] for run in runs], [6, 40, 12, 42])

@@ -221,19 +221,27 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - at least -20 at slow (stretch)
      - dBm
      - schematic, run 1
+   * - Input 1 dB compression point
+     - 4 GHz, five corners
+     - -19.8
+     - -16.3
+     - -15.1
+     -
+     - dBm
+     - schematic, run 5
    * - IIP3
      - 4 GHz, two tones
-     - -9.4
-     - -2.3
-     - 2.0
+     - -10.5
+     - -3.9
+     - 1.5
      -
      - dBm
      - model, run 1
    * - IIP3, least
      - 3 to 5 GHz, two tones
-     - -9.3
-     - -2.4
-     - 1.7
+     - -10.5
+     - -3.9
+     - 1.5
      -
      - dBm
      - model, run 4
@@ -280,40 +288,64 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model S21 error
      - 4 GHz, against the transistors
      -
-     - 0.33
-     - 0.45
+     - 0.22
+     - 0.32
      - at most 1
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 3 to 5 GHz
      -
-     - 0.35
-     - 0.46
+     - 0.32
+     - 0.44
      -
      - dB
      - model, run 1
    * - Model S11 error, greatest
      - 3 to 5 GHz
      -
-     - 0.57
-     - 0.97
+     - 0.86
+     - 1.64
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error
+     - 2.4 GHz
+     -
+     - 0.43
+     - 0.64
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error, greatest
+     - 6 to 9 GHz
+     -
+     - 0.41
+     - 0.60
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error, greatest
+     - 2 to 8 GHz
+     -
+     - 1.36
+     - 1.53
      -
      - dB
      - model, run 1
    * - Model noise figure error
      - 4 GHz, against the transistors
      -
-     - 0.09
-     - 0.10
+     - 0.01
+     - 0.02
      -
      - dB
      - model, run 1
    * - Model wake-up time
      - same fixture as the transistors
-     - 118
+     - 120
      - 149
-     - 181
+     - 180
      -
      - ns
      - model, run 1
@@ -330,13 +362,16 @@ Supply power does not count the reference current, and its limit holds at the
 typical corner only. The P1dB row stays on the schematic, as the specification
 sets it, and its stretch limit is met.
 
-IIP3 comes from the model, whose cubic term is read from the gain that d3
-loses under a 4 GHz tone 8 dB and more below P1dB. At fast and fast_cold
-little net third-order term is left at 4 GHz (fast_cold even expands
-slightly), so the model's IIP3 is high there, while the transistors still
-compress as M3 runs out of drain headroom under M4. doc/iip3.rst gives the
-records and the schematic's own two-tone IIP3 at typical, and doc/model.rst
-the model's form and agreement.
+IIP3 comes from the model, whose cubic is on M3's current as a function of its
+gate voltage g3, read from the gain to d3 that a 4 GHz tone 8 dB and more
+below P1dB loses (at reltol=1e-6). The IIP3 records give the model across the
+band at every corner and six checks of it against the schematic's own
+converged two-tone IIP3 at typical and slow, and Behavioural model gives the
+model's form and agreement.
+
+The model's IIP3 is not to be trusted where its check misses the schematic by
+more than 1.5 dB: typ at 3.2 GHz, where it lies 4.8 dB under the schematic's,
+so it is a lower bound there.
 
 Runs
 ----
@@ -364,7 +399,11 @@ Runs
    * - 4
      - ``make iip3``
      - 2026-12-24
-     - the model's two-tone IIP3 over frequency
+     - the model's two-tone IIP3 over frequency, and the schematic's at typical and slow
+   * - 5
+     - ``signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold``
+     - 2026-12-24
+     - the p1db bench at the five corners, on the schematic
 
 Curves
 ------

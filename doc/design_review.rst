@@ -7,7 +7,9 @@ hand. The table keeps each finding, what was done about it, and the bench or
 run that now covers it. A second reading of the plan added row 9, and rows 10
 to 12 come from measurements on the first sized cut. Rows 13 to 16 come from
 measurements on the drawn core, and rows M1 to M4 from a reading of the draft
-of the model step by a reviewer who had no part in it.
+of the model step by a reviewer who had no part in it. Rows M5 to M7 come from
+a review of the model, its cards and its IIP3 records against simulations of
+the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +204,41 @@ of the model step by a reviewer who had no part in it.
        settles at the transistors' pin voltage, and the switch opens when EN
        is low.
      - model bench runs in the unchanged fixture
+   * - M5
+     - The cubic sat on the wrong node. The model drew its cubic current from
+       the d3 voltage, whose response across the band follows the output
+       network, while the transistors compress where M3's current swings. The
+       model's IIP3 at typical lay 3.2 dB under the schematic's at 3.2 GHz and
+       3.8 dB over it at 4.8 GHz.
+     - high
+     - The cubic is on M3's current as a function of the g3 voltage, read from
+       the gain to d3 against the g3 amplitude of a stepped tone, and the g3
+       transfer joins the fit, so the gain split before and after the cubic is
+       the transistors'.
+     - make iip3, six schematic checks at typical and slow within 1.5 dB or
+       listed as misses (IIP3 records)
+   * - M6
+     - The schematic checks read a numerical floor. At reltol=1e-4 the
+       third-order product at 3.2 GHz and -36 dBm read -88.7 dBm against
+       -95.7 dBm at 1e-6, so the check called 3.2 GHz not cubic and read IIP3
+       about 3 dB low; the stepped tone's compression at 4 GHz read a quarter
+       low for the same reason.
+     - high
+     - The stepped tones and the model's two tones run at reltol=1e-6, and
+       each schematic check stands at the loosest reltol whose IIP3 moves by
+       0.3 dB or less against a run ten times tighter.
+     - make iip3 (reltol and move of each check); model bench steps
+   * - M7
+     - Parameters that the data did not fix. At fast and fast_cold l6, r6, l7
+       and c6 ended at the bounds of their range, and f2, named as stage 2's
+       pole, sat at 4.06 GHz at typical and 9.4 GHz at fast; elements named
+       for L6, L7 and C6 with such values mislead, and such a form can swing
+       out of band.
+     - medium
+     - The forward path is a cascade fitted stage by stage from the transfer
+       across each stage, with the output match named as the high-pass it is.
+       Each fit fails where a parameter ends at a bound or spreads by more
+       than 0.5 in its logarithm for residuals in error by 1 %, and the noise
+       and bias fits do the same.
+     - model bench at five corners; tests/test_model_fit.py (extra zero and
+       pole, bound, noise source at zero, product of two parameters)

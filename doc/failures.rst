@@ -285,3 +285,57 @@ K at 1.14 after coils tuned on an edited netlist
   Rq2 (the cause was not traced further). The coils
   were tuned again on the real extraction (doc/attempts/p1db.rst, attempt 3),
   and K then read 1.50 at slow.
+
+Model IIP3 across the band off the transistors
+  With the cubic on the d3 voltage the model read IIP3 at typical 3.2 dB under
+  the schematic at 3.2 GHz and 3.8 dB over it at 4.8 GHz (schematic at
+  reltol=1e-6, two tones at -36 and -30 dBm, 2026-12-24). d3's response across
+  the band follows the output network, while the transistors compress as M3's
+  current swings. The cubic is now on M3's current as a function of the g3
+  voltage.
+
+Stepped tone read at the numerical floor
+  At the corner headers' reltol of 1e-4 the top step of the model bench lost
+  0.025 dB at typical against 0.033 dB at 1e-6 (schematic, 4 GHz, -28 dBm,
+  2026-12-24), a cubic a quarter too small, which put the model's IIP3 at
+  4 GHz 1.1 dB over the schematic's. The steps and the model's two tones now
+  run at reltol=1e-6 (decks.TIGHT).
+
+Model parameters at the bounds of their range
+  The cards of the earlier form held l6 at 7 uH, r6 at 0.018 ohm, l7 at
+  0.12 pH and c6 at 0.23 fF at fast and fast_cold, g_d3 and c_miller at their
+  lower bounds at every corner, the series noise voltage at zero at every
+  corner, and c_g3 at its lower bound at slow_hot and fast (model bench at five
+  corners, 2026-12-24). The form had elements that S21, S22 and the d3
+  transfer do not fix, and the bias fit had a resistor and a capacitance for
+  each time constant. The forward path is now fitted stage by stage from the
+  g3 and d3 transfers as well, with the output match as one high-pass; the
+  series noise voltage is gone; the gate resistors are the drawn ones; and
+  every fit fails on a parameter at a bound or not fixed by the data.
+
+Stage 1 missed d1 by 2.4 dB at 2 GHz
+  Fitted from 2 to 7 GHz, the band-pass of stage 1 missed the transistors' d1
+  by +2.4 dB at 2 GHz and -1.8 dB at 9 GHz, and S21 at 4 GHz by 0.9 dB at
+  typical (fit of the model bench's .ac data, 2026-12-24). d1 over the
+  gate-source voltage falls more slowly above its peak than a resonator does;
+  a rational fit of that transfer put a zero in the right half-plane at
+  7.0 GHz, M1's gate-drain capacitance feeding the gate's swing forward. With
+  that zero (fz1) the model's S21 at 4 GHz lies within 0.1 to 0.32 dB at the
+  five corners and within 1.53 dB from 2 to 8 GHz.
+
+A joint fit after the staged one lost its stage 2
+  A fit of all stages together, started from the staged values, ran q3 to the
+  bound of its range and left k2 and q3, and fo and qo, free to move together
+  (2026-12-24): it traded the shape of stage 2 and of the output match against
+  stage 1's error in S21. The fit stays stage by stage.
+
+Compiled model 8.8 dB off the fitted equations
+  With stage 1's cubic written as ``V(g, vss) - c1 * V(g, vss) * V(g, vss) *
+  V(g, vss)``, the compiled model's S21 departed from the fitted equations by
+  -8.8 dB at 4 GHz at typical, with c1 at zero and with no cubic in the card,
+  and the model bench refused it (2026-12-24). The same equations with the gate
+  voltage read once into a variable agree to 0.00 dB, so the OpenVAF build on
+  this machine (it reports its version as unknown) compiled the repeated probe
+  wrongly; the cause inside OpenVAF was not traced. Stage 2's cubic already read
+  g3 once. The model's consistency check, which compares the compiled S21 with
+  the fitted equations within 0.05 dB, is what caught it.

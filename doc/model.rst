@@ -29,45 +29,64 @@ of about 200 uA, as the transistors need, and EN must swing to VDD.
 The form
 --------
 
-The form is fixed. Only the element values are fitted, and each resonator's
-order was chosen once, from the circuit:
+The form is fixed, a cascade of voltage transfers, each of which matches a node
+of the transistors and is fitted from the transfer across it. Only the element
+values are fitted, and each part's order was chosen once, from the circuit:
 
 ========================  ==========================================================  ======
 Part                      Elements                                                    Order
 ========================  ==========================================================  ======
 input match               pad capacitance c_pad at RFIN, series r_in and l_in into    3
-                          the gate node, gate capacitance c_in, and c_miller from
-                          the gate to d1
-stage 1                   one band-pass resonator (k1, f1, q1) from the gate          2
-                          voltage to d1
-stage 2                   transconductance gm2 with one pole f2, into d3              1
-d3 node and forward       g_d3, c_d3 and the lossy l5 at d3, then series c5, shunt     5
-match                     l6, series l7 and shunt c6 into an internal 50 ohm
-output match              series ro_s, lo_s, co_s and a parallel ro_p, lo_p, co_p,    4
-                          as seen from RFOUT
+                          the gate node, gate capacitance c_in
+stage 1                   a band-pass resonator (k1, f1, q1) from the gate voltage    2
+                          to d1, with a zero fz1 in the right half-plane
+coupling                  a2 of d1 reaches g3, M3's gate, through Cc                  0
+stage 2                   M3's current, gain3 (v - c3 v^3) of the g3 voltage v,       2
+                          into the d3 load: a resonance at f3 of quality q3 whose
+                          coil loses its Q below f5, with gain k2 from g3 to d3
+output match, forward     a second-order high-pass from d3 to the voltage into        2
+                          50 ohm: corner fo, quality qo, pass-band gain ao
+output match, at RFOUT    series ro_s, lo_s, co_s and a parallel ro_p, lo_p, co_p     4
 ========================  ==========================================================  ======
 
-The voltage on the internal 50 ohm is what RFOUT shows into 50 ohm. A copy of
-the output one-port, driven by that voltage, sets a Norton current at RFOUT, so
-a 50 ohm load sees exactly the forward voltage while any load sees the fitted
-output match. The input match has no tank: L1 and C1 resonate near 1.6 GHz,
-below the band, and in the band their reactance is folded into l_in and c_in.
+The zero of stage 1 is the gate-drain capacitance of M1 feeding the gate's
+swing forward to d1; without it the band-pass misses the transistors' d1 by
+2.4 dB at 2 GHz and 1.8 dB at 9 GHz, because d1 over the gate-source voltage
+falls more slowly above its peak than a resonator does (a rational fit of that
+transfer put the zero at 7.0 GHz, typical corner, 2026-12-24). The output match
+is not named element by element: a fit with series C5, shunt L6 and shunt C6
+into 50 ohm took L6 at 33 nH and C6 at 58 fF against the drawn 7.27 nH and
+0.23 pF, since L7, the pad and the coil's loss fold into the same high-pass,
+and the voltage into 50 ohm fixes only that.
 
-The cubic is a current k3 v(d3)^3 out of the d3 node, since d3 compresses first
-in the stepped single tone (at slow, d3 loses 0.12 dB at -28 dBm and d1
-0.03 dB; model bench, ``signoff sim signoff/lica.toml model``, 2026-12-24).
-k3 is positive where the circuit compresses and negative where it expands, as
-it does slightly at fast_cold.
-Noise is white: a voltage sv_in in series with RFIN and a current si_g at the
-gate, both input noise, and a voltage sv_d1 at d1 that shapes the noise figure
-where stage 1's gain falls.
+The forward voltage is what RFOUT shows into 50 ohm. A copy of the output
+one-port, driven by that voltage, sets a Norton current at RFOUT, so a 50 ohm
+load sees exactly the forward voltage while any load sees the fitted output
+match. The input match has no tank: L1 and C1 resonate near 1.6 GHz, below the
+band, and in the band their reactance is folded into l_in and c_in.
+
+The cubic is on M3's current as a function of its gate voltage, because the
+transistors compress where M3's drain x3 runs out of headroom as M3's current
+swings (Input P1dB at slow, the attempt record), and that current follows g3.
+c3 is positive where the circuit compresses and negative where it expands, as
+it did slightly at fast_cold before the present form. Stage 1's own
+third-order term is carried in c3, which is read from the gain to d3, not from
+d3 over g3; at typical near 3.2 GHz it expands while M3 compresses and the two
+nearly cancel, which the model does not follow (Limits of the model).
+
+Noise is white: a current si_g at the gate, input noise, and a voltage sv_d1 at
+d1 that shapes the noise figure where stage 1's gain falls. A voltage in series
+with RFIN was fitted at zero at every corner (model bench of 2026-12-24 before
+the present form), so the form has none.
 
 The bias network follows the transistors' start-up. IREF charges vb through the
 reference switch (conductance g_sref) and the mirror diode, whose current law
 ``iref0 (softplus((v - vt1) / vs1) / softplus((vb0 - vt1) / vs1))^2`` is that of
-M1 scaled down. g1 and g3 follow vb through rg1 and rg2 onto c_g1 and c_g3. The
-gain of each stage goes as the square root of its current, which follows the
-same law at g1 or g3. EN is read as a level that is 0 below a quarter of VDD
+M1 scaled down. g1 and g3 follow vb through rg1 and rg2 onto c_g1 and c_g3; the
+resistors are the drawn 2.8 and 4.3 kohm, since the trace fixes each gate's time
+constant and the charge drawn from vb, not a resistor and a capacitance apart.
+The gain of each stage goes as the square root of its current, which follows
+the same law at g1 or g3. EN is read as a level that is 0 below a quarter of VDD
 and 1 above three quarters, smooth between, and the model holds no event
 (no cross, timer, transition, idtmod or absdelay). In power-down every state is
 pulled to VSS and the supply draws i_off.
@@ -77,39 +96,63 @@ The fit
 
 The fit is lica/model.py. It reads, at the bench's corner:
 
-- S11, S21, S22 and the d1 and d3 voltages per source EMF, from an .ac run of
-  the extracted core with its coils, 2 to 9 GHz in 25 MHz steps;
+- S11, S21, S22 and the d1, g3 and d3 voltages per source EMF, from an .ac run
+  of the extracted core with its coils, 2 to 9 GHz in 25 MHz steps;
 - the noise figure from a .noise run of the extracted core;
 - vb, g1, g3, the stage currents, the supply current and the IREF pin from a
   transient without a tone, enable rising at 20 ns and falling at 700 ns, at
   steps of 1 ns;
-- the amplitudes at d1, d3 and RFOUT of a 4 GHz tone at -40, -36, -32 and
-  -28 dBm, 20 ns each, on the schematic with its wire loads. The top step lies
-  8 dB under P1dB at slow, the corner where P1dB is lowest.
+- the amplitudes at g3 and d3 of a 4 GHz tone at -40, -36, -32 and -28 dBm,
+  20 ns each, on the schematic with its wire loads, at reltol=1e-6. The top
+  step lies 8 dB under P1dB at slow, the corner where P1dB is lowest.
 
-Every linear parameter is fitted from 2.8 to 3.7 GHz and from 4.3 to 5.5 GHz,
-and nothing is read between 3.7 and 4.3 GHz, so S21 at 4 GHz is a prediction
-and the row model_s21 tests it. The forward parameters take S11, S21, d1, d3
-and S22 together (S22 holds the forward match to the network that d3 really
-drives), and the output one-port takes S22 alone. The three noise sources come
-from the noise figure by non-negative least squares. The bias states are
-integrated against vb, g1 and g3 with the traced reference current, and the
-current laws come from the stage currents against their gates. k3 comes from the
-gain that d3 loses at each step against the -40 dBm step, with the model's own
-d3 impedance at 4 GHz, keeping its sign. The model's two tones at 4 GHz sit 20
-and 12 dB under the P1dB of a compressing cubic as large as the fitted one,
-which is the model's own P1dB where it compresses and stays finite where it
-expands. The bench refuses a top step that loses more than
-0.3 dB, which a cubic loses 5 dB under its P1dB. It also refuses a settling
-record that still moves, a fit that does not converge to finite values, and a
-compiled model whose S21 departs from the fitted equations by more than
-0.05 dB.
+The forward path is fitted stage by stage, each from the transfer across it:
+the input match and stage 1 from S11 and d1, the coupling from g3 over d1,
+stage 2 from d3 over g3, and the output high-pass from the voltage into 50 ohm
+over d3. Each takes the points from 2 to 3.7 GHz and from 4.3 to 7 GHz, so that
+the model holds out of band where a system simulation puts its blockers, and
+nothing is read between 3.7 and 4.3 GHz, so S21 at 4 GHz is a prediction and
+the row model_s21 tests it. The output one-port takes S22 alone, from 2.8 to
+3.7 GHz and from 4.3 to 5.5 GHz, where it holds the band better. The two noise
+sources come from the noise figure by non-negative least squares. The bias
+states are integrated against vb, g1 and g3 with the traced reference current,
+and the current laws come from the stage currents against their gates.
 
-The fit fails only on a simulation or numerical error. A poor residual is
-printed, never refused, because the row must be able to catch a circuit that
-the model cannot follow. tests/test_model_fit.py recovers a synthetic circuit,
-reads a 4 GHz notch as more than 1 dB of error, checks that the fit never reads
-the excluded band, and refuses garbled input.
+c3 comes from the stepped tone: under the cubic a tone of amplitude A at g3
+passes with gain G (1 - 0.75 c3 A^2), a straight line in A^2, so G and G c3
+are read from a line through the four steps. At the corner headers' reltol of
+1e-4 the top step's compression read 0.025 dB against 0.033 dB at 1e-6
+(typical corner), a cubic a quarter too small, which put the model's IIP3 at
+4 GHz 1.1 dB high; the steps therefore run at 1e-6. The model's two tones at
+4 GHz sit 20 and 12 dB under the P1dB of a compressing cubic as large as the
+fitted one, which is the model's own P1dB where it compresses and stays finite
+where it expands.
+
+Every fitted parameter must be fixed by the data. Each fit computes, from the
+Jacobian of its residuals at the solution, how far the logarithm of each
+parameter would move were every residual in error by 1 % (1 mV for the bias
+states), and fails where that spread exceeds 0.5, where the data do not see a
+parameter at all, or where a parameter ends within 0.1 % of a bound of its
+range (a factor of 1000 either side of its start); a noise source at zero is at
+its bound. Such a failure is a failure of the fit. The model bench lists each
+one and counts them, with a two-tone of the model at 4 GHz that falls outside
+the third-order region, and with a top step that loses more than 0.3 dB, which a cubic loses 5 dB
+under its P1dB, in the figure fit_problems, which the project's row
+model_fit holds to zero, so CI fails on it; the bench still fits and runs the
+rest of the model, so that the row model_s21 is measured as well (under the
+planted C1 fault the noise fit ends with sv_d1 at zero, and the S21 error is
+what the fault must show). The bench refuses, as a numerical error, a
+settling record that still moves, a fit that does not converge to finite
+values, and a compiled model whose S21 departs from the fitted equations by
+more than 0.05 dB.
+
+A poor residual is printed, never refused, because the row must be able to
+catch a circuit that the model cannot follow. tests/test_model_fit.py recovers
+a synthetic circuit, reads a 4 GHz notch as more than 1 dB of error, checks
+that the fit never reads the excluded band, refuses garbled input, and reports
+a stage with an extra zero and pole that the data cannot fix, a corner that
+runs to a bound of its range, and a noise source at zero, and that a bench may
+list such a failure and keep the fitted values.
 
 Agreement
 ---------
@@ -121,14 +164,40 @@ Generated by benches/envelope.py (`make envelope`) from the model bench of `sign
 =========  =======================  ==========================  ==========================  ==========================  ================  ===================
 corner     S21 error at 4 GHz (dB)  S21 error, 3 to 5 GHz (dB)  S11 error, 3 to 5 GHz (dB)  S22 error, 3 to 5 GHz (dB)  NF at 4 GHz (dB)  IIP3 at 4 GHz (dBm)
 =========  =======================  ==========================  ==========================  ==========================  ================  ===================
-typ        0.33                     0.35                        0.57                        0.49                        2.27 / 2.36       -2.30
-slow       0.26                     0.36                        0.67                        0.47                        1.88 / 1.92       -9.35
-slow_hot   0.28                     0.34                        0.41                        0.49                        2.84 / 2.94       -8.15
-fast       0.40                     0.45                        0.58                        0.62                        2.69 / 2.75       2.04
-fast_cold  0.45                     0.46                        0.97                        0.56                        1.78 / 1.82       -0.39
+typ        0.22                     0.32                        0.86                        0.49                        2.37 / 2.36       -3.86
+slow       0.32                     0.32                        0.90                        0.47                        1.93 / 1.92       -10.48
+slow_hot   0.24                     0.30                        0.47                        0.49                        2.95 / 2.94       -9.26
+fast       0.10                     0.44                        0.86                        0.62                        2.77 / 2.75       1.01
+fast_cold  0.20                     0.37                        1.64                        0.56                        1.84 / 1.82       1.54
 =========  =======================  ==========================  ==========================  ==========================  ================  ===================
 
 .. model table end
+
+Out of band
+-----------
+
+A system simulation puts its blockers outside 3 to 5 GHz, so the model's S21 is
+also judged there against the extracted core:
+
+.. out of band table begin
+
+Generated by benches/envelope.py (`make envelope`) from the model bench of `signoff run signoff/lica.toml` of 2026-12-24: the absolute difference of the model's S21 from the extracted core's, at 2.4 GHz and at its greatest from 6 to 9 GHz and from 2 to 8 GHz, on the bench's 25 MHz grid.
+
+=========  =========================  ==========================  ==========================
+corner     S21 error at 2.4 GHz (dB)  S21 error, 6 to 9 GHz (dB)  S21 error, 2 to 8 GHz (dB)
+=========  =========================  ==========================  ==========================
+typ        0.43                       0.41                        1.36
+slow       0.19                       0.24                        1.15
+slow_hot   0.37                       0.39                        1.17
+fast       0.64                       0.60                        1.49
+fast_cold  0.48                       0.42                        1.53
+=========  =========================  ==========================  ==========================
+
+.. out of band table end
+
+The model may be used for blockers from 2 to 8 GHz, where its S21 lies within
+2 dB of the transistors at every corner; above 8 GHz and below 2 GHz it was not
+fitted and the table gives what it does up to 9 GHz.
 
 Circuit fault
 -------------
@@ -137,8 +206,16 @@ The fault c1_tuned_in_band (tests/faults/c1_tuned_in_band.patch) draws C1 with
 a side of 45.4 um instead of 113.5 um in the schematic and the layout, which
 tunes the tank to L1 at 4 GHz. Its parallel resistance then stands in series
 with RFIN at the frequency that the row judges and that the fit never reads.
-Two slips were tried with the model bench (``signoff sim signoff/lica.toml
-model`` on the patched tree, extracted core, 2026-12-24):
+In the whole run of 2026-12-24 (``signoff run signoff/lica.toml``, extracted
+core) the model bench on the patched tree read s21_error_db of 5.92, 2.76,
+2.63, 4.75 and 4.69 dB at typ, slow, slow_hot, fast and fast_cold, so the row
+model_s21 fails at every corner; the fit also listed one or two problems at
+each corner (sv_d1 at zero, and at slow c_pad not fixed by the data), which
+fail the row model_fit as well.
+
+With the earlier form, two slips were tried with the model bench (``signoff
+sim signoff/lica.toml model`` on the patched tree, extracted core,
+2026-12-24):
 
 ================================  ============================================  =========
 Slip                              s21_error_db, typ / slow / slow_hot /          Caught
@@ -166,11 +243,11 @@ Generated by benches/envelope.py (`make envelope`) from the wakeup and model ben
 =========  =============  =============  ============  ===========  ===========  ===========
 corner     wake-up (ns)   60 ns (dB)     80 ns (dB)    100 ns (dB)  150 ns (dB)  200 ns (dB)
 =========  =============  =============  ============  ===========  ===========  ===========
-typ        141.5 / 149.0  -10.0 / -9.6   -5.1 / -5.5   -2.9 / -3.3  -0.8 / -1.0  -0.3 / -0.3
-slow       169.8 / 181.2  -26.5 / -18.2  -10.4 / -9.9  -5.4 / -5.9  -1.5 / -1.9  -0.5 / -0.7
-slow_hot   164.8 / 178.5  -15.6 / -13.3  -7.8 / -8.0   -4.4 / -5.0  -1.4 / -1.8  -0.5 / -0.7
-fast       110.5 / 117.5  -4.8 / -5.3    -2.5 / -2.9   -1.4 / -1.6  -0.3 / -0.4  -0.1 / -0.1
-fast_cold  115.8 / 123.0  -6.3 / -6.6    -3.0 / -3.6   -1.6 / -2.0  -0.4 / -0.5  -0.1 / -0.1
+typ        141.5 / 149.3  -10.0 / -9.6   -5.1 / -5.5   -2.9 / -3.3  -0.8 / -1.0  -0.3 / -0.3
+slow       169.8 / 180.5  -26.5 / -18.2  -10.4 / -9.9  -5.4 / -5.9  -1.5 / -1.9  -0.5 / -0.7
+slow_hot   164.8 / 176.0  -15.6 / -12.7  -7.8 / -7.7   -4.4 / -4.8  -1.4 / -1.7  -0.5 / -0.6
+fast       110.5 / 120.5  -4.8 / -5.8    -2.5 / -3.2   -1.4 / -1.8  -0.3 / -0.4  -0.1 / -0.1
+fast_cold  115.8 / 129.0  -6.3 / -8.1    -3.0 / -4.3   -1.6 / -2.4  -0.4 / -0.5  -0.1 / -0.1
 =========  =============  =============  ============  ===========  ===========  ===========
 
 .. envelope table end
@@ -178,15 +255,23 @@ fast_cold  115.8 / 123.0  -6.3 / -6.6    -3.0 / -3.6   -1.6 / -2.0  -0.4 / -0.5 
 Limits of the model
 -------------------
 
-The model answers for small signals and for the start-up. Its compression is a
-pure cubic, fitted 8 dB and more under P1dB, so it compresses later than the
-transistors, in which M3 runs out of drain headroom under M4. Its P1dB is not
-a figure of the macro. At fast and fast_cold little net cubic is left at 4 GHz
-in the stepped tone (fast_cold even expands slightly), so the model's IIP3
-there is high and its P1dB at fast_cold is infinite. The model's S11 and S22
-agree with the transistors within 0.9 dB in the band at every corner
-(agreement table above), the error of a fixed, passive form. On the schematic
-at typical, the third-order products at 3.2 GHz do not grow as the cube
-anywhere from -42 to -30 dBm per tone, as a third-order term that nearly
-cancels would do, so the model's pure cubic is checked there by nothing
-(doc/iip3.rst, schematic check).
+The model answers for small signals, for the start-up and for third-order
+products in the band. Its compression is a pure cubic, fitted 8 dB and more
+under P1dB, so it compresses later than the transistors, in which M3 runs out
+of drain headroom under M4; its P1dB is not a figure of the macro. At fast and
+fast_cold little net cubic is left at 4 GHz (fast_cold even expands slightly),
+so the model's IIP3 there is high and its P1dB at fast_cold is infinite.
+
+Against the schematic's converged two-tone IIP3 (IIP3 records, schematic
+checks) the model lies within 1.5 dB at 4.0 and 4.8 GHz at typical and at all
+three centres at slow, and 4.8 dB under it at 3.2 GHz at typical. There the
+transistors' third-order terms nearly cancel: M1's drive expands while M3
+compresses, and at 3.2 GHz stage 1's gain from the gate to g3 is low enough
+that the two products meet. The model has M3's cubic alone, so it is
+pessimistic there; a second cubic on stage 1's drive was tried and not kept
+(the attempt record Model IIP3 against the schematic). Near 3.2 GHz at
+typical, use the model's IIP3 as a lower bound.
+
+The model's S11 and S22 agree with the transistors within 1.7 dB in the band at
+every corner (agreement table above), the error of a fixed, passive form, and
+its S21 out of band is in the table above.

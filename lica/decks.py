@@ -4,11 +4,18 @@ import os
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from lica import schematic, twotone
 from lica.errors import MeasurementError
 from lica.spicedata import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice's reltol sets a floor under small tones: at the corner headers' 1e-4 a third-order
+# product read 7 dB high and a stepped tone's compression 25 % low (typical corner, schematic),
+# so the decks that read them set this after the header.
+TIGHT = ".options reltol=1e-6"
 
 HEAD = """* LICA {title}
 .include {header}
@@ -74,17 +81,29 @@ class Run:
 
 
 
-def two_tone(run, dut, centre, spacing, pins, tag, step, settle, window):
-    """Tone and third-order product powers at RFOUT for each per-tone input power in pins."""
+def two_tone_phasors(run, dut, centre, spacing, pin, name, step, settle, window, nodes, options=""):
+    """Phasors of the two tones and their products (in the order of twotone.products) at each node."""
     freqs = twotone.products(centre, spacing)
+    saved = " ".join(nodes)
+    body = TWO_TONE.replace(".save v(p2)", f".save {saved}").replace("wrdata {table} v(p2)", f"wrdata {{table}} {saved}")
+    run.simulate(name, f"two tones of {pin:g} dBm around {centre:g} Hz", dut,
+                 options + "\n" + body.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=step,
+                                              stop=settle + window, table=f"{name}.txt"))
+    _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", *nodes])
+    return {node: twotone.phasors(data["time"], data[node], freqs, settle, window) for node in nodes}
+
+
+def two_tone(run, dut, centre, spacing, pins, tag, step, settle, window, options=""):
+    """Tone and third-order product powers at RFOUT for each per-tone input power in pins.
+
+    options is a line of .options that the deck sets after the corner's header, such as a
+    tighter reltol.
+    """
     rows = []
     for pin in pins:
-        name = f"{tag}_{pin:+05.1f}"
-        run.simulate(name, f"two tones of {pin:g} dBm around {centre:g} Hz", dut,
-                     TWO_TONE.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=step,
-                                     stop=settle + window, table=f"{name}.txt"))
-        _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", "v(p2)"])
-        rows.append(twotone.tone_dbm(data["time"], data["v(p2)"], freqs, settle, window))
+        found = two_tone_phasors(run, dut, centre, spacing, pin, f"{tag}_{pin:+05.1f}", step, settle, window,
+                                 ["v(p2)"], options)
+        rows.append(10 * np.log10(np.abs(found["v(p2)"]) ** 2 / (2 * 50.0) / 1e-3))
     return rows
 
 

@@ -1,20 +1,25 @@
 """Fit of the LICA behavioural model (model/lica.va) to transistor simulations.
 
-The model is a fixed form. Input: the pad capacitance c_pad at RFIN, then a
-series r_in, l_in into the gate node, whose capacitance c_in returns to VSS and
-whose Miller capacitance c_miller returns to d1. Stage 1 is one band-pass
-resonator (second order) from the gate voltage to d1. Stage 2 is a
-transconductance with one pole into the d3 node (g_d3, c_d3 and the lossy l5),
-which feeds the forward match (series c5, shunt l6, series l7, shunt c6) into
-50 ohm. RFOUT shows a one-port of its own (series ro_s, lo_s, co_s and a
-parallel ro_p, lo_p, co_p) with a Norton current that gives the forward
-voltage into 50 ohm. The cubic is a current k3 v(d3)^3 out of d3.
+The model is a fixed form, a cascade of voltage transfers that each match a
+node of the transistors. Input: the pad capacitance c_pad at RFIN, then a
+series r_in, l_in into the gate node, whose capacitance c_in returns to VSS.
+Stage 1 is one band-pass resonator (second order) from the gate voltage to d1,
+and the coupling capacitor passes a2 of d1 to g3, M3's gate. Stage 2 is M3's
+current, a cubic of the g3 voltage, into the d3 load: a resonance at f3 of
+quality q3 whose coil loses its Q below f5, with gain k2 from g3 to d3 at the
+peak. The output match is a second-order high-pass from d3 into 50 ohm (corner
+fo, quality qo, pass-band gain ao); its elements are not L6, L7 and C6 one by
+one, since S21 and the d3 transfer fix only the high-pass that they make
+together. RFOUT shows a one-port of its own (series ro_s, lo_s, co_s and a
+parallel ro_p, lo_p, co_p), fitted to S22, with a Norton current that gives
+the forward voltage into 50 ohm.
 
 Every linear parameter is fitted outside EXCLUDED, so the row that compares
-S21 at 4 GHz judges a prediction.
+S21 at 4 GHz judges a prediction. A fit whose parameter ends at a bound of its
+range, or which the data do not fix, fails like a numerical error.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.constants import k as BOLTZMANN
@@ -24,19 +29,21 @@ from lica import sparam
 from lica.errors import MeasurementError
 from lica.spicedata import read_table
 
-FIT_BANDS = ((2.8e9, 3.7e9), (4.3e9, 5.5e9))
+# The forward path is fitted from 2 to 7 GHz, so that the model holds out of band where a
+# system simulation puts its blockers; the output one-port, fitted to S22 alone, holds the
+# band better on the narrower bands.
+FIT_BANDS = ((2.0e9, 3.7e9), (4.3e9, 7.0e9))
+OUTPUT_BANDS = ((2.8e9, 3.7e9), (4.3e9, 5.5e9))
 EXCLUDED = (3.7e9, 4.3e9)
 T0 = 290.0
 R0 = 50.0
 
-# linear parameters: name, unit, starting value (typical corner of the first fit)
+# linear parameters: name, unit, starting value (typical corner)
 FORWARD = [
-    ("r_in", "ohm", 40.0), ("l_in", "H", 2.8e-9), ("c_in", "F", 0.7e-12), ("c_pad", "F", 0.15e-12),
-    ("k1", "V/V", 30.0), ("f1", "Hz", 3.7e9), ("q1", "", 2.0), ("gm2", "S", 30e-3), ("f2", "Hz", 20e9),
-    ("c_miller", "F", 5e-15),
-    ("g_d3", "S", 7e-3), ("c_d3", "F", 0.3e-12), ("l5", "H", 3.4e-9), ("r5", "ohm", 8.6),
-    ("c5", "F", 0.7e-12), ("l6", "H", 7e-9), ("r6", "ohm", 17.8), ("l7", "H", 0.12e-9), ("r7", "ohm", 0.3),
-    ("c6", "F", 0.23e-12),
+    ("r_in", "ohm", 35.0), ("l_in", "H", 2.3e-9), ("c_in", "F", 0.8e-12), ("c_pad", "F", 0.24e-12),
+    ("k1", "V/V", 10.0), ("f1", "Hz", 4.3e9), ("q1", "", 1.6), ("fz1", "Hz", 7e9), ("a2", "V/V", 0.66),
+    ("k2", "V/V", 2.9), ("f3", "Hz", 3.2e9), ("q3", "", 0.9), ("f5", "Hz", 0.28e9),
+    ("ao", "V/V", 0.93), ("fo", "Hz", 1.0e9), ("qo", "", 0.24),
 ]
 OUTPUT = [
     ("ro_s", "ohm", 9.0), ("lo_s", "H", 1.4e-9), ("co_s", "F", 0.66e-12),
@@ -48,12 +55,18 @@ OUTPUT_STARTS = [
     [20.0, 1e-9, 1e-12, 100.0, 1e-9, 1e-12],
 ]
 
-# Weights of the forward fit; the phase counts less than the magnitude. S22 holds the
-# forward match to the network that the d3 node really drives, which d3 and S21
-# alone leave free; RFOUT itself shows the one-port fitted to S22 alone.
-WEIGHTS = {"s11": 1.0, "s22": 1.0, "d1": 1.0, "d3": 1.0, "s21": 2.0}
-MODEL_KEYS = {"s22": "s22_forward"}
+# Weights of the forward fit; the phase counts less than the magnitude. Each node's
+# transfer holds its own stage, so the split of the gain between the stages is the
+# transistors' and not only their product.
+WEIGHTS = {"s11": 1.0, "d1": 1.0, "g3": 1.0, "d3": 1.0, "s21": 2.0}
 PHASE_WEIGHT = 0.3
+
+# A fitted parameter must be fixed by the data: were every weighted residual in error
+# by RESIDUAL_SCALE, its logarithm would move by no more than IDENTIFIED (a factor 1.65).
+RESIDUAL_SCALE = 0.01
+IDENTIFIED = 0.5
+# a parameter within this of a bound of its range, in its logarithm, ends at the bound
+BOUND_MARGIN = 1e-3
 
 
 @dataclass
@@ -64,10 +77,12 @@ class AcData:
     s21: np.ndarray
     s22: np.ndarray
     d1: np.ndarray
+    g3: np.ndarray
     d3: np.ndarray
 
 
-NODE_COLUMNS = ["frequency", "v(src1)", "v(xdut.d1)", "v(xdut.d3)"]
+# g3 is M3's gate inside the extracted core, named by the layout's label
+NODE_COLUMNS = ["frequency", "v(src1)", "v(xdut.d1)", "v(xdut.xcore.xoutput_g3)", "v(xdut.d3)"]
 
 
 def read_ac(folder, sparam_name, nodes_name):
@@ -77,21 +92,22 @@ def read_ac(folder, sparam_name, nodes_name):
     if nodes["frequency"].shape != network.f.shape or not np.allclose(nodes["frequency"], network.f, rtol=1e-9, atol=0):
         raise MeasurementError(f"{folder}: {nodes_name}.txt and {sparam_name}.txt have different frequency grids")
     s = network.s
-    return AcData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1],
-                  d1=nodes["v(xdut.d1)"] / nodes["v(src1)"], d3=nodes["v(xdut.d3)"] / nodes["v(src1)"])
+    source = nodes["v(src1)"]
+    return AcData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1], d1=nodes["v(xdut.d1)"] / source,
+                  g3=nodes["v(xdut.xcore.xoutput_g3)"] / source, d3=nodes["v(xdut.d3)"] / source)
 
 
 def require_finite(data):
-    for name in ("freq", "s11", "s21", "s22", "d1", "d3"):
+    for name in ("freq", "s11", "s21", "s22", "d1", "g3", "d3"):
         values = getattr(data, name)
         if values.shape != data.freq.shape or not np.all(np.isfinite(values)) or np.any(values == 0):
             raise MeasurementError(f"model fit: {name} is not a finite, nonzero response on the frequency grid")
 
 
-def fit_mask(freq):
+def fit_mask(freq, bands=None):
     freq = np.asarray(freq)
     mask = np.zeros(freq.shape, dtype=bool)
-    for low, high in FIT_BANDS:
+    for low, high in bands or FIT_BANDS:
         mask |= (freq >= low) & (freq <= high)
     if np.any(mask & (freq > EXCLUDED[0]) & (freq < EXCLUDED[1])):
         raise MeasurementError("model fit: a fit band reaches into the excluded band")
@@ -115,6 +131,19 @@ def band_pass(freq, f0, q):
     return (x / q) / (1 + x / q + x * x)
 
 
+def high_pass(freq, f0, q):
+    x = 1j * freq / f0
+    return (x * x) / (1 + x / q + x * x)
+
+
+def tank(freq, f0, q, f_coil):
+    """A stage's load over its peak value: 1 / (1 + q (s/w0 + w0/(s + wc))), a resonance at f0 of
+    quality q whose coil loses its Q below f_coil."""
+    s = 2j * np.pi * freq
+    w0, wc = 2 * np.pi * f0, 2 * np.pi * f_coil
+    return 1 / (1 + q * (s / w0 + w0 / (s + wc)))
+
+
 def output_impedance(p, freq):
     s = 2j * np.pi * freq
     parallel = _parallel(1 / p["ro_p"], 1 / (s * p["lo_p"]), s * p["co_p"])
@@ -122,39 +151,25 @@ def output_impedance(p, freq):
 
 
 def forward(p, freq):
-    """Input impedance and the voltages at d1, d3 and t (RFOUT into 50 ohm) per source EMF."""
+    """Input impedance and the voltages at the gate, d1, g3, d3 and t (RFOUT into 50 ohm) per source EMF."""
     s = 2j * np.pi * freq
-    stage1 = -p["k1"] * band_pass(freq, p["f1"], p["q1"])
-
-    # gate node: c_in, and c_miller to d1, which swings stage1 times the gate
-    y_gate = s * p["c_in"] + s * p["c_miller"] * (1 - stage1)
+    y_gate = s * p["c_in"]
     z_series = p["r_in"] + s * p["l_in"] + 1 / y_gate
     z_in = 1 / (1 / z_series + s * p["c_pad"])
     v_in = z_in / (z_in + R0)
-    v_gate = v_in / (y_gate * z_series)
-    d1 = stage1 * v_gate
-
-    # forward match from d3 into 50 ohm
-    y_t = 1 / R0 + s * p["c6"]
-    z_l7 = p["r7"] + s * p["l7"] + 1 / y_t
-    z_m = 1 / (1 / (p["r6"] + s * p["l6"]) + 1 / z_l7)
-    z_c5 = 1 / (s * p["c5"]) + z_m
-    y_d3 = p["g_d3"] + s * p["c_d3"] + 1 / (p["r5"] + s * p["l5"]) + 1 / z_c5
-    d3 = -p["gm2"] / (1 + s / (2 * np.pi * p["f2"])) * d1 / y_d3
-    t = d3 * (z_m / z_c5) * ((1 / y_t) / z_l7)
-
-    # the forward match seen back from its 50 ohm end
-    y_shunt = p["g_d3"] + s * p["c_d3"] + 1 / (p["r5"] + s * p["l5"])
-    z_back = 1 / (1 / (1 / (s * p["c5"]) + 1 / y_shunt) + 1 / (p["r6"] + s * p["l6"]))
-    z_back = 1 / (1 / (z_back + p["r7"] + s * p["l7"]) + s * p["c6"])
-    return {"z_in": z_in, "d1": d1, "d3": d3, "t": t, "z_d3": 1 / y_d3, "z_back": z_back}
+    gate = v_in / (y_gate * z_series)
+    d1 = -p["k1"] * band_pass(freq, p["f1"], p["q1"]) * (1 - 1j * freq / p["fz1"]) * gate
+    g3 = p["a2"] * d1
+    d3 = -p["k2"] * tank(freq, p["f3"], p["q3"], p["f5"]) * g3
+    t = p["ao"] * high_pass(freq, p["fo"], p["qo"]) * d3
+    return {"z_in": z_in, "gate": gate, "d1": d1, "g3": g3, "d3": d3, "t": t}
 
 
 def transfers(p, freq):
-    """S11, S21, the d1 and d3 voltages per source EMF, and the reflection of the forward match."""
+    """S11, S21 and the d1, g3 and d3 voltages per source EMF."""
     ports = forward(p, freq)
-    return {"s11": gamma(ports["z_in"]), "s21": 2 * ports["t"], "d1": ports["d1"], "d3": ports["d3"],
-            "s22_forward": gamma(ports["z_back"])}
+    return {"s11": gamma(ports["z_in"]), "s21": 2 * ports["t"], "d1": ports["d1"], "g3": ports["g3"],
+            "d3": ports["d3"]}
 
 
 def s_parameters(p, freq):
@@ -169,10 +184,56 @@ def s_parameters(p, freq):
 SPAN = 1e3
 
 
-def _solve(residual, start, names):
-    x0 = np.log(start)
-    bounds = (x0 - np.log(SPAN), x0 + np.log(SPAN))
+@dataclass
+class Fit:
+    """Fitted values, the cost, and for each parameter the spread of its logarithm that a
+    residual error of RESIDUAL_SCALE would leave, with the parameters that end at a bound."""
+    values: dict
+    cost: float
+    spread: dict = field(default_factory=dict)
+    at_bound: list = field(default_factory=list)
 
+
+def log_spread(jacobian, names, scale):
+    """Standard deviation of each fitted logarithm for residuals in error by scale.
+
+    Infinite for a parameter on a direction that the residuals do not see at all.
+    """
+    jacobian = np.asarray(jacobian, dtype=float)
+    _, singular, rows = np.linalg.svd(jacobian, full_matrices=False)
+    floor = singular[0] * 1e-12 if singular.size else 0.0
+    with np.errstate(divide="ignore"):
+        inverse = np.where(singular > floor, 1 / np.maximum(singular, floor), np.inf)
+    spread = []
+    for column in rows.T:
+        weight = np.abs(column) > 1e-9
+        spread.append(float(scale * np.sqrt(np.sum((column[weight] * inverse[weight]) ** 2))))
+    return dict(zip(names, spread))
+
+
+def require_identified(fit, what, problems=None):
+    """Fail where a parameter ends at a bound of its range or is not fixed by the data.
+
+    Given a list as problems, the failure is added to it instead, so that a bench can go on
+    to measure what the fitted values give and report the fit's failure as a figure.
+    """
+    found = []
+    if fit.at_bound:
+        found.append("ends at a bound of its range: " + ", ".join(fit.at_bound))
+    loose = [f"{name} (spread {value:.3g} in its logarithm)" for name, value in fit.spread.items()
+             if not value <= IDENTIFIED]
+    if loose:
+        found.append("not fixed by the data: " + ", ".join(loose))
+    if found:
+        message = f"{what}: " + "; ".join(found)
+        if problems is None:
+            raise MeasurementError(message)
+        problems.append(message)
+    return fit
+
+
+def bounded_fit(residual, x0, low, high, names, scale, max_nfev=20000):
+    """least_squares on the logarithms x within [low, high], with the spread and bounds of each."""
     def guarded(x):
         # a trial point that overflows is steered away from, not taken as a failure
         with np.errstate(all="ignore"):
@@ -185,14 +246,22 @@ def _solve(residual, start, names):
         guarded.size = values.size
         return values
 
-    guarded.size = residual(x0).size
+    guarded.size = residual(np.asarray(x0, dtype=float)).size
     try:
-        result = least_squares(guarded, x0, bounds=bounds, x_scale="jac", max_nfev=20000)
+        result = least_squares(guarded, x0, bounds=(low, high), x_scale="jac", max_nfev=max_nfev)
     except (ValueError, FloatingPointError) as error:
         raise MeasurementError(f"model fit: {error}") from None
     if not np.all(np.isfinite(result.x)) or not np.isfinite(result.cost):
         raise MeasurementError("model fit: the solver returned a value that is not finite")
-    return dict(zip(names, np.exp(result.x))), result.cost
+    at_bound = [name for name, x, lo, hi in zip(names, result.x, low, high)
+                if x - lo < BOUND_MARGIN or hi - x < BOUND_MARGIN]
+    return Fit(values=dict(zip(names, np.exp(result.x))), cost=float(result.cost),
+               spread=log_spread(result.jac, names, scale), at_bound=at_bound)
+
+
+def _solve(residual, start, names):
+    x0 = np.log(start)
+    return bounded_fit(residual, x0, x0 - np.log(SPAN), x0 + np.log(SPAN), names, RESIDUAL_SCALE)
 
 
 def _log_error(model, data):
@@ -203,60 +272,89 @@ def _log_error(model, data):
     return error
 
 
-def _fit_grid(data, parameters):
+def _fit_grid(data, parameters, bands=None):
     """The mask of fitted points, their frequencies and the parameter names, after checking the data."""
     require_finite(data)
-    mask = fit_mask(data.freq)
+    mask = fit_mask(data.freq, bands)
     return mask, data.freq[mask], [name for name, _, _ in parameters]
 
 
-def fit_forward(data):
-    mask, freq, names = _fit_grid(data, FORWARD)
+def fit_stage(what, names, starts, pairs, problems=None):
+    """One stage's parameters from its own responses, and a failure where the data do not fix them.
 
+    pairs holds (shape, data, weight): shape maps the parameters to the model's response on
+    the data's points, and each pair adds its log error, the phase weighted by PHASE_WEIGHT.
+    """
     def residual(x):
         p = dict(zip(names, np.exp(x)))
-        model = transfers(p, freq)
         parts = []
-        for key, weight in WEIGHTS.items():
-            error = _log_error(model[MODEL_KEYS.get(key, key)], getattr(data, key)[mask])
+        for shape, data, weight in pairs:
+            error = _log_error(shape(p), data)
             parts += [weight * error.real, PHASE_WEIGHT * weight * error.imag]
         return np.concatenate(parts)
 
-    return _solve(residual, [start for _, _, start in FORWARD], names)
+    return require_identified(_solve(residual, starts, names), f"model fit, {what}", problems)
 
 
-def fit_output(data):
-    mask, freq, names = _fit_grid(data, OUTPUT)
+def fit_forward(data, problems=None):
+    """The forward path, stage by stage, each from the transfer across it outside EXCLUDED.
+
+    The input one-port and stage 1 come from S11 and d1 per EMF, the coupling from g3 over
+    d1, stage 2 from d3 over g3 and the output match from the voltage into 50 ohm over d3.
+    """
+    mask, freq, _ = _fit_grid(data, FORWARD)
+    start = {name: value for name, _, value in FORWARD}
+    s11, d1, g3, d3, t = (getattr(data, name)[mask] for name in ("s11", "d1", "g3", "d3", "s21"))
+    t = t / 2
+
+    def front(p):
+        return forward({**start, **p}, freq)
+
+    stages = [
+        ("input and stage 1", ["r_in", "l_in", "c_in", "c_pad", "k1", "f1", "q1", "fz1"],
+         [(lambda p: gamma(front(p)["z_in"]), s11, WEIGHTS["s11"]), (lambda p: front(p)["d1"], d1, WEIGHTS["d1"])]),
+        ("coupling to g3", ["a2"], [(lambda p: np.full(freq.shape, p["a2"], dtype=complex), g3 / d1, WEIGHTS["g3"])]),
+        ("stage 2", ["k2", "f3", "q3", "f5"],
+         [(lambda p: -p["k2"] * tank(freq, p["f3"], p["q3"], p["f5"]), d3 / g3, WEIGHTS["d3"])]),
+        ("output match", ["ao", "fo", "qo"],
+         [(lambda p: p["ao"] * high_pass(freq, p["fo"], p["qo"]), t / d3, WEIGHTS["s21"])]),
+    ]
+    values = {}
+    for what, names, pairs in stages:
+        values.update(fit_stage(what, names, [start[name] for name in names], pairs, problems).values)
+    return Fit(values=values, cost=0.0)
+
+
+def fit_output(data, problems=None):
+    mask, freq, names = _fit_grid(data, OUTPUT, OUTPUT_BANDS)
 
     def residual(x):
         error = _log_error(gamma(output_impedance(dict(zip(names, np.exp(x))), freq)), data.s22[mask])
         return np.concatenate([error.real, error.imag])
 
     fits = [_solve(residual, start, names) for start in OUTPUT_STARTS]
-    return min(fits, key=lambda fit: fit[1])
+    return require_identified(min(fits, key=lambda fit: fit.cost), "model fit, output one-port", problems)
 
 
 def noise_shapes(p, freq):
-    """Source-EMF referred noise per unit of each white source: series voltage, gate current, d1 voltage."""
+    """Source-EMF referred noise per unit of each white source: gate current, d1 voltage."""
     s = 2j * np.pi * freq
     ports = forward(p, freq)
-    stage1 = -p["k1"] * band_pass(freq, p["f1"], p["q1"])
-    y_gate = s * p["c_in"] + s * p["c_miller"] * (1 - stage1)
     z_source = p["r_in"] + s * p["l_in"] + 1 / (1 / R0 + s * p["c_pad"])
-    z_gate = 1 / (y_gate + 1 / z_source)
-    v_gate = ports["d1"] / stage1
-    return [np.ones(freq.shape), np.abs(z_gate / v_gate) ** 2, 1 / np.abs(ports["d1"]) ** 2]
+    z_gate = 1 / (s * p["c_in"] + 1 / z_source)
+    return [np.abs(z_gate / ports["gate"]) ** 2, 1 / np.abs(ports["d1"]) ** 2]
 
 
-NOISE_NAMES = ["sv_in", "si_g", "sv_d1"]
+# A voltage in series with RFIN was fitted at zero at every corner, so the form has none.
+NOISE_NAMES = ["si_g", "sv_d1"]
 
 
-def fit_noise(p, freq, nf_db):
-    """White input noise (a voltage in series with RFIN and a current at the gate) and white
-    noise at d1, from the noise figure outside EXCLUDED.
+def fit_noise(p, freq, nf_db, problems=None):
+    """White noise current at the gate and white noise voltage at d1, from the noise figure
+    outside EXCLUDED; fails where either ends at zero or is not fixed by the data.
 
-    F - 1 = (sv_in + si_g |Zg / Vg|^2 + sv_d1 / |d1|^2) / (4 k T0 50), with Zg the impedance at
-    the gate node and Vg and d1 the gate and d1 voltages per source EMF.
+    F - 1 = (si_g |Zg / Vg|^2 + sv_d1 / |d1|^2) / (4 k T0 50), with Zg the impedance at the
+    gate node and Vg and d1 the gate and d1 voltages per source EMF.
     """
     freq = np.asarray(freq, dtype=float)
     nf_db = np.asarray(nf_db, dtype=float)
@@ -268,9 +366,13 @@ def fit_noise(p, freq, nf_db):
     matrix = np.column_stack(noise_shapes(p, freq[mask])) / reference
     scale = np.max(matrix, axis=0)
     weights = 1 / excess
-    coefficients, _ = nnls(matrix / scale * weights[:, None], excess * weights)
+    design = matrix / scale * weights[:, None]
+    coefficients, _ = nnls(design, excess * weights)
     if not np.all(np.isfinite(coefficients)):
         raise MeasurementError("model noise fit: the solver returned a value that is not finite")
+    at_bound = [name for name, value in zip(NOISE_NAMES, coefficients) if value <= 0]
+    spread = log_spread(design * np.where(coefficients > 0, coefficients, 1.0), NOISE_NAMES, RESIDUAL_SCALE)
+    require_identified(Fit(values={}, cost=0.0, spread=spread, at_bound=at_bound), "model noise fit", problems)
     return {name: float(value) for name, value in zip(NOISE_NAMES, coefficients / scale)}
 
 
@@ -280,66 +382,55 @@ def model_nf_db(p, freq):
     return 10 * np.log10(1 + total / (4 * BOLTZMANN * T0 * R0))
 
 
-def compression_factor(k3, z_d3, amplitude):
-    """Fundamental at d3 over its value without the cubic, at a d3 amplitude."""
-    return 1 / np.abs(1 + 0.75 * k3 * z_d3 * np.asarray(amplitude) ** 2)
+# M3's current: i = gm (v - c3 v^3) of the g3 voltage v
+
+ONE_DB = 1 - 10 ** (-1 / 20)
 
 
-def fit_cubic(z_d3, amplitudes, compressions):
-    """k3 from d3 amplitudes and the gain left at each (linear, 1 is none).
+def fit_cubic(drive, gain):
+    """c3 and the small-signal gain from stepped tones: g3 amplitudes and the gain to d3 at each.
 
-    Each step gives |1 + 0.75 k3 z A^2| = 1 / c, a quadratic in k3 whose root
-    nearest zero is taken: positive where the gain falls (c < 1), negative where
-    it rises (c > 1), and the vertex where a rise is more than a cubic can give.
-    The steps are averaged with weights A^4, since the smallest steps carry the
-    least compression and the most relative error.
+    Under the cubic a tone of amplitude A at g3 passes with gain G (1 - 0.75 c3 A^2), a
+    straight line in A^2, so G and G c3 are read from a line through the steps. c3 > 0
+    compresses and c3 < 0 expands.
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    compressions = np.asarray(compressions, dtype=float)
-    if amplitudes.shape != compressions.shape or amplitudes.size < 2:
-        raise MeasurementError("cubic fit: need two or more steps with one compression each")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(compressions))):
+    drive = np.asarray(drive, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if drive.shape != gain.shape or drive.size < 3:
+        raise MeasurementError("cubic fit: need three or more steps with one gain each")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(gain))):
         raise MeasurementError("cubic fit: steps are not all finite")
-    if np.any(amplitudes <= 0) or np.any(compressions <= 0):
-        raise MeasurementError("cubic fit: amplitudes and compressions must be positive")
-    roots = []
-    for amplitude, compression in zip(amplitudes, compressions):
-        # |1 + a z|^2 = c^-2 with a = 0.75 k3 A^2
-        a2 = abs(z_d3) ** 2
-        a1 = 2 * z_d3.real
-        a0 = 1 - compression ** -2
-        disc = a1 * a1 - 4 * a2 * a0
-        root = (-a1 + np.sqrt(max(disc, 0.0))) / (2 * a2)
-        roots.append(root / (0.75 * amplitude ** 2))
-    weights = amplitudes ** 4
-    return float(np.sum(weights * np.array(roots)) / np.sum(weights))
+    if np.any(drive <= 0) or np.any(gain <= 0):
+        raise MeasurementError("cubic fit: amplitudes and gains must be positive")
+    if np.unique(drive).size != drive.size:
+        raise MeasurementError("cubic fit: two steps have the same amplitude")
+    matrix = np.column_stack([np.ones(drive.size), -0.75 * drive ** 2])
+    (small_signal, slope), *_ = np.linalg.lstsq(matrix, gain, rcond=None)
+    if not small_signal > 0:
+        raise MeasurementError("cubic fit: the steps give no positive small-signal gain")
+    return float(slope / small_signal), float(small_signal)
 
 
-def input_p1db_dbm(k3, z_d3, gain_d3):
-    """Available input power at which the fundamental at d3 is 1 dB down, for gain_d3 per EMF.
+def input_p1db_dbm(c3, g3_per_emf):
+    """Available input power at which the cubic's fundamental is 1 dB down, for g3 per source EMF.
 
-    A cubic that expands (k3 <= 0) never compresses, so its P1dB is infinite.
+    A cubic that expands (c3 <= 0) never compresses, so its P1dB is infinite.
     """
-    if k3 <= 0:
+    if c3 <= 0:
         return float("inf")
-    ratio = 10 ** (-1 / 20)
-    a2 = abs(z_d3) ** 2
-    a1 = 2 * z_d3.real
-    a0 = 1 - ratio ** -2
-    a = (-a1 + np.sqrt(a1 * a1 - 4 * a2 * a0)) / (2 * a2)
-    amplitude = np.sqrt(a / (0.75 * k3))
-    emf = amplitude / ratio / abs(gain_d3)
+    amplitude = np.sqrt(ONE_DB / (0.75 * c3))
+    emf = amplitude / abs(g3_per_emf)
     return float(10 * np.log10(emf ** 2 / (8 * R0) / 1e-3))
 
 
-def cubic_scale_dbm(k3, z_d3, gain_d3):
-    """P1dB of a compressing cubic as large as k3: the power scale under which two tones are set.
+def cubic_scale_dbm(c3, g3_per_emf):
+    """P1dB of a compressing cubic as large as c3: the power scale under which two tones are set.
 
     It is finite whether the fitted cubic compresses or expands; a cubic of zero fails.
     """
-    if not np.isfinite(k3) or k3 == 0:
-        raise MeasurementError(f"cubic term is {k3!r}, so no third-order figure can be placed")
-    return input_p1db_dbm(abs(k3), z_d3, gain_d3)
+    if not np.isfinite(c3) or c3 == 0:
+        raise MeasurementError(f"cubic term is {c3!r}, so no third-order figure can be placed")
+    return input_p1db_dbm(abs(c3), g3_per_emf)
 
 
 # enable and bias
@@ -386,6 +477,11 @@ def settled_mean(time, values, end, window, name, tolerance):
 
 DUMP = 5e-9
 
+# RG1 and RG2 as drawn: rppd 0.5 um wide, 5 and 8 um long (lica_input_stage, lica_output_stage)
+DRAWN = {"rg1": 2.8e3, "rg2": 4.3e3}
+# the spread of the bias capacitances is judged for states in error by 1 mV
+ENABLE_RESIDUAL_SCALE = 1e-3
+
 
 def bias_states(p, time, reference, start, iref0, vb0, vt1, vs1):
     """vb, g1 and g3 of the model's bias network, fed the reference current as traced.
@@ -431,7 +527,7 @@ def bias_states(p, time, reference, start, iref0, vb0, vt1, vs1):
     return states
 
 
-def fit_enable(trace, vdd, enable_falls, window=50e-9):
+def fit_enable(trace, vdd, enable_falls, window=50e-9, problems=None):
     """Bias, enable and supply parameters from a transient without a tone.
 
     trace holds time, en, iref (pin), vb, g1, g3, supply (current into VDD),
@@ -466,25 +562,19 @@ def fit_enable(trace, vdd, enable_falls, window=50e-9):
     t = time[on]
     traced = np.vstack([np.asarray(trace[name], dtype=float)[on] for name in ("vb", "g1", "g3")])
     reference = np.asarray(trace["reference"], dtype=float)[on]
-    names = ["c_vb", "rg1", "c_g1", "rg2", "c_g3"]
+    names = ["c_vb", "c_g1", "c_g3"]
 
+    # The gate resistors stay at their drawn values: the trace fixes each gate's time
+    # constant and the charge drawn from vb, not a resistor and a capacitance apart.
     def residual(x):
-        p = dict(zip(names, np.exp(x)))
+        p = {**DRAWN, **dict(zip(names, np.exp(x)))}
         states = bias_states(p, t, reference, traced[:, 0], final["reference"], final["vb"], vt1, vs1)
         return (states - traced).ravel()
 
-    # The resistors are kept near the drawn ones, since a charge that the trace cannot tell
-    # apart would otherwise move a capacitance to zero and its resistor to gigaohms.
-    start = np.log([1e-12, 3e3, 12e-12, 4e3, 3e-12])
-    low = np.log([0.1e-12, 1e3, 1e-12, 1e3, 0.3e-12])
-    high = np.log([20e-12, 10e3, 100e-12, 10e3, 30e-12])
-    try:
-        result = least_squares(residual, start, bounds=(low, high), x_scale="jac", max_nfev=400)
-    except (ValueError, FloatingPointError) as error:
-        raise MeasurementError(f"enable fit: {error}") from None
-    if not np.all(np.isfinite(result.x)):
-        raise MeasurementError("enable fit: the solver returned a value that is not finite")
-    states = dict(zip(names, (float(value) for value in np.exp(result.x))))
+    x0 = np.log([1e-12, 12e-12, 3e-12])
+    fit = bounded_fit(residual, x0, x0 - np.log(SPAN), x0 + np.log(SPAN), names, ENABLE_RESIDUAL_SCALE, max_nfev=400)
+    require_identified(fit, "enable fit", problems)
+    states = {**DRAWN, **{name: float(value) for name, value in fit.values.items()}}
 
     return {
         "g_sref": final["reference"] / (final["iref"] - final["vb"]),

@@ -15,8 +15,8 @@ def emf(pin_dbm, r=50.0):
     return 2 * np.sqrt(2 * r * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
 
 
-def tone_dbm(time, values, freqs, start, length, r=50.0):
-    """Power into r of each frequency in freqs over [start, start + length].
+def phasors(time, values, freqs, start, length):
+    """Complex amplitude of each frequency in freqs over [start, start + length].
 
     length must hold a whole number of periods of every frequency, so that the
     tones and their products fall out of each other's projection exactly.
@@ -34,9 +34,28 @@ def tone_dbm(time, values, freqs, start, length, r=50.0):
         raise MeasurementError(f"two-tone: {inside} time points in the window, fewer than 10 a period")
     sample = start + np.arange(count) * (length / count)
     wave = curve(time, values)(sample)
-    amplitude = 2 * np.abs(np.exp(-2j * np.pi * np.outer(freqs, sample)) @ wave) / count
+    return 2 * (np.exp(-2j * np.pi * np.outer(freqs, sample)) @ wave) / count
+
+
+def tone_dbm(time, values, freqs, start, length, r=50.0):
+    """Power into r of each frequency in freqs over [start, start + length] (see phasors)."""
+    amplitude = np.abs(phasors(time, values, freqs, start, length))
     with np.errstate(divide="ignore"):
         return 10 * np.log10(amplitude ** 2 / (2 * r) / 1e-3)
+
+
+def product_ratio(tones):
+    """The lower third-order product over the lower tone, referred to the tones' phase.
+
+    tones holds the phasors of the lower and upper tone and the lower product, in the
+    order of products(). A memoryless cubic x - c x^3 at a node where each tone has
+    amplitude a gives -0.75 c a^2 at every later node, a real number.
+    """
+    low, high, product = tones[0], tones[1], tones[2]
+    reference = low * low * np.conj(high)
+    if reference == 0:
+        raise MeasurementError("two-tone: a tone is missing from the record")
+    return complex(product / (reference / abs(reference)) / abs(low))
 
 
 def products(centre, spacing):

@@ -8,44 +8,44 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
   inout rfin, rfout, en, iref, vdd, vss;
   electrical rfin, rfout, en, iref, vdd, vss;
 
-  // input match, gate node and first-stage resonator
-  electrical n_in, n_r, g, u1, v1, d1;
-  // second-stage pole, d3 node and the forward output match into 50 ohm
-  electrical q2, d3, n5, m, ml6, n7, t;
+  // gate node and the first-stage resonator
+  electrical n_r, g, u1, v1, d1;
+  // M3's gate, the d3 load and its coil branch, the output high-pass and the voltage into 50 ohm
+  electrical g3, d3, l3, uo, vo, t;
   // output match seen from RFOUT, and its copy driven by the forward path
   electrical tb, o1, o2, o3, p1, p2, p3;
   // bias and enable states
   electrical vb, ng1, ng3;
 
   // input one-port: pad capacitance, then series R, L and the gate capacitance
-  parameter real r_in = 40 from (0:inf);          // ohm
-  parameter real l_in = 2.8e-9 from (0:inf);      // H
-  parameter real c_in = 0.7e-12 from (0:inf);     // F
-  parameter real c_pad = 0.15e-12 from [0:inf);   // F
-  parameter real c_miller = 5e-15 from [0:inf);   // F, gate to d1
+  parameter real r_in = 35 from (0:inf);          // ohm
+  parameter real l_in = 2.3e-9 from (0:inf);      // H
+  parameter real c_in = 0.8e-12 from (0:inf);     // F
+  parameter real c_pad = 0.24e-12 from [0:inf);   // F
 
-  // first stage: d1 = -k1 * band-pass(f1, q1) * v(g)
-  parameter real k1 = 30 from (0:inf);            // V/V at resonance
-  parameter real f1 = 3.7e9 from (0:inf);         // Hz
-  parameter real q1 = 2 from (0:inf);
+  // first stage: d1 = -k1 * band-pass(f1, q1) * (1 - s / (2 pi fz1)) * v(g); the zero in the
+  // right half-plane is the gate-drain capacitance feeding the gate's swing forward to d1
+  parameter real k1 = 10 from (0:inf);            // V/V at resonance
+  parameter real f1 = 4.3e9 from (0:inf);         // Hz
+  parameter real q1 = 1.6 from (0:inf);
+  parameter real fz1 = 7e9 from (0:inf);          // Hz
 
-  // second stage: current gm2 * d1 / (1 + s / (2 pi f2)) into d3
-  parameter real gm2 = 30e-3 from (0:inf);        // S
-  parameter real f2 = 20e9 from (0:inf);          // Hz
+  // coupling: the share of d1 that reaches M3's gate through Cc
+  parameter real a2 = 0.66 from (0:inf);          // V/V
 
-  // d3 node: conductance, capacitance and the lossy load coil to AC ground
-  parameter real g_d3 = 7e-3 from (0:inf);          // S
-  parameter real c_d3 = 0.3e-12 from [0:inf);       // F
-  parameter real l5 = 3.4e-9 from (0:inf);        // H
-  parameter real r5 = 8.6 from [0:inf);           // ohm
+  // second stage: M3's current, gain3 (v - c3 v^3) of the g3 voltage v, into the d3 load
+  // 1 / (1 + q3 (s/w3 + w3/(s + w5))), which peaks at f3 with gain k2 from g3 to d3 and
+  // whose coil loses its Q below f5
+  parameter real k2 = 2.9 from (0:inf);           // V/V at the peak
+  parameter real f3 = 3.2e9 from (0:inf);         // Hz
+  parameter real q3 = 0.9 from (0:inf);
+  parameter real f5 = 0.3e9 from (0:inf);         // Hz
+  parameter real c3 = 0 from (-inf:inf);          // 1/V^2; c3 > 0 compresses, c3 < 0 expands
 
-  // forward match from d3 into an internal 50 ohm: series C5, shunt L6, series L7, shunt C6
-  parameter real c5 = 0.7e-12 from (0:inf);       // F
-  parameter real l6 = 7e-9 from (0:inf);          // H
-  parameter real r6 = 17.8 from [0:inf);          // ohm
-  parameter real l7 = 0.12e-9 from (0:inf);       // H
-  parameter real r7 = 0.3 from [0:inf);           // ohm
-  parameter real c6 = 0.23e-12 from [0:inf);      // F
+  // output match: a second-order high-pass from d3 to the voltage into 50 ohm
+  parameter real ao = 0.93 from (0:inf);          // V/V in the pass band
+  parameter real fo = 1e9 from (0:inf);           // Hz
+  parameter real qo = 0.25 from (0:inf);
 
   // output one-port: series R, L, C and a parallel R, L, C
   parameter real ro_s = 10 from [0:inf);          // ohm
@@ -55,11 +55,7 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
   parameter real lo_p = 1.4e-9 from (0:inf);      // H
   parameter real co_p = 0.7e-12 from (0:inf);     // F
 
-  // compression: cubic current k3 * v(d3)^3 out of the d3 node; k3 > 0 compresses, k3 < 0 expands
-  parameter real k3 = 0 from (-inf:inf);             // A/V^3
-
-  // white noise: a voltage in series with RFIN, a current at the gate and a voltage at d1
-  parameter real sv_in = 0 from [0:inf);          // V^2/Hz
+  // white noise: a current at the gate and a voltage at d1
   parameter real si_g = 0 from [0:inf);           // A^2/Hz
   parameter real sv_d1 = 0 from [0:inf);          // V^2/Hz
 
@@ -89,15 +85,12 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
 
 
   branch (n_r, g) b_lin;
-  branch (ml6, vss) b_l6;
-  branch (m, n7) b_l7;
-  branch (d3, n5) b_l5;
   branch (o1, o2) b_los;
   branch (o3, vss) b_lop;
   branch (p1, p2) b_lcs;
   branch (p3, vss) b_lcp;
 
-  real w1, w2, u, en_on, x1, x3, gain1, gain3, law1, law3, vd1;
+  real w1, wz1, w3, w5, wo, u, en_on, x1, x3, gain1, gain3, law1, law3, drive1, vd1, v3, high;
 
   analog function real softplus;
     input x;
@@ -105,15 +98,12 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
     softplus = (x > 30) ? x : ln(1 + exp(x));
   endfunction
 
-  analog function real logistic;
-    input x;
-    real x;
-    logistic = 1 / (1 + exp(-x));
-  endfunction
-
   analog begin
     w1 = `M_TWO_PI * f1;
-    w2 = `M_TWO_PI * f2;
+    wz1 = `M_TWO_PI * fz1;
+    w3 = `M_TWO_PI * f3;
+    w5 = `M_TWO_PI * f5;
+    wo = `M_TWO_PI * fo;
 
     // Enable: 0 below a quarter of VDD, 1 above three quarters, smooth between and
     // no event. A steeper step makes the states too stiff at a fast EN edge.
@@ -143,37 +133,35 @@ module lica_model(rfin, rfout, en, iref, vdd, vss);
                    * V(vdd, vss) / vdd0;
 
     // input one-port
-    V(rfin, n_in) <+ white_noise(sv_in, "input");
-    I(n_in, vss) <+ c_pad * ddt(V(n_in, vss));
-    I(n_in, n_r) <+ V(n_in, n_r) / r_in;
+    I(rfin, vss) <+ c_pad * ddt(V(rfin, vss));
+    I(rfin, n_r) <+ V(rfin, n_r) / r_in;
     V(b_lin) <+ l_in * ddt(I(b_lin));
-    I(g, vss) <+ c_in * ddt(V(g, vss)) + c_miller * ddt(V(g, vss) - V(d1, vss));
+    I(g, vss) <+ c_in * ddt(V(g, vss));
     I(g, vss) <+ white_noise(si_g, "gate");
 
-    // first stage: band-pass state pair u1, v1 driven by the gate voltage
+    // first stage: band-pass state pair u1, v1 driven by the gate voltage; s v1 / w1 is
+    // drive1 - u1 - v1 / q1, which gives the zero without a derivative of its own
+    drive1 = en_on * gain1 * V(g, vss);
     I(u1, vss) <+ ddt(V(u1, vss)) / w1 - V(v1, vss);
-    I(v1, vss) <+ ddt(V(v1, vss)) / w1 - (en_on * gain1 * gain3 * V(g, vss) - V(u1, vss) - V(v1, vss) / q1);
-    vd1 = -k1 * V(v1, vss) / q1;
+    I(v1, vss) <+ ddt(V(v1, vss)) / w1 - (drive1 - V(u1, vss) - V(v1, vss) / q1);
+    vd1 = -k1 / q1 * (V(v1, vss) - w1 / wz1 * (drive1 - V(u1, vss) - V(v1, vss) / q1));
     I(d1, vss) <+ V(d1, vss) - vd1;
     I(d1, vss) <+ white_noise(sv_d1, "d1");
 
-    // second stage
-    I(q2, vss) <+ V(q2, vss) - V(d1, vss) + ddt(V(q2, vss)) / w2;
-    I(d3, vss) <+ gm2 * V(q2, vss);
+    // coupling to M3's gate
+    I(g3, vss) <+ V(g3, vss) - a2 * V(d1, vss);
 
-    // d3 node with its cubic
-    I(d3, vss) <+ g_d3 * V(d3, vss) + c_d3 * ddt(V(d3, vss)) + k3 * pow(V(d3, vss), 3);
-    V(b_l5) <+ l5 * ddt(I(b_l5));
-    I(n5, vss) <+ V(n5, vss) / max(r5, 1e-6);
+    // second stage: M3's current with its cubic into the normalised d3 load, whose coil
+    // branch l3 carries q3 w3 / (s + w5) of d3
+    v3 = V(g3, vss);
+    I(d3, vss) <+ V(d3, vss) + q3 / w3 * ddt(V(d3, vss)) + V(l3, vss) + k2 * gain3 * (v3 - c3 * v3 * v3 * v3);
+    I(l3, vss) <+ ddt(V(l3, vss)) / w3 + w5 / w3 * V(l3, vss) - q3 * V(d3, vss);
 
-    // forward match into 50 ohm; t is what RFOUT shows into a 50 ohm load
-    I(d3, m) <+ c5 * ddt(V(d3, m));
-    I(m, ml6) <+ V(m, ml6) / max(r6, 1e-6);
-    V(b_l6) <+ l6 * ddt(I(b_l6));
-    V(b_l7) <+ l7 * ddt(I(b_l7)) + r7 * I(b_l7);
-    I(n7, vss) <+ c6 * ddt(V(n7, vss));
-    V(n7, t) <+ 0;
-    I(t, vss) <+ V(t, vss) / 50;
+    // output high-pass: states uo, vo; the high-pass output is d3 - uo - vo / qo
+    I(uo, vss) <+ ddt(V(uo, vss)) / wo - V(vo, vss);
+    I(vo, vss) <+ ddt(V(vo, vss)) / wo - (V(d3, vss) - V(uo, vss) - V(vo, vss) / qo);
+    high = V(d3, vss) - V(uo, vss) - V(vo, vss) / qo;
+    I(t, vss) <+ V(t, vss) - ao * high;
 
     // output one-port at RFOUT
     I(rfout, o1) <+ V(rfout, o1) / max(ro_s, 1e-6);

@@ -10,55 +10,50 @@ I4 = int(np.argmin(np.abs(FREQ - 4e9)))
 
 # a circuit unlike the starting point of the fit in every parameter
 KNOWN = {
-    "r_in": 45.0, "l_in": 2.3e-9, "c_in": 0.8e-12, "c_pad": 0.25e-12, "k1": 20.0, "f1": 3.9e9, "q1": 2.6,
-    "gm2": 40e-3, "f2": 12e9, "c_miller": 10e-15, "g_d3": 5e-3, "c_d3": 0.45e-12, "l5": 2.5e-9, "r5": 12.0,
-    "c5": 0.9e-12, "l6": 5e-9, "r6": 20.0, "l7": 0.3e-9, "r7": 1.0, "c6": 0.15e-12,
+    "r_in": 45.0, "l_in": 2.0e-9, "c_in": 0.7e-12, "c_pad": 0.2e-12, "k1": 12.0, "f1": 4.1e9, "q1": 1.9,
+    "fz1": 8e9, "a2": 0.6, "k2": 3.2, "f3": 3.4e9, "q3": 1.1, "f5": 0.35e9, "ao": 0.9, "fo": 1.2e9, "qo": 0.3,
     "ro_s": 12.0, "lo_s": 1.2e-9, "co_s": 0.9e-12, "ro_p": 100.0, "lo_p": 1.6e-9, "co_p": 0.6e-12,
 }
 
 
 def synthetic(p=KNOWN, factor=None):
     figures = model.s_parameters(p, FREQ)
-    z_back = model.forward(p, FREQ)["z_back"]
-    # the forward match's own reflection stands in for S22 in the forward fit, so the
-    # synthetic circuit shows that one at RFOUT; the output fit then sees the one-port
-    data = model.AcData(freq=FREQ, s11=figures["s11"], s21=figures["s21"], s22=model.gamma(z_back),
-                        d1=figures["d1"], d3=figures["d3"])
+    data = model.AcData(freq=FREQ, s11=figures["s11"], s21=figures["s21"], s22=figures["s22"],
+                        d1=figures["d1"], g3=figures["g3"], d3=figures["d3"])
     if factor is not None:
-        for name in ("s21", "d1", "d3"):
+        for name in ("s21", "d1", "g3", "d3"):
             setattr(data, name, getattr(data, name) * factor)
     return data
 
 
 def test_forward_fit_recovers_the_circuit():
-    fitted, _ = model.fit_forward(synthetic())
-    assert fitted["f1"] == pytest.approx(KNOWN["f1"], rel=0.02)
-    assert fitted["k1"] * fitted["gm2"] == pytest.approx(KNOWN["k1"] * KNOWN["gm2"], rel=0.2)
+    fitted = model.fit_forward(synthetic()).values
+    for name in ("f1", "q1", "a2", "k2", "f3", "q3", "ao", "fo", "qo"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=0.02), name
     predicted = model.transfers(fitted, FREQ)
     known = model.transfers(KNOWN, FREQ)
     # 4 GHz lies outside the fit bands, so this is the prediction the model row judges
     assert model.db(predicted["s21"][I4]) == pytest.approx(model.db(known["s21"][I4]), abs=0.05)
-    assert np.max(np.abs(model.db(predicted["d3"]) - model.db(known["d3"]))[(FREQ > 3e9) & (FREQ < 5e9)]) < 0.1
+    assert np.max(np.abs(model.db(predicted["g3"]) - model.db(known["g3"]))[(FREQ > 3e9) & (FREQ < 5e9)]) < 0.1
 
 
 def test_output_fit_recovers_the_one_port():
-    data = synthetic()
-    data.s22 = model.gamma(model.output_impedance(KNOWN, FREQ))
-    fitted, _ = model.fit_output(data)
+    fitted = model.fit_output(synthetic()).values
     assert fitted["ro_p"] == pytest.approx(KNOWN["ro_p"], rel=0.05)
+    data = synthetic()
     error = np.abs(model.db(model.gamma(model.output_impedance(fitted, FREQ)) / data.s22))
     assert np.max(error[(FREQ > 3e9) & (FREQ < 5e9)]) < 0.1
 
 
 def test_a_notch_at_4_ghz_reads_as_model_error():
-    # a parallel tank of 80 ohm at 4 GHz in series with the input, as a half-size C1 gives
+    # a parallel tank of 80 ohm at 4 GHz in series with the input, as C1 tuned into the band gives
     s = 2j * np.pi * FREQ
     inductance = 0.32e-9
     capacitance = 1 / ((2 * np.pi * 4e9) ** 2 * inductance)
     tank = 1 / (1 / (2.0 + s * inductance) + s * capacitance)
     notch = 50 / (50 + tank)
     data = synthetic(factor=notch)
-    fitted, _ = model.fit_forward(data)
+    fitted = model.fit_forward(data).values
     error = abs(model.db(model.transfers(fitted, FREQ)["s21"][I4]) - model.db(data.s21[I4]))
     assert error > 1.0
 
@@ -70,22 +65,63 @@ def test_fit_never_reads_the_excluded_band():
     data = synthetic()
     inside = (FREQ > model.EXCLUDED[0]) & (FREQ < model.EXCLUDED[1])
     data.s21 = np.where(inside, data.s21 * 3, data.s21)
-    changed, _ = model.fit_forward(data)
-    clean, _ = model.fit_forward(synthetic())
-    for name in ("k1", "f1", "q1", "gm2"):
+    data.d3 = np.where(inside, data.d3 * 2, data.d3)
+    changed = model.fit_forward(data).values
+    clean = model.fit_forward(synthetic()).values
+    for name in ("k1", "f1", "q1", "k2", "fo"):
         assert changed[name] == pytest.approx(clean[name], rel=1e-6)
 
 
 def test_garbled_response_fails():
     data = synthetic()
-    data.d3 = data.d3.copy()
-    data.d3[10] = np.nan
-    with pytest.raises(MeasurementError, match="d3"):
+    data.g3 = data.g3.copy()
+    data.g3[10] = np.nan
+    with pytest.raises(MeasurementError, match="g3"):
         model.fit_forward(data)
     short = model.AcData(freq=FREQ[:5], s11=data.s11[:5], s21=data.s21[:5], s22=data.s22[:5],
-                         d1=data.d1[:5], d3=data.d3[:5])
+                         d1=data.d1[:5], g3=data.g3[:5], d3=data.d3[:5])
     with pytest.raises(MeasurementError, match="points"):
         model.fit_forward(short)
+
+
+def output_with_extra_zero(freq, p):
+    """The output high-pass with a zero and a pole kz apart: where the data hold none, fz and kz
+    only move together and neither is fixed."""
+    s = 1j * freq
+    return p["ao"] * model.high_pass(freq, p["fo"], p["qo"]) * (1 + s / p["fz"]) / (1 + s / (p["fz"] * p["kz"]))
+
+
+def test_a_parameter_that_the_data_do_not_fix_is_reported():
+    data = synthetic()
+    mask = model.fit_mask(FREQ)
+    ratio = (data.s21 / 2 / data.d3)[mask]
+    names = ["ao", "fo", "qo", "fz", "kz"]
+    start = [0.8, 1.5e9, 0.4, 6e9, 1.5]
+    with pytest.raises(MeasurementError, match=r"not fixed by the data: .*fz.*kz|ends at a bound.*(fz|kz)"):
+        model.fit_stage("output match with an extra zero", names, start,
+                        [(lambda p: output_with_extra_zero(FREQ[mask], p), ratio, 1.0)])
+    # the same stage without the extra pair is fixed
+    fit = model.fit_stage("output match", names[:3], start[:3],
+                          [(lambda p: p["ao"] * model.high_pass(FREQ[mask], p["fo"], p["qo"]), ratio, 1.0)])
+    assert fit.values["fo"] == pytest.approx(KNOWN["fo"], rel=1e-3)
+    assert max(fit.spread.values()) < model.IDENTIFIED
+
+
+def test_a_parameter_that_ends_at_a_bound_is_reported():
+    # a high-pass fitted to data with no corner in the band: fo runs to the bottom of its range
+    mask = model.fit_mask(FREQ)
+    flat = np.full(np.count_nonzero(mask), 0.9 + 0j)
+    with pytest.raises(MeasurementError, match="ends at a bound of its range"):
+        model.fit_stage("output match", ["ao", "fo", "qo"], [0.8, 1.5e9, 0.4],
+                        [(lambda p: p["ao"] * model.high_pass(FREQ[mask], p["fo"], p["qo"]), flat, 1.0)])
+
+
+def test_log_spread_of_a_product():
+    # two parameters seen only as their product are not fixed one by one
+    jacobian = np.column_stack([np.ones(10), np.ones(10), np.arange(10.0)])
+    spread = model.log_spread(jacobian, ["a", "b", "c"], 0.01)
+    assert spread["a"] == np.inf and spread["b"] == np.inf
+    assert spread["c"] < 0.01
 
 
 def write_ac(folder, data, drop=None):
@@ -101,7 +137,8 @@ def write_ac(folder, data, drop=None):
         source = 2 * a
         columns = [source[:, 0], voltage[:, 0], source[:, 1], voltage[:, 1]]
         write_table(folder / f"{name}.txt", ["frequency", "v(src1)", "v(p1)", "v(src2)", "v(p2)"], [FREQ, *columns])
-    write_table(folder / "core_nodes.txt", model.NODE_COLUMNS, [FREQ, np.ones(len(FREQ), complex), data.d1, data.d3])
+    write_table(folder / "core_nodes.txt", model.NODE_COLUMNS,
+                [FREQ, np.ones(len(FREQ), complex), data.d1, data.g3, data.d3])
     if drop:
         (folder / drop).unlink()
 
@@ -131,48 +168,56 @@ def test_read_ac_garbled_table_fails(tmp_path):
 
 
 def test_noise_fit_recovers_the_sources():
-    p = dict(KNOWN, sv_in=2e-19, si_g=3e-24, sv_d1=4e-17)
+    p = dict(KNOWN, si_g=3e-24, sv_d1=4e-17)
     nf = model.model_nf_db(p, FREQ)
     fitted = model.fit_noise(KNOWN, FREQ, nf)
     for name in model.NOISE_NAMES:
         assert fitted[name] == pytest.approx(p[name], rel=1e-3)
 
 
-@pytest.mark.parametrize("k3", [0.05, -0.02], ids=["compressing", "expanding"])
-def test_cubic_fit_recovers_k3(k3):
-    z_d3 = 60 - 25j
-    linear = np.array([0.05, 0.1, 0.2])
-    # fundamental at d3 of a current into z with a cubic current k3 v^3 out of the node
-    amplitude = linear.copy()
-    for _ in range(200):
-        amplitude = linear * model.compression_factor(k3, z_d3, amplitude)
-    fitted = model.fit_cubic(z_d3, amplitude, amplitude / linear)
-    assert fitted == pytest.approx(k3, rel=1e-3)
+def test_noise_fit_refuses_a_source_at_zero():
+    # a noise figure that the d1 source alone makes leaves the gate current at zero, its bound
+    p = dict(KNOWN, si_g=0.0, sv_d1=4e-17)
+    with pytest.raises(MeasurementError, match="si_g"):
+        model.fit_noise(KNOWN, FREQ, model.model_nf_db(p, FREQ))
+
+
+def stepped(c3, drive, gain=5.0):
+    return gain * (1 - 0.75 * c3 * np.asarray(drive) ** 2)
+
+
+@pytest.mark.parametrize("c3", [0.8, -0.3], ids=["compressing", "expanding"])
+def test_cubic_fit_recovers_c3(c3):
+    drive = np.array([0.02, 0.03, 0.05, 0.08])
+    fitted, small_signal = model.fit_cubic(drive, stepped(c3, drive))
+    assert fitted == pytest.approx(c3, rel=1e-9)
+    assert small_signal == pytest.approx(5.0, rel=1e-12)
 
 
 def test_cubic_scale_is_finite_for_either_sign_and_fails_at_zero():
-    up = model.cubic_scale_dbm(0.02, 100 + 0j, 10.0)
-    assert up == pytest.approx(model.input_p1db_dbm(0.02, 100 + 0j, 10.0))
-    assert model.cubic_scale_dbm(-0.02, 100 + 0j, 10.0) == pytest.approx(up)
-    assert model.input_p1db_dbm(-0.02, 100 + 0j, 10.0) == float("inf")
+    up = model.cubic_scale_dbm(0.8, 3.0)
+    assert up == pytest.approx(model.input_p1db_dbm(0.8, 3.0))
+    assert model.cubic_scale_dbm(-0.8, 3.0) == pytest.approx(up)
+    assert model.input_p1db_dbm(-0.8, 3.0) == float("inf")
     with pytest.raises(MeasurementError):
-        model.cubic_scale_dbm(0.0, 100 + 0j, 10.0)
+        model.cubic_scale_dbm(0.0, 3.0)
 
 
 def test_cubic_fit_refuses_bad_steps():
     with pytest.raises(MeasurementError):
-        model.fit_cubic(50 + 0j, [0.1], [0.99])
+        model.fit_cubic([0.1, 0.2], [0.99, 0.98])
     with pytest.raises(MeasurementError):
-        model.fit_cubic(50 + 0j, [0.1, 0.2], [0.99, np.nan])
+        model.fit_cubic([0.1, 0.2, 0.3], [0.99, np.nan, 0.9])
+    with pytest.raises(MeasurementError):
+        model.fit_cubic([0.1, 0.1, 0.3], [0.99, 0.99, 0.9])
 
 
 def test_input_p1db_of_a_known_cubic():
-    # a real node impedance: 1 dB down where 0.75 k3 R A^2 = 10^(1/20) - 1
-    k3, resistance, gain = 0.02, 100.0, 10.0
-    amplitude = np.sqrt((10 ** (1 / 20) - 1) / (0.75 * k3 * resistance))
-    emf = amplitude * 10 ** (1 / 20) / gain
-    expected = 10 * np.log10(emf ** 2 / 400 / 1e-3)
-    assert model.input_p1db_dbm(k3, resistance + 0j, gain) == pytest.approx(expected, abs=1e-6)
+    # 1 dB down where 0.75 c3 A^2 = 1 - 10^(-1/20), A the g3 amplitude, g3 = 3 per EMF
+    c3, g3 = 0.8, 3.0
+    amplitude = np.sqrt((1 - 10 ** (-1 / 20)) / (0.75 * c3))
+    expected = 10 * np.log10((amplitude / g3) ** 2 / 400 / 1e-3)
+    assert model.input_p1db_dbm(c3, g3) == pytest.approx(expected, abs=1e-9)
 
 
 def trace_of(p, enable_falls=700e-9, step=1e-9, stop=1700e-9):
@@ -195,10 +240,11 @@ def trace_of(p, enable_falls=700e-9, step=1e-9, stop=1700e-9):
 
 def test_enable_fit_recovers_the_bias_network():
     p = {"iref0": 200e-6, "vb0": 0.66, "vt1": 0.42, "vs1": 0.09, "vt3": 0.42, "vs3": 0.08,
-         "c_vb": 1.5e-12, "rg1": 2500.0, "c_g1": 14e-12, "rg2": 5000.0, "c_g3": 2.5e-12}
+         "c_vb": 1.5e-12, "rg1": 2800.0, "c_g1": 14e-12, "rg2": 4300.0, "c_g3": 2.5e-12}
     fitted = model.fit_enable(trace_of(p), 1.2, 700e-9)
-    assert fitted["rg1"] * fitted["c_g1"] == pytest.approx(p["rg1"] * p["c_g1"], rel=0.05)
-    assert fitted["rg2"] * fitted["c_g3"] == pytest.approx(p["rg2"] * p["c_g3"], rel=0.05)
+    assert fitted["rg1"] == model.DRAWN["rg1"] and fitted["rg2"] == model.DRAWN["rg2"]
+    assert fitted["c_g1"] == pytest.approx(p["c_g1"], rel=0.05)
+    assert fitted["c_g3"] == pytest.approx(p["c_g3"], rel=0.05)
     assert fitted["vt1"] == pytest.approx(p["vt1"], abs=0.01)
     assert fitted["g_sref"] == pytest.approx(5e-3, rel=0.01)
     assert fitted["i1"] == pytest.approx(8e-3, rel=1e-3)
@@ -208,7 +254,7 @@ def test_enable_fit_recovers_the_bias_network():
 
 def test_enable_fit_refuses_a_record_that_has_not_settled():
     p = {"iref0": 200e-6, "vb0": 0.66, "vt1": 0.42, "vs1": 0.09, "vt3": 0.42, "vs3": 0.08,
-         "c_vb": 1.5e-12, "rg1": 2500.0, "c_g1": 14e-12, "rg2": 5000.0, "c_g3": 2.5e-12}
+         "c_vb": 1.5e-12, "rg1": 2800.0, "c_g1": 14e-12, "rg2": 4300.0, "c_g3": 2.5e-12}
     trace = trace_of(p, enable_falls=150e-9)
     with pytest.raises(MeasurementError, match="not settled"):
         model.fit_enable(trace, 1.2, 150e-9)
@@ -222,3 +268,15 @@ def test_worst_in_both_orders():
     assert model.worst(dict(reversed(list(values.items()))), min) == ("fast", 0.1)
     with pytest.raises(MeasurementError):
         model.worst({}, max)
+
+
+def test_a_bench_may_collect_what_the_fit_does_not_fix():
+    # with a list given, the failure is listed and the fitted values still come back
+    data = synthetic()
+    mask = model.fit_mask(FREQ)
+    ratio = (data.s21 / 2 / data.d3)[mask]
+    problems = []
+    fit = model.fit_stage("output match with an extra zero", ["ao", "fo", "qo", "fz", "kz"], [0.8, 1.5e9, 0.4, 6e9, 1.5],
+                          [(lambda p: output_with_extra_zero(FREQ[mask], p), ratio, 1.0)], problems)
+    assert len(problems) == 1 and "extra zero" in problems[0]
+    assert np.all(np.isfinite(list(fit.values.values())))

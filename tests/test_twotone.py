@@ -65,3 +65,14 @@ def test_missing_product_fails():
         twotone.intercept([-50.0, -40.0], [[-30, -30, -np.inf, -100], [-20, -20, -70, -70]])
     with pytest.raises(MeasurementError, match="four"):
         twotone.intercept([-50.0, -40.0], [[-30, -30, -100]])
+
+
+@pytest.mark.parametrize("a3", [2.0, -1.5], ids=["compressing", "expanding"])
+def test_product_ratio_of_a_known_cubic(a3):
+    # -0.75 a3 A^2, real, whatever the tones' phases and the gain after the cubic
+    pin = -45.0
+    time, out = cubic_output(pin, a3, gain=-3.0)
+    ratio = twotone.product_ratio(twotone.phasors(time, out, FREQS, 20e-9, 100e-9))
+    amplitude = twotone.emf(pin) / 2
+    assert ratio.real == pytest.approx(-0.75 * a3 * amplitude ** 2, rel=1e-3)
+    assert abs(ratio.imag) < 1e-3 * abs(ratio.real)

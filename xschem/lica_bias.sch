@@ -112,7 +112,7 @@ C {lab_pin.sym} 1200 770 0 0 {name=l59 lab=nd}
 C {lab_pin.sym} 1200 830 0 0 {name=l60 lab=vss}
 T {Rd, 3.7 ohm: damps the 0.5 nH supply feed against the decoupling, which otherwise made K negative near 2 GHz} 1220 790 0 0 0.2 0.2 {}
 
-T {Wire loads until the core is drawn} 600 540 0 0 0.25 0.25 {}
+T {Wire loads for the benches that stay on the schematic (P1dB, the model's cubic, the IIP3 checks)} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 570 0 0 {name=l61 lab=vb}
 C {lab_pin.sym} 600 630 0 0 {name=l62 lab=vss}

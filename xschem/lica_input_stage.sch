@@ -62,7 +62,7 @@ C {lab_pin.sym} 600 370 0 0 {name=l21 lab=d1}
 C {lab_pin.sym} 600 430 0 0 {name=l22 lab=vdd}
 T {Rq, 200 ohm de-Q across L4: flattens stage 1 and keeps its 4 GHz gain low for P1dB; lower costs NF} 620 390 0 0 0.2 0.2 {}
 
-T {Wire loads until the core is drawn; each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
+T {Wire loads for the benches that stay on the schematic (P1dB, the model's cubic, the IIP3 checks); each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 570 0 0 {name=l23 lab=rfin}
 C {lab_pin.sym} 600 630 0 0 {name=l24 lab=vss}
