@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=x0}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vb}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=vss}
-T {M0, 2 units of 2.7 um at 200 uA: the unit of M1 (90) and M3 (45)} 40 590 0 0 0.2 0.2 {}
+T {M0, 2 fingers of 2.7 um at 200 uA: the unit of M1 (99 fingers) and M3 (40 fingers)} 40 590 0 0 0.2 0.2 {}
 
 T {Cascode node vc, switched to VDD when enabled and to VSS in power-down} 600 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=SC l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -19,17 +19,17 @@ C {iopin.sym} -400 -30 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=113.5e-6 l=113.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=t1}
-T {tank C1, 19.5 pF: with L1 of 0.53 nH it resonates near 1.6 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
+T {tank C1, 19.3 pF: with L1 of 0.53 nH it resonates near 1.6 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=90.6e-6 l=90.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=g1}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=t2}
-T {C2, 12.4 pF DC block: adds little reactance in band; bottom plate on t2, away from the gate} 20 190 0 0 0.2 0.2 {}
+T {C2, 12.3 pF DC block: adds little reactance in band; bottom plate on t2, away from the gate} 20 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C3 model=cap_cmim w=15.8e-6 l=15.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l5 lab=g1}
 C {lab_pin.sym} 0 430 0 0 {name=l6 lab=s1}
-T {C3, 0.39 pF: Ct = Cgs1 + C3 lowers the gate Q so S11 holds over 3 to 5 GHz; each 10% off C3 trades 0.5 dB of NF for 1 dB of S11} 20 390 0 0 0.2 0.2 {}
+T {C3, 0.38 pF: Ct = Cgs1 + C3 lowers the gate Q so S11 holds over 3 to 5 GHz; each 10% off C3 trades 0.5 dB of NF for 1 dB of S11} 20 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=0.13u w=267.3u ng=99 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l7 lab=x1}

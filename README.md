@@ -103,7 +103,7 @@ make check                        # pytest, rules.py on the GDS, then signoff ru
 ```
 
 `bash .ci/run` does both, with the system packages that it needs, and is what
-CI runs. On a clean clone with an empty HOME it took 722 s on 8 cores (2026-12-24), most of it the
+CI runs. On a clean clone with an empty HOME it took 751 s on 8 cores (2026-12-24), most of it the
 wake-up transients on the extracted core. While working, one bench
 at one corner is `signoff sim signoff/lica.toml sparam --corner typ`. After a
 whole run, `build/venv/bin/python doc/results.py` rewrites the table above from
