@@ -330,12 +330,13 @@ A joint fit after the staged one lost its stage 2
   stage 1's error in S21. The fit stays stage by stage.
 
 Compiled model 8.8 dB off the fitted equations
-  With stage 1's cubic written as ``V(g, vss) - c1 * V(g, vss) * V(g, vss) *
+  In the third attempt at the IIP3 checks (a form that was not kept), with
+  stage 1's cubic written as ``V(g, vss) - c1 * V(g, vss) * V(g, vss) *
   V(g, vss)``, the compiled model's S21 departed from the fitted equations by
   -8.8 dB at 4 GHz at typical, with c1 at zero and with no cubic in the card,
   and the model bench refused it (2026-12-24). The same equations with the gate
-  voltage read once into a variable agree to 0.00 dB, so the OpenVAF build on
-  this machine (it reports its version as unknown) compiled the repeated probe
-  wrongly; the cause inside OpenVAF was not traced. Stage 2's cubic already read
+  voltage read once into a variable agree to 0.00 dB, so the difference lies in
+  how the OpenVAF build on this machine (it reports its version as unknown)
+  compiled the repeated probe; the cause inside OpenVAF was not traced. Stage 2's cubic already read
   g3 once. The model's consistency check, which compares the compiled S21 with
   the fitted equations within 0.05 dB, is what caught it.

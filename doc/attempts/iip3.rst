@@ -27,8 +27,8 @@ Five checks met, and typ at 3.2 GHz missed: the model was pessimistic there by
 4.8 dB. benches/iip3_forms.py (run by hand, 2026-12-24) saved the gate-source,
 g3 and d3 voltages of the schematic's two-tone transients and read, at each
 node, the lower product over the lower tone referred to the tones' phase. At
-typical that ratio at d3 was about seven times smaller at 3.2 GHz than at
-4.0 GHz (0.08e-3 against 0.59e-3 at -36 dBm per tone), while the tones at the
+typical that ratio at d3 was about five times smaller at 3.2 GHz than at
+4.0 GHz (0.12e-3 against 0.58e-3 in magnitude at -36 dBm per tone), while the tones at the
 gate, at g3 and at d3 differ by less than 2 dB between the two centres. No
 single cubic can do that: the products of two nonlinearities cancel there.
 
