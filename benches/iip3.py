@@ -100,16 +100,12 @@ def sweep_corner(corner, folder):
     return records
 
 
-def reltol_options(reltol):
-    return f".options reltol={reltol:g}"
-
-
 def schematic_iip3(work, folder, ghz, pins, reltol):
     """IIP3 of the schematic with its wire loads at one reltol, or the reason it has none."""
     run = decks.Run(work, folder / "header.spice")
     try:
         rows = decks.two_tone(run, decks.schematic_dut(), ghz * 1e9, SPACING, pins,
-                              f"schematic_{ghz:.1f}_{reltol:g}", CHECK_STEP, SETTLE, WINDOW, options=reltol_options(reltol))
+                              f"schematic_{ghz:.1f}_{reltol:g}", CHECK_STEP, SETTLE, WINDOW, options=decks.reltol_options(reltol))
         return twotone.intercept(pins, rows)
     except MeasurementError as error:
         return {"error": str(error)}

@@ -883,7 +883,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
                 for check in misses)
             rst += paragraph(
                 "The model's IIP3 is not to be trusted where its check misses the schematic by more than "
-                f"1.5 dB: {told}.")
+                f"1.5 dB: {told} (model against the schematic with estimated wire loads, run {runs[3].number}).")
         else:
             rst += paragraph("The model lies within 1.5 dB of the schematic at all six checks.")
 

@@ -371,7 +371,8 @@ model's form and agreement.
 
 The model's IIP3 is not to be trusted where its check misses the schematic by
 more than 1.5 dB: typ at 3.2 GHz, where it lies 4.8 dB under the schematic's,
-so it is a lower bound there.
+so it is a lower bound there (model against the schematic with estimated wire
+loads, run 4).
 
 Runs
 ----

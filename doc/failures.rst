@@ -340,3 +340,16 @@ Compiled model 8.8 dB off the fitted equations
   compiled the repeated probe; the cause inside OpenVAF was not traced. Stage 2's cubic already read
   g3 once. The model's consistency check, which compares the compiled S21 with
   the fitted equations within 0.05 dB, is what caught it.
+
+Planted C1 fault stopped the model bench before its S21
+  With every fit failing on a parameter that ends at a bound, the model bench
+  on the tree with c1_tuned_in_band stopped at the noise fit, where sv_d1 ended
+  at zero at every corner and c_pad at slow was not fixed by the data
+  (``signoff sim signoff/lica.toml model`` on a patched copy, 2026-12-24). The
+  row model_s21 was then not measured, and signoff takes a crash as no catch.
+  The bench now lists such failures, counts them in fit_problems, which the
+  project's row model_fit holds to zero, and goes on to measure the model; the
+  fault then read s21_error_db of 2.6 to 5.9 dB at the five corners. The
+  model's own two-tone at 4 GHz outside the third-order region, which stopped
+  the bench at fast_cold in the same copy, and a top step too near P1dB are
+  counted the same way.

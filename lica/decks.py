@@ -4,13 +4,16 @@ import os
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
 from lica import schematic, twotone
 from lica.errors import MeasurementError
 from lica.spicedata import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
+
+def reltol_options(reltol):
+    """The line of .options that a deck sets after the corner's header for its own reltol."""
+    return f".options reltol={reltol:g}"
+
 
 # ngspice's reltol sets a floor under small tones: at the corner headers' 1e-4 a third-order
 # product read 7 dB high and a stepped tone's compression 25 % low (typical corner, schematic),
@@ -46,14 +49,14 @@ vport1 src1 tone2 sin(0 {emf:.6e} {low:.10g})
 vtone2 tone2 0 sin(0 {emf:.6e} {high:.10g})
 vport2 src2 0 0
 
-.save v(p2)
+.save {nodes}
 .tran {step:g} {stop:g} 0 {step:g}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {table} v(p2)
+wrdata {table} {nodes}
 .endc
 .end
 """
@@ -84,11 +87,9 @@ class Run:
 def two_tone_phasors(run, dut, centre, spacing, pin, name, step, settle, window, nodes, options=""):
     """Phasors of the two tones and their products (in the order of twotone.products) at each node."""
     freqs = twotone.products(centre, spacing)
-    saved = " ".join(nodes)
-    body = TWO_TONE.replace(".save v(p2)", f".save {saved}").replace("wrdata {table} v(p2)", f"wrdata {{table}} {saved}")
     run.simulate(name, f"two tones of {pin:g} dBm around {centre:g} Hz", dut,
-                 options + "\n" + body.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=step,
-                                              stop=settle + window, table=f"{name}.txt"))
+                 options + "\n" + TWO_TONE.format(emf=twotone.emf(pin), low=freqs[0], high=freqs[1], step=step,
+                                                  stop=settle + window, table=f"{name}.txt", nodes=" ".join(nodes)))
     _, data = read_table(run.folder / f"{name}.txt", min_rows=100, expect=["time", *nodes])
     return {node: twotone.phasors(data["time"], data[node], freqs, settle, window) for node in nodes}
 
@@ -103,7 +104,7 @@ def two_tone(run, dut, centre, spacing, pins, tag, step, settle, window, options
     for pin in pins:
         found = two_tone_phasors(run, dut, centre, spacing, pin, f"{tag}_{pin:+05.1f}", step, settle, window,
                                  ["v(p2)"], options)
-        rows.append(10 * np.log10(np.abs(found["v(p2)"]) ** 2 / (2 * 50.0) / 1e-3))
+        rows.append(twotone.power_dbm(found["v(p2)"]))
     return rows
 
 

@@ -16,7 +16,8 @@ the forward voltage into 50 ohm.
 
 Every linear parameter is fitted outside EXCLUDED, so the row that compares
 S21 at 4 GHz judges a prediction. A fit whose parameter ends at a bound of its
-range, or which the data do not fix, fails like a numerical error.
+range, or which the data do not fix, fails; given a list of problems, it adds the
+failure there instead, for a bench that counts it and goes on.
 """
 
 from dataclasses import dataclass, field

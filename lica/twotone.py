@@ -37,11 +37,15 @@ def phasors(time, values, freqs, start, length):
     return 2 * (np.exp(-2j * np.pi * np.outer(freqs, sample)) @ wave) / count
 
 
+def power_dbm(phasor, r=50.0):
+    """Power into r of a tone of complex amplitude phasor, in dBm."""
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(np.abs(phasor) ** 2 / (2 * r) / 1e-3)
+
+
 def tone_dbm(time, values, freqs, start, length, r=50.0):
     """Power into r of each frequency in freqs over [start, start + length] (see phasors)."""
-    amplitude = np.abs(phasors(time, values, freqs, start, length))
-    with np.errstate(divide="ignore"):
-        return 10 * np.log10(amplitude ** 2 / (2 * r) / 1e-3)
+    return power_dbm(phasors(time, values, freqs, start, length), r)
 
 
 def product_ratio(tones):

@@ -144,7 +144,9 @@ fits a card at every corner to the extracted core, stage by stage, reading
 nothing between 3.7 and 4.3 GHz, and fails where a fitted parameter ends at a
 bound of its range or is not fixed by the data. The row model_s21 holds the
 predicted S21 at 4 GHz within 1 dB of the transistors'; from 2 to 8 GHz the
-model's S21 lies within 2 dB of them, so it may be used for blockers there.
+model's S21 lies within 1.53 dB of the extracted core at every corner (model
+bench of `signoff run signoff/lica.toml`, 2026-12-24), so it may be used for
+blockers there.
 doc/model.rst describes the form, the fit and its agreement, and doc/iip3.rst
 holds the IIP3 records.
 
