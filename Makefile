@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS := typ slow slow_hot fast fast_cold
 
-.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet clean
+.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet stress clean
 
 all: netlists venv layout model
 
@@ -78,7 +78,7 @@ test: venv netlists
 signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-check: test rules signoff
+check: test rules signoff stress
 
 # Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
 # from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)
@@ -106,9 +106,11 @@ touchstone:
 # The whole run judges supply power at typ and power-down at fast only, so the
 # datasheet takes both, and the IREF pin, from this run at every corner. signoff
 # sim exits 1 here because it holds power to its typ limit at every corner, so
-# its status is ignored, and the datasheet fails on any figure that is missing.
+# its status is ignored, and the datasheet fails on any figure that is missing. The row
+# power_mismatch would run its 30 samples at every corner here, so samples are left out;
+# the whole run holds them at typ.
 supply-corners: venv netlists layout
-	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/supply_corners -j 1
+	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0 --out build/signoff/supply_corners -j 5
 
 # The whole run holds the P1dB stretch row at slow only, so the datasheet takes P1dB at
 # every corner from this run. signoff sim holds the slow row's limit at every corner and
@@ -116,6 +118,12 @@ supply-corners: venv netlists layout
 # missing and on a slow figure that differs from the whole run's.
 p1db-corners: venv netlists
 	-signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/p1db_corners -j 5
+
+# The stress bench has no row, so signoff run leaves it out; make check runs it here at the
+# five corners, on the extracted core, and fails where the bench fails at any corner. The
+# datasheet's absolute maximum ratings are read from this run.
+stress: venv netlists layout
+	signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/stress -j 5
 
 # Run by hand after a whole run, never in CI. DATASHEET_FLAGS=--without-model
 # leaves out the model's rows and plots, and that datasheet is not committed.

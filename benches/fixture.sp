@@ -5,11 +5,11 @@ vsupply supply 0 {vdd}
 lsupply supply supply_l 0.5n
 rsupply supply_l vdd 0.5
 
-* reference: ideal 200 uA mirrored 1:1 by kit PMOS from the bench's own supply
+* reference: ideal 365 uA mirrored 1:1 by kit PMOS from the bench's own supply
 vbench bench 0 {vdd}
-ireference mirror 0 200u
-xmirror_in mirror mirror bench bench sg13_lv_pmos w=200u l=2u ng=40
-xmirror_out iref_out mirror bench bench sg13_lv_pmos w=200u l=2u ng=40
+ireference mirror 0 365u
+xmirror_in mirror mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
+xmirror_out iref_out mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
 viref iref_out iref 0
 
 * enable through a kit buffer

@@ -26,7 +26,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import p1db as p1db_bench  # noqa: E402
-from lica import compression, noise, sparam, wakeup  # noqa: E402
+import stress as stress_bench  # noqa: E402
+from lica import compression, noise, sparam, stress, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import printed_figures, read_table  # noqa: E402
 
@@ -44,9 +45,11 @@ RST = DOC / "datasheet.rst"
 LAYOUT_PNG = DOC / "lica_core_layout.png"
 GDS_KEY = "build/gds/lica_core.gds"
 GDS = ROOT / GDS_KEY
-SUPPLY_COMMAND = "signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold"
+SUPPLY_COMMAND = "signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0"
 P1DB_RUN = BUILD / "signoff/p1db_corners"
 P1DB_COMMAND = "signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold"
+STRESS_RUN = BUILD / "signoff/stress"
+STRESS_COMMAND = "signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold"
 CHECKS_CSV = BUILD / "iip3/checks.csv"
 CHECK_COLUMNS = ["corner", "freq_ghz", "schematic_dbm", "model_dbm", "difference_db", "status"]
 
@@ -279,6 +282,45 @@ def p1db_sweep(whole, p1db_run, p1db_slow):
         raise DatasheetError(f"p1db at slow: {p1db_slow:g} dBm in {whole.label}, {found['slow']:g} dBm in "
                              f"{shown(p1db_run.folder)}; run make p1db-corners again")
     return Sweep(found, [p1db_run])
+
+
+@dataclass
+class StressCorner:
+    """Crossings of the stress bench at one corner, each as input power and the device that passes first."""
+
+    rating: tuple
+    rating_signal: tuple
+    breakdown: tuple
+    at_0dbm: tuple
+
+
+def logged_line(folder, prefix):
+    """The rest of the one line of a bench's log that begins with prefix and a colon."""
+    found = []
+    for log in LOGS:
+        path = Path(folder) / log
+        if path.is_file():
+            found += [line[len(prefix) + 1:].strip() for line in path.read_text(errors="replace").splitlines()
+                      if line.startswith(prefix + ":")]
+    if len(found) != 1:
+        raise DatasheetError(f"{shown(folder)}: {len(found)} lines '{prefix}: ...' in {', '.join(LOGS)}, "
+                             "expected one")
+    return found[0]
+
+
+def stress_sweep(run):
+    """The stress bench at every corner: where the rating and the hard limit are first passed, and 0 dBm."""
+    words = {"rating": f"rating {stress.RATING_V:g} V first passed by",
+             "rating_signal": f"rating {stress.RATING_V:g} V first passed, away from the supply, by",
+             "breakdown": f"breakdown {stress.BREAKDOWN_V:g} V first passed by"}
+    found = {}
+    for corner in CORNERS:
+        folder = run.folder / "spec/stress" / corner
+        crossing = {label: (figure(folder, f"{label}_pin_dbm"), logged_line(folder, prefix))
+                    for label, prefix in words.items()}
+        at_0dbm = (figure(folder, "largest_v_p00dbm"), logged_line(folder, "largest at +0 dBm"))
+        found[corner] = StressCorner(**crossing, at_0dbm=at_0dbm)
+    return found
 
 
 def iip3_checks():
@@ -542,6 +584,14 @@ def fixture_feed():
     return inductor[1].replace("n", " nH"), resistor[1] + " ohm"
 
 
+def fixture_reference():
+    """The reference current that the bench fixture sinks from IREF, in uA."""
+    found = re.search(r"^ireference\s+\S+\s+\S+\s+(\S+)u$", (ROOT / "benches/fixture.sp").read_text(), re.MULTILINE)
+    if found is None:
+        raise DatasheetError("benches/fixture.sp: no ireference line in uA")
+    return f"{float(found[1]):g} uA"
+
+
 def decoupling():
     """MIM capacitors of lica_bias between VDD and VSS, bare or behind Rd."""
     path = require_file(BUILD / "xschem/lvs/lica_bias.spice", "run make netlists")
@@ -668,6 +718,12 @@ def write(without_model):
     p1db_run = sim_run(5, P1DB_RUN, P1DB_COMMAND)
     p1db_all = p1db_sweep(whole, p1db_run, p1db_in)
     core_area, core_width, core_height = layout_size(core, whole)
+    stress_run = sim_run(6, STRESS_RUN, STRESS_COMMAND)
+    if (stress_run.folder / "netlists/lica_core.spice").read_bytes() != (whole.folder / "netlists/lica_core.spice").read_bytes():
+        raise DatasheetError(f"{shown(STRESS_RUN)} simulated another lica_core netlist than {shown(WHOLE_RUN)}; "
+                             "run make stress again")
+    stress_run.source = netlist_source(stress_run)
+    ratings = stress_sweep(stress_run)
 
     if with_model:
         iip3_curves, iip3_date = iip3_records()
@@ -781,9 +837,9 @@ def write(without_model):
     lines.append(Line("Core area", f"{core_width:.1f} by {core_height:.1f} um", typ=core_area,
                       unit="um2", source=source_text("layout", [core]), digits=0))
 
-    runs = [whole, core, supply] + ([iip3_run] if with_model else []) + [p1db_run]
+    runs = [whole, core, supply] + ([iip3_run] if with_model else []) + [p1db_run, stress_run]
     rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-                   checks if with_model else None)
+                   ratings, checks if with_model else None)
     RST.write_text("\n".join(rst).rstrip("\n") + "\n")
     print(f"{shown(RST)}: {len(lines)} figures from {', '.join(run.label for run in runs)}"
           + (", without the model" if without_model else ""))
@@ -792,7 +848,7 @@ def write(without_model):
 
 
 def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-             checks=None):
+             ratings, checks=None):
     whole, core, supply = runs[:3]
     rst = ["LICA datasheet", "==============", "",
            ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
@@ -815,7 +871,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "Series-parallel input network (a parallel L1-C1 tank in series with L2 and C2) and added "
         "gate-source capacitance, for a wideband 50 ohm input match",
         "Two-section LC output match into 50 ohm, with no output buffer, whose S22 is traded for input P1dB",
-        "Bias from a 200 uA reference current through a mirror under a replica cascode",
+        f"Bias from a {fixture_reference()} reference current through a mirror under a replica cascode",
         "Power-down by EN, which pulls the gates low and cuts the mirror and its reference",
         "One 1.2 V supply, with MIM decoupling inside the core",
         f"Core of {core_width:.0f} by {core_height:.0f} um, with the coil ends on TopMetal2 pads",
@@ -831,13 +887,15 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         ["RFIN", "in", "RF input, 50 ohm, DC-blocked by C2"],
         ["RFOUT", "out", "RF output into 50 ohm, DC-blocked by C5 in the match"],
         ["EN", "in", "1.2 V CMOS, high enables"],
-        ["IREF", "in", "200 uA reference current, cut inside the macro when EN is low"],
+        ["IREF", "in", f"{fixture_reference()} reference current, cut inside the macro when EN is low"],
         ["VDD", "supply", "1.2 V nominal"],
         ["VSS", "supply", "ground"],
     ], [10, 10, 80])
     rst += paragraph(
         "The drawn core, lica_core, has the same pins plus t1, t2, s1, d1, d3 and mx, the ends of the coils "
         "that do not return to VDD or VSS (see Integration).")
+
+    rst += absolute_maximum(runs[-1], supply, corners, iref_pin, ratings)
 
     rst += heading("Operating conditions")
     rst += paragraph(
@@ -878,7 +936,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
                 f"{check['corner']} at {float(check['freq_ghz']):.1f} GHz, "
                 + (f"where it lies {abs(float(check['difference_db'])):.1f} dB "
                    + ("under the schematic's, so it is a lower bound there" if float(check["difference_db"]) < 0
-                      else "over the schematic's")
+                      else "over the schematic's, so it understates the intermodulation there")
                    if check["status"] == "missed" else "where the check could not be made")
                 for check in misses)
             rst += paragraph(
@@ -892,7 +950,8 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
             2: "DRC, LVS and extraction of lica_core, and its area",
             3: f"the supply bench at the five corners, with lica_core as the {supply.source}",
             4: "the model's two-tone IIP3 over frequency, and the schematic's at typical and slow",
-            5: "the p1db bench at the five corners, on the schematic"}
+            5: "the p1db bench at the five corners, on the schematic",
+            6: f"the stress bench at the five corners, with lica_core as the {runs[-1].source}"}
     rst += table(["Run", "Command", "Date", "Simulated"],
                  [[str(run.number), f"``{run.command}``" + (f" ({run.verdict})" if run.verdict else ""),
                    run.date, made[run.number]] for run in runs], [6, 40, 12, 42])
@@ -934,6 +993,74 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "Signal flows left to right, with RFIN at the left edge and RFOUT at the right. The coil ends t1, "
         "t2, s1, d1, d3 and mx are 10 um TopMetal2 pads along the bottom edge, and VDD, VSS, EN and IREF "
         "are labelled on Metal3 at the right. Nothing is drawn under the signal MIM capacitors.")
+    return rst
+
+
+def absolute_maximum(stress_run, supply, corners, iref_pin, ratings):
+    rating, limit = stress.RATING_V, stress.BREAKDOWN_V
+    margin = stress_bench.QUIET_MARGIN_V * 1e3
+    rst = heading("Absolute maximum ratings")
+    rst += paragraph(
+        f"Every transistor in the core is a thin-oxide device, rated here at {rating:g} V across any two of "
+        f"its terminals, the top of the supply range. The hard limit is the NMOS drain breakdown BVDSSN013, "
+        f"at least {limit:g} V in the kit's SG13G2 Process Specification (Rev. 1.2, section 2.1, NMOS). Above "
+        f"{rating:g} V a device runs outside the supply range that its oxide is made for, and past {limit:g} V "
+        f"it may break down.")
+    rst += table(["Parameter", "Rating", "Notes"], [
+        ["Supply VDD", f"{rating:g} V", "Operating range 1.08 to 1.32 V"],
+        ["EN", "VSS to VDD", "Drives the gates of the enable inverter directly"],
+        ["IREF current", fixture_reference(), "Sunk from the pin; no other current was simulated"],
+        ["IREF pin voltage", f"{iref_pin.low:.3f} to {iref_pin.high:.3f} V",
+         f"Set by the macro at {fixture_reference()}, over the five corners (supply bench, "
+         f"{source_text(supply.source, iref_pin.runs)})"],
+        ["RF input, high gain", "see below", f"The power at which a device passes {rating:g} V and {limit:g} V"],
+    ], [22, 18, 60])
+
+    rst += paragraph(
+        f"A strong input in high gain swings the tuned drains d1 and d3 above VDD through their coils and "
+        f"drives M3's gate well above its bias. The stress bench steps a 4 GHz tone from the 50 ohm port "
+        f"and reads the largest |Vds|, |Vgs| and |Vgd| of every transistor in the extracted core from a "
+        f"settled record. The table gives the available input power at which the first device passes each "
+        f"level, interpolated between 5 dB steps, and the device and terminals that pass it.")
+    rows = []
+    for corner in CORNERS:
+        found = ratings[corner]
+        rows.append([corner, f"{found.rating[0]:.1f}", found.rating[1], f"{found.rating_signal[0]:.1f}",
+                     found.rating_signal[1], f"{found.breakdown[0]:.1f}", found.breakdown[1]])
+    rst += table(["Corner", f"{rating:g} V (dBm)", "First device", f"{rating:g} V away from the supply (dBm)",
+                  "First device", f"{limit:g} V (dBm)", "First device"], rows, [10, 10, 20, 12, 20, 10, 18])
+
+    fast = [corner for corner in CORNERS if math.isclose(float(corners[corner]["vdd"]), rating)]
+    if fast:
+        early = [corner for corner in fast if ratings[corner].rating[0] < ratings[corner].rating_signal[0] - 0.05]
+        told = ("" if not early else
+                " There the ripple that the tone puts on vc and VDD takes such a device past the rating first, at "
+                + ", ".join(f"{ratings[corner].rating[0]:.1f} dBm at {corner} ({ratings[corner].rating[1]})"
+                            for corner in early) + ".")
+        rst += paragraph(
+            f"At {' and '.join(fast)} VDD is {rating:g} V, so the inverters, the enable switches and Sc sit "
+            f"at the rating with no input at all. The bench therefore counts a device as passing the rating "
+            f"only once the tone takes it {margin:g} mV above the higher of its level with no tone and "
+            f"{rating:g} V.{told} The column away from the supply leaves out the devices that sit within "
+            f"{margin:g} mV of the rating with no tone, and gives where the signal path itself passes it.")
+
+    over = [corner for corner in CORNERS if ratings[corner].at_0dbm[0] > limit]
+    if over:
+        rst += paragraph(
+            f"A 0 dBm input in high gain passes the {limit:g} V hard limit at "
+            + ", ".join(f"{corner} ({ratings[corner].at_0dbm[0]:.2f} V across {ratings[corner].at_0dbm[1]})"
+                        for corner in over) + ".")
+    else:
+        least = min(CORNERS, key=lambda corner: ratings[corner].breakdown[0])
+        rst += paragraph(
+            f"No device passes the {limit:g} V hard limit at 0 dBm input at any corner. The largest voltage at "
+            f"0 dBm is {max(ratings[corner].at_0dbm[0] for corner in CORNERS):.2f} V, and the least input that "
+            f"passes {limit:g} V is {ratings[least].breakdown[0]:.1f} dBm at {least}.")
+    least = min(CORNERS, key=lambda corner: ratings[corner].rating_signal[0])
+    rst += paragraph(
+        f"In high gain the input must therefore stay below {ratings[least].rating_signal[0]:.1f} dBm to keep the "
+        f"signal path within its rating at every corner. Stress bench of run {stress_run.number} "
+        f"({stress_run.date}), {stress_run.source}.")
     return rst
 
 
@@ -981,11 +1108,12 @@ def integration(runs, iref_pin, sref, corners):
         "simulation and retune L1, L2, L6 or L7 where it moves S11 or S22.")
 
     rst += heading("Reference current", "~")
+    reference = fixture_reference()
     rst += paragraph(
-        "IREF takes 200 uA from the chip's bias generator into a diode-connected mirror behind the switch "
-        "Sref. The benches feed it from an ideal 200 uA source mirrored 1:1 by kit PMOS from the bench's "
+        f"IREF takes {reference} from the chip's bias generator into a diode-connected mirror behind the switch "
+        f"Sref. The benches feed it from an ideal {reference} source mirrored 1:1 by kit PMOS from the bench's "
         "own supply, so the current holds at every corner and falls to leakage when Sref opens. The pin sits "
-        "one Vgs of M0 plus the drop across Sref above VSS, and the generator must keep its 200 uA with the "
+        f"one Vgs of M0 plus the drop across Sref above VSS, and the generator must keep its {reference} with the "
         "headroom of the last column. It may stay on while EN is low, since Sref then opens.")
     rows = []
     for corner in CORNERS:
@@ -1014,7 +1142,7 @@ def integration(runs, iref_pin, sref, corners):
         "macro's order (rfin, rfout, en, iref, vdd, vss), so it drops into the chip's netlist in place of "
         "the transistor-level macro. It needs the compiled model build/model/lica.osdi, loaded with an "
         "``osdi`` line in .spiceinit, and one model card for each corner, which ``make model-cards`` "
-        "writes under build/model/. IREF must be fed about 200 uA, as the macro needs, and EN must "
+        f"writes under build/model/. IREF must be fed about {fixture_reference()}, as the macro needs, and EN must "
         "swing to VDD. doc/model.rst describes the model and its limits.")
     return rst
 

@@ -19,12 +19,12 @@ Features
   C2) and added gate-source capacitance, for a wideband 50 ohm input match
 - Two-section LC output match into 50 ohm, with no output buffer, whose S22 is
   traded for input P1dB
-- Bias from a 200 uA reference current through a mirror under a replica
+- Bias from a 365 uA reference current through a mirror under a replica
   cascode
 - Power-down by EN, which pulls the gates low and cuts the mirror and its
   reference
 - One 1.2 V supply, with MIM decoupling inside the core
-- Core of 391 by 228 um, with the coil ends on TopMetal2 pads
+- Core of 392 by 228 um, with the coil ends on TopMetal2 pads
 - Verilog-A model for ngspice with gain, input match, noise, compression and
   enable settling
 
@@ -49,7 +49,7 @@ Pins
      - 1.2 V CMOS, high enables
    * - IREF
      - in
-     - 200 uA reference current, cut inside the macro when EN is low
+     - 365 uA reference current, cut inside the macro when EN is low
    * - VDD
      - supply
      - 1.2 V nominal
@@ -59,6 +59,112 @@ Pins
 
 The drawn core, lica_core, has the same pins plus t1, t2, s1, d1, d3 and mx,
 the ends of the coils that do not return to VDD or VSS (see Integration).
+
+Absolute maximum ratings
+------------------------
+
+Every transistor in the core is a thin-oxide device, rated here at 1.32 V
+across any two of its terminals, the top of the supply range. The hard limit
+is the NMOS drain breakdown BVDSSN013, at least 2 V in the kit's SG13G2
+Process Specification (Rev. 1.2, section 2.1, NMOS). Above 1.32 V a device
+runs outside the supply range that its oxide is made for, and past 2 V it may
+break down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Parameter
+     - Rating
+     - Notes
+   * - Supply VDD
+     - 1.32 V
+     - Operating range 1.08 to 1.32 V
+   * - EN
+     - VSS to VDD
+     - Drives the gates of the enable inverter directly
+   * - IREF current
+     - 365 uA
+     - Sunk from the pin; no other current was simulated
+   * - IREF pin voltage
+     - 0.601 to 0.777 V
+     - Set by the macro at 365 uA, over the five corners (supply bench, extracted core, runs 1 and 3)
+   * - RF input, high gain
+     - see below
+     - The power at which a device passes 1.32 V and 2 V
+
+A strong input in high gain swings the tuned drains d1 and d3 above VDD
+through their coils and drives M3's gate well above its bias. The stress bench
+steps a 4 GHz tone from the 50 ohm port and reads the largest |Vds|, |Vgs| and
+|Vgd| of every transistor in the extracted core from a settled record. The
+table gives the available input power at which the first device passes each
+level, interpolated between 5 dB steps, and the device and terminals that pass
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 12 20 10 18
+
+   * - Corner
+     - 1.32 V (dBm)
+     - First device
+     - 1.32 V away from the supply (dBm)
+     - First device
+     - 2 V (dBm)
+     - First device
+   * - typ
+     - -10.8
+     - M2 drain-source
+     - -10.8
+     - M2 drain-source
+     - 9.8
+     - M1 gate-source
+   * - slow
+     - -12.5
+     - M2 drain-source
+     - -12.5
+     - M2 drain-source
+     - 9.3
+     - M1 gate-source
+   * - slow_hot
+     - -10.1
+     - M2 drain-source
+     - -10.1
+     - M2 drain-source
+     - 9.7
+     - M1 gate-source
+   * - fast
+     - -21.6
+     - SC gate-drain, SVC gate-drain
+     - -9.0
+     - M2 drain-source
+     - 10.0
+     - M1 gate-source
+   * - fast_cold
+     - -23.7
+     - SC gate-drain, SVC gate-drain
+     - -11.2
+     - M2 drain-source
+     - 9.5
+     - M3 gate-source, SG3 drain-source
+
+At fast and fast_cold VDD is 1.32 V, so the inverters, the enable switches and
+Sc sit at the rating with no input at all. The bench therefore counts a device
+as passing the rating only once the tone takes it 10 mV above the higher of
+its level with no tone and 1.32 V. There the ripple that the tone puts on vc
+and VDD takes such a device past the rating first, at -21.6 dBm at fast (SC
+gate-drain, SVC gate-drain), -23.7 dBm at fast_cold (SC gate-drain, SVC
+gate-drain). The column away from the supply leaves out the devices that sit
+within 10 mV of the rating with no tone, and gives where the signal path
+itself passes it.
+
+No device passes the 2 V hard limit at 0 dBm input at any corner. The largest
+voltage at 0 dBm is 1.73 V, and the least input that passes 2 V is 9.3 dBm at
+slow.
+
+In high gain the input must therefore stay below -12.5 dBm to keep the signal
+path within its rating at every corner. Stress bench of run 6 (2026-12-24),
+extracted core.
 
 Operating conditions
 --------------------
@@ -127,95 +233,95 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - Source
    * - S21, least
      - 3 to 5 GHz
-     - 16.00
-     - 17.11
-     - 18.10
+     - 15.94
+     - 17.02
+     - 18.11
      - at least 15
      - dB
      - extracted core, run 1
    * - S21
      - 4 GHz
-     - 19.72
-     - 20.75
-     - 21.83
+     - 19.28
+     - 20.32
+     - 21.41
      -
      - dB
      - extracted core, run 1
    * - S21 over mismatch
      - 4 GHz, 16 samples at typ
-     - 20.37
+     - 19.88
      -
-     - 21.59
+     - 20.67
      - at least 15
      - dB
      - extracted core, run 1
    * - S11, greatest
      - 3 to 5 GHz
-     - -9.66
-     - -9.04
-     - -8.49
+     - -9.13
+     - -9.13
+     - -8.46
      - at most -7
      - dB
      - extracted core, run 1
    * - S22, greatest
      - 3 to 5 GHz
-     - -2.38
-     - -1.98
-     - -1.49
+     - -2.28
+     - -1.90
+     - -1.43
      -
      - dB
      - extracted core, run 1
    * - S12, greatest
      - 3 to 5 GHz
-     - -41.8
-     - -40.3
-     - -38.5
+     - -42.9
+     - -41.4
+     - -39.6
      -
      - dB
      - extracted core, run 1
    * - Noise figure, greatest
      - 3 to 5 GHz, 290 K source, coil loss included
-     - 2.42
-     - 3.16
-     - 3.94
+     - 2.40
+     - 3.14
+     - 3.93
      - at most 4.5
      - dB
      - extracted core, run 1
    * - Noise figure
      - 4 GHz, 290 K source, coil loss included
-     - 1.82
-     - 2.36
-     - 2.94
+     - 1.78
+     - 2.33
+     - 2.91
      - at most 3 at typ (stretch)
      - dB
      - extracted core, run 1
    * - Stability factor K, least
      - 0.1 to 20 GHz
-     - 1.42
-     - 2.12
-     - 2.83
+     - 1.68
+     - 2.46
+     - 3.20
      - at least 1
      -
      - extracted core, run 1
    * - Stability measure B1, least
      - 0.1 to 20 GHz
-     - 0.126
-     - 0.181
-     - 0.238
+     - 0.154
+     - 0.215
+     - 0.278
      - at least 0
      -
      - extracted core, run 1
    * - Gain of a settled tone
      - -40 dBm at 4 GHz
-     - 19.66
-     - 20.69
-     - 21.78
+     - 19.23
+     - 20.27
+     - 21.37
      - at least 15
      - dB
      - extracted core, run 1
    * - Input 1 dB compression point
      - 4 GHz, slow corner only
-     - -19.8
+     - -19.2
      -
      -
      - at least -20 at slow (stretch)
@@ -223,136 +329,136 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - schematic, run 1
    * - Input 1 dB compression point
      - 4 GHz, five corners
-     - -19.8
-     - -16.3
-     - -15.1
+     - -19.2
+     - -15.6
+     - -14.4
      -
      - dBm
      - schematic, run 5
    * - IIP3
      - 4 GHz, two tones
-     - -10.5
-     - -3.9
-     - 1.5
+     - -9.5
+     - -0.4
+     - 6.4
      -
      - dBm
      - model, run 1
    * - IIP3, least
      - 3 to 5 GHz, two tones
-     - -10.5
-     - -3.9
-     - 1.5
+     - -9.5
+     - -0.4
+     - 6.4
      -
      - dBm
      - model, run 4
    * - Supply power, enabled
      - IREF excluded
      -
-     - 15.54
-     - 18.30
+     - 14.78
+     - 17.50
      - at most 16 at typ
      - mW
      - extracted core, runs 1 and 3
    * - Supply current, powered down
      - EN low, reference cut
      -
-     - 0.015
-     - 0.332
+     - 0.017
+     - 0.490
      - at most 2 at fast
      - uA
      - extracted core, runs 1 and 3
    * - Wake-up time
      - EN rising to a -40 dBm 4 GHz output within 1 dB of settled
-     - 110
-     - 142
-     - 170
+     - 96
+     - 124
+     - 151
      - at most 300
      - ns
      - extracted core, run 1
    * - Reference current
      - delivered by the bench mirror
-     - 195.0
-     - 199.3
-     - 201.8
+     - 356.5
+     - 364.2
+     - 368.6
      -
      - uA
      - extracted core, runs 1 and 3
    * - IREF pin voltage
      - EN high
-     - 0.613
-     - 0.707
-     - 0.788
+     - 0.601
+     - 0.695
+     - 0.777
      -
      - V
      - extracted core, runs 1 and 3
    * - Model S21 error
      - 4 GHz, against the transistors
      -
-     - 0.22
-     - 0.32
+     - 0.10
+     - 0.21
      - at most 1
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 3 to 5 GHz
      -
-     - 0.32
-     - 0.44
+     - 0.41
+     - 0.55
      -
      - dB
      - model, run 1
    * - Model S11 error, greatest
      - 3 to 5 GHz
      -
-     - 0.86
-     - 1.64
+     - 0.36
+     - 0.84
      -
      - dB
      - model, run 1
    * - Model S21 error
      - 2.4 GHz
      -
-     - 0.43
-     - 0.64
+     - 0.62
+     - 0.87
      -
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 6 to 9 GHz
      -
-     - 0.41
-     - 0.60
+     - 0.72
+     - 1.02
      -
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 2 to 8 GHz
      -
-     - 1.36
-     - 1.53
+     - 1.75
+     - 1.86
      -
      - dB
      - model, run 1
    * - Model noise figure error
      - 4 GHz, against the transistors
      -
-     - 0.01
-     - 0.02
+     - 0.11
+     - 0.14
      -
      - dB
      - model, run 1
    * - Model wake-up time
      - same fixture as the transistors
-     - 120
-     - 149
-     - 180
+     - 104
+     - 136
+     - 175
      -
      - ns
      - model, run 1
    * - Core area
-     - 390.7 by 228.2 um
+     - 391.7 by 228.2 um
      -
-     - 89133
+     - 89365
      -
      -
      - um2
@@ -370,9 +476,10 @@ converged two-tone IIP3 at typical and slow, and Behavioural model gives the
 model's form and agreement.
 
 The model's IIP3 is not to be trusted where its check misses the schematic by
-more than 1.5 dB: typ at 3.2 GHz, where it lies 4.8 dB under the schematic's,
-so it is a lower bound there (model against the schematic with estimated wire
-loads, run 4).
+more than 1.5 dB: typ at 4.8 GHz, where it lies 3.5 dB over the schematic's,
+so it understates the intermodulation there; slow at 3.2 GHz, where it lies
+2.0 dB under the schematic's, so it is a lower bound there (model against the
+schematic with estimated wire loads, run 4).
 
 Runs
 ----
@@ -394,17 +501,21 @@ Runs
      - 2026-12-24
      - DRC, LVS and extraction of lica_core, and its area
    * - 3
-     - ``signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold``
-     - 2026-12-24
+     - ``signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0``
+     - 2026-12-25
      - the supply bench at the five corners, with lica_core as the extracted core
    * - 4
      - ``make iip3``
-     - 2026-12-24
+     - 2026-12-25
      - the model's two-tone IIP3 over frequency, and the schematic's at typical and slow
    * - 5
      - ``signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold``
-     - 2026-12-24
+     - 2026-12-25
      - the p1db bench at the five corners, on the schematic
+   * - 6
+     - ``signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold``
+     - 2026-12-24
+     - the stress bench at the five corners, with lica_core as the extracted core
 
 Curves
 ------
@@ -440,7 +551,7 @@ Curves
    :width: 90%
 
    Two-tone IIP3 of the model against frequency at the five corners, run 4
-   (2026-12-24).
+   (2026-12-25).
 
 Integration
 -----------
@@ -468,38 +579,38 @@ coil loss. The values were tuned on the extracted core.
      - Role
    * - L1
      - rfin and t1
-     - 0.526
-     - 1.322
+     - 0.805
+     - 2.023
      - input tank with C1, resonant below the band
    * - L2
      - t1 and t2
-     - 2.497
-     - 6.276
+     - 2.448
+     - 6.152
      - input series coil, tunes the gate with L3
    * - L3
      - s1 and vss
-     - 0.765
-     - 1.923
+     - 0.607
+     - 1.526
      - source degeneration of M1
    * - L4
      - d1 and vdd
-     - 3.551
-     - 8.925
+     - 3.393
+     - 8.528
      - stage-1 load
    * - L5
      - d3 and vdd
-     - 3.03
-     - 7.615
+     - 3.039
+     - 7.638
      - stage-2 load
    * - L6
      - mx and vss
-     - 7.27
-     - 18.272
+     - 6.359
+     - 15.982
      - output match, shunt
    * - L7
      - mx and rfout
-     - 0.28
-     - 0.704
+     - 0.325
+     - 0.817
      - output match, series
 
 L3 is the whole source inductance, since the extraction holds none. About 20
@@ -519,11 +630,11 @@ to its simulation and retune L1, L2, L6 or L7 where it moves S11 or S22.
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IREF takes 200 uA from the chip's bias generator into a diode-connected mirror
-behind the switch Sref. The benches feed it from an ideal 200 uA source
+IREF takes 365 uA from the chip's bias generator into a diode-connected mirror
+behind the switch Sref. The benches feed it from an ideal 365 uA source
 mirrored 1:1 by kit PMOS from the bench's own supply, so the current holds at
 every corner and falls to leakage when Sref opens. The pin sits one Vgs of M0
-plus the drop across Sref above VSS, and the generator must keep its 200 uA
+plus the drop across Sref above VSS, and the generator must keep its 365 uA
 with the headroom of the last column. It may stay on while EN is low, since
 Sref then opens.
 
@@ -537,29 +648,29 @@ Sref then opens.
      - Headroom to VDD (V)
    * - typ
      - 1.2
-     - 0.707
-     - 43.5
-     - 0.493
+     - 0.695
+     - 42.8
+     - 0.505
    * - slow
      - 1.08
-     - 0.788
-     - 36.7
-     - 0.292
+     - 0.777
+     - 36.2
+     - 0.303
    * - slow_hot
      - 1.08
-     - 0.746
-     - 41.8
-     - 0.334
+     - 0.734
+     - 41.3
+     - 0.346
    * - fast
      - 1.32
-     - 0.613
-     - 36.2
-     - 0.707
+     - 0.601
+     - 34.5
+     - 0.719
    * - fast_cold
      - 1.32
-     - 0.671
-     - 38.3
-     - 0.649
+     - 0.659
+     - 37.0
+     - 0.661
 
 Supply bench, extracted core, runs 1 and 3 (see Runs).
 
@@ -583,7 +694,7 @@ macro's six pins in the macro's order (rfin, rfout, en, iref, vdd, vss), so it
 drops into the chip's netlist in place of the transistor-level macro. It needs
 the compiled model build/model/lica.osdi, loaded with an ``osdi`` line in
 .spiceinit, and one model card for each corner, which ``make model-cards``
-writes under build/model/. IREF must be fed about 200 uA, as the macro needs,
+writes under build/model/. IREF must be fed about 365 uA, as the macro needs,
 and EN must swing to VDD. doc/model.rst describes the model and its limits.
 
 Layout
@@ -592,7 +703,7 @@ Layout
 .. figure:: lica_core_layout.png
    :width: 90%
 
-   lica_core, 390.7 by 228.2 um, drawn by its Magic script (size of the GDS
+   lica_core, 391.7 by 228.2 um, drawn by its Magic script (size of the GDS
    that run 2 of 2026-12-24 checked).
 
 Signal flows left to right, with RFIN at the left edge and RFOUT at the right.

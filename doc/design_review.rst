@@ -9,7 +9,8 @@ to 12 come from measurements on the first sized cut. Rows 13 to 16 come from
 measurements on the drawn core, and rows M1 to M4 from a reading of the draft
 of the model step by a reviewer who had no part in it. Rows M5 to M7 come from
 a review of the model, its cards and its IIP3 records against simulations of
-the transistors.
+the transistors. Rows X1 and X2 come from runs of the kept core over 30
+mismatch samples at the worst corners and under one strong 4 GHz tone.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,8 @@ the transistors.
        M4) and three attempts on transistors, in doc/attempts/p1db.rst. Gain
        moved from stage 1 into stage 2 and M4 has twice M3's fingers; the row
        reads -19.77 dBm at slow and every other row holds at all five corners
-       on the extracted core.
+       on the extracted core. After the re-tune for power over mismatch
+       (row X1) it reads -19.24 dBm (whole run of 2026-12-24).
      - stretch row p1db at slow; doc/attempts/p1db.rst
    * - 15
      - Wake-up starts after a dead time. At slow the output stays under 1 mVpp
@@ -242,3 +244,30 @@ the transistors.
        and bias fits do the same.
      - model bench at five corners; tests/test_model_fit.py (extra zero and
        pole, bound, noise source at zero, product of two parameters)
+   * - X1
+     - Supply power over mismatch at typ: 14.71 to 16.81 mW over 30
+       samples, sigma 0.557 mW, 10 samples over 16 mW. The mirror ratios
+       spread by sigma 3.5 % (M1) and 4 % (M3), set by the threshold
+       mismatch of M0, two fingers of 2.7 um at 0.13 um.
+     - high
+     - M0 and M0c went to four fingers of M1's unit under a 365 uA
+       reference, with M1 at 24.75 and M3 at 10 times M0, and the coils were
+       re-tuned over the five corners and the crossings. Power at typ now
+       reads 14.13 to 15.63 mW over 30 samples (power attempt record).
+     - rows power_mismatch (typ), s21_min_mismatch and nf_max_mismatch
+       (slow_hot) and s11_max_mismatch (fast_cold), 30 samples each
+   * - X2
+     - No check of device voltages: the tuned drains swing above VDD, so a
+       strong tone in high gain puts more than the thin oxide's 1.32 V
+       across some devices, and signoff does not check voltages across
+       devices.
+     - high
+     - The stress bench reads the largest |Vds|, |Vgs| and |Vgd| of every
+       MOS of the extracted core under a 4 GHz tone stepped from -20 dBm,
+       and the datasheet's absolute maximum ratings give the input power at
+       which the 1.32 V rating and the 2.0 V breakdown are first passed at
+       each corner. No device passes 2.0 V at 0 dBm at any corner; the first
+       to do so is M1's gate-source, near +9.3 to +10 dBm. The bypass is to
+       carry strong signals, and its stress is added with it.
+     - stress bench at the five corners in the whole run; datasheet,
+       Absolute maximum ratings

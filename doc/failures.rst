@@ -353,3 +353,38 @@ Planted C1 fault stopped the model bench before its S21
   model's own two-tone at 4 GHz outside the third-order region, which stopped
   the bench at fast_cold in the same copy, and a top step too near P1dB are
   counted the same way.
+
+Supply power over 16 mW in a third of the mismatch samples
+  With M0 of two fingers (0.7 um2) under 200 uA, the supply bench at typ with
+  30 mismatch samples read 14.71 to 16.81 mW, with 10 samples over 16 mW,
+  while the nominal part read 15.54 mW (``signoff sim signoff/lica.toml
+  supply --corner typ --samples 30``, 2026-12-24). M0's threshold mismatch
+  sets both stage currents, and the mirror ratios spread by sigma 3.5 and
+  4 %. M0 went to four fingers under 365 uA and the coils were re-tuned; the
+  same run now reads 14.13 to 15.63 mW. The power attempt record gives the
+  three attempts.
+
+Bench reference mirror out of saturation at 380 uA
+  The bench fixture's PMOS mirror (200 um by 2 um on each side), sized for
+  200 uA, delivered 369 uA instead of 380 uA at slow, where the 1.08 V supply
+  leaves it the least headroom (``signoff sim signoff/lica.toml supply`` at
+  the five corners, 2026-12-24). Both sides went to 400 um by 2 um, so that
+  the current density stays that of the 200 uA mirror; it now delivers the
+  reference within 1 % at every corner.
+
+S21 under 15 dB at a crossing after the reference was lowered
+  Lowering the reference to 380 uA met the power row but took S21 at the
+  crossing of ss transistors and bcs passives at 85 C to 14.79 dB (``make
+  crossings``, 2026-12-24), while the five corners held 15.57 dB at worst.
+  The coils and the reference were then searched together over the five
+  corners and the six crossings (third power attempt).
+
+Model IIP3 checks moved by the coil re-tune
+  After the coils were re-tuned and the reference set to 365 uA, the model's
+  IIP3 at 4.8 GHz at typical lay 3.54 dB over the schematic's converged
+  two-tone IIP3, and at 3.2 GHz at slow 2.01 dB under it (``make iip3``,
+  2026-12-25); before, only 3.2 GHz at typical missed. The model keeps M3's
+  cubic alone, whose frequency dependence follows stage 1's gain, while the
+  transistors' products did not move the same way; the cause in the
+  transistors was not traced. Both checks stand in signoff/pending, and the
+  model description says how far to trust the model's IIP3 there.

@@ -4,24 +4,24 @@
 xcore rfin t1 t2 s1 d1 d3 mx rfout en iref vdd vss lica_core
 
 * input network
-* L1 with C1 resonates near 1.6 GHz, so its in-band reactance stays small
-xl1 rfin t1 lica_coil l=0.526n
+* L1 with C1 resonates near 1.3 GHz, so its in-band reactance stays small
+xl1 rfin t1 lica_coil l=0.805n
 * L2 with L3 tunes Ct and C2 to about 4 GHz
-xl2 t1 t2 lica_coil l=2.497n
+xl2 t1 t2 lica_coil l=2.448n
 
 * source degeneration, Re(Zin) = gm L3 / Ct slightly above 50 ohm at typical
 * The extraction has no inductance, so l is the whole source inductance. The
 * core's route to s1 holds about 20 pH of it (14 um of 5 um Metal5, and a third
-* of the 50 um source bus, by the straight-strip formula), so the coil is 0.745 nH.
-xl3 s1 vss lica_coil l=0.765n
+* of the 50 um source bus, by the straight-strip formula), so the coil is 0.587 nH.
+xl3 s1 vss lica_coil l=0.607n
 
 * stage loads, tuned with the drain and next-gate capacitance
-xl4 d1 vdd lica_coil l=3.551n
+xl4 d1 vdd lica_coil l=3.393n
 * L5, L6 and L7 set lower in frequency than for the five corners alone, so that S21 at
 * 3 GHz holds 15 dB where ss transistors meet bcs passives at 85 C; B1 stays above 0.12
-xl5 d3 vdd lica_coil l=3.03n
+xl5 d3 vdd lica_coil l=3.039n
 
 * output match: shunt L6 after C5, then a short series L7 into C6
-xl6 mx vss lica_coil l=7.27n
-xl7 mx rfout lica_coil l=0.28n
+xl6 mx vss lica_coil l=6.359n
+xl7 mx rfout lica_coil l=0.325n
 .ends lica

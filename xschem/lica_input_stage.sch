@@ -19,7 +19,7 @@ C {iopin.sym} -400 -30 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=113.5e-6 l=113.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=t1}
-T {tank C1, 19.3 pF: with L1 of 0.53 nH it resonates near 1.6 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
+T {tank C1, 19.3 pF: with L1 of 0.81 nH it resonates near 1.3 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=90.6e-6 l=90.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=g1}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l7 lab=x1}
 C {lab_pin.sym} -20 600 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 20 630 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 20 600 0 0 {name=l10 lab=vss}
-T {M1, 8.6 mA: 99 fingers of M0's 2.7 um unit, 49.5 times IREF less the drop across L3; most of the 15 mW goes here for NF at 5 GHz} 40 590 0 0 0.2 0.2 {}
+T {M1, 8.1 mA at typ: 99 fingers of M0's 2.7 um unit, 24.75 times IREF less the drop across L3; most of the 15 mW goes here for NF at 5 GHz} 40 590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M2 l=0.13u w=267.3u ng=99 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l11 lab=d1}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l3 lab=x3}
 C {lab_pin.sym} -20 200 0 0 {name=l4 lab=g3}
 C {lab_pin.sym} 20 230 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l6 lab=vss}
-T {M3, 4.1 mA at typ: 40 fingers of M0's 2.7 um unit, so 20 times IREF; the rest of 16 mW after M1} 40 190 0 0 0.2 0.2 {}
+T {M3, 3.8 mA at typ: 40 fingers of M0's 2.7 um unit, so 10 times IREF; the rest of 16 mW after M1} 40 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M4 l=0.13u w=216u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l7 lab=d3}
@@ -54,12 +54,12 @@ T {Rq2, 515 ohm: sets the output resistance that the match transforms; lower rai
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.4e-6 l=21.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=mx}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=d3}
-T {C5, 0.69 pF series with shunt L6 of 7.27 nH: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
+T {C5, 0.69 pF series with shunt L6 of 6.36 nH: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C6 model=cap_cmim w=12.45e-6 l=12.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l21 lab=rfout}
 C {lab_pin.sym} 1200 230 0 0 {name=l22 lab=vss}
-T {C6, 0.23 pF shunt at RFOUT after L7: second, low-pass section; the match is set for P1dB and S21, which leaves S22 near -1.5 dB at worst} 1220 190 0 0 0.2 0.2 {}
+T {C6, 0.23 pF shunt at RFOUT after L7: second, low-pass section; the match is set for P1dB and S21, which leaves S22 near -1.4 dB at worst} 1220 190 0 0 0.2 0.2 {}
 
 T {Wire loads for the benches that stay on the schematic (P1dB, the model's cubic, the IIP3 checks); each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}

@@ -104,3 +104,15 @@ show (attempt 1 lies within 1.5 dB at all three centres at slow), so it moves
 with process and temperature. The check at 3.2 GHz at typical stands in
 signoff/pending as unmet with its best figure from the adopted form,
 -4.84 dB, and the datasheet says that the model's IIP3 is a lower bound there.
+
+After the coil re-tune for supply power over mismatch
+----------------------------------------------------
+
+The re-tune (power attempt record, attempt 3) changed L1, L3 and L6 most and
+the reference to 365 uA. With the same form, ``make iip3`` of 2026-12-25 read
+the model against the schematic at +0.55, +0.74 and +3.54 dB at 3.2, 4.0 and
+4.8 GHz at typical, and -2.01, -0.51 and +0.37 dB at slow. The check at
+3.2 GHz at typical is now met; the checks at 4.8 GHz at typical, optimistic,
+and at 3.2 GHz at slow, pessimistic, miss and stand in signoff/pending. No
+attempt on the model has yet been made for them.
+

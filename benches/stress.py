@@ -1,0 +1,195 @@
+"""stress bench: peak voltages across every MOS of the extracted core under a strong 4 GHz tone in high gain."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lica import decks, stress, twotone  # noqa: E402
+from lica.errors import MeasurementError  # noqa: E402
+
+CELL = "lica_core"
+SCHEMATIC_CORE = ROOT / "spice/lica_core.spice"
+SCHEMATIC_LEAVES = sorted((ROOT / "build/xschem/lvs").glob("*.spice"))
+MACRO = ROOT / "spice/lica.spice"
+FIXTURE = ROOT / "benches/fixture.sp"
+
+FREQUENCY = 4e9
+POWERS_DBM = [-20.0, -15.0, -10.0, -5.0, 0.0, 5.0]
+# Steps added below or above where a level is passed at the lowest step or not reached at
+# the top, within these bounds; beyond them the bench fails rather than guess.
+EXTEND_DB = 5.0
+FLOOR_DBM = -40.0
+CEILING_DBM = 15.0
+
+# Each run starts enabled from the operating point with the tone at full amplitude. The input
+# network overshoots for about 2.5 ns, then the peaks on g1 creep for a few hundred ns as the
+# tone's rectified current recharges the gate through RG1 (tau near 35 ns). We ran 300 ns
+# records at typical +5 dBm, slow_hot +10 dBm and fast +10 dBm. The worst, fast, has its last
+# two 10 ns windows of a 40 ns run 4.2 mV apart, and M1's gate-drain peak still 11 mV under its
+# value at 300 ns (M3's gate-source, the largest, 4.5 mV), under 0.25 dB on a crossing. At
+# typical the windows differ by 0.4 mV. 25 ns runs would leave 18 mV at fast, so runs are
+# 40 ns with windows of 10 ns. A record that has not settled by then (fast at +10 dBm, on the
+# core with L1 of 0.805 nH, moved 5.6 mV) is run once more at 80 ns, where the recharge has
+# had more than three time constants, and fails if it still moves.
+STOP = 40e-9
+LONG_STOP = 80e-9
+WINDOW = 10e-9
+STEP = 4e-12
+SETTLE_V = 5e-3
+
+# At fast and fast_cold VDD is 1.32 V, so the inverters, the enable switches and Sc sit at the
+# rating with no tone (EN high puts the bench's 1.32 V across MN1's gate, and vc and the VDD pin
+# sit a few mV lower for the drop across the supply feed). The tone-free run gives each pair its
+# own level, and a pair passes the rating only once the tone takes it QUIET_MARGIN_V above the
+# higher of that level and 1.32 V. The ripple on vc does that at low power, so the crossing of
+# the pairs that sit more than QUIET_MARGIN_V under the rating with no tone is printed as well.
+QUIET_MARGIN_V = 10e-3
+SAME_DB = 0.01
+
+
+def extracted_core(netlist):
+    text = Path(netlist).read_text(errors="replace")
+    if f"* {CELL}, extracted by Magic" not in text.splitlines():
+        raise MeasurementError(f"{netlist}: lica_core is not the extracted core")
+    return text
+
+
+def chain_to_core(ports):
+    """The instances from the bench's top level down to lica_core, for the vector names."""
+    macro = stress.subcircuits(MACRO.read_text()).get("lica")
+    if macro is None:
+        raise MeasurementError(f"{MACRO}: no .subckt lica")
+    top, top_nets = stress.instance_of(stress.top_level(FIXTURE.read_text()), "lica")
+    core, core_nets = stress.instance_of(macro[1], CELL)
+    return [(top, macro[0], top_nets), (core, ports, core_nets)]
+
+
+def simulate(run, dut, name, pin_dbm, vectors, stop):
+    emf = 0.0 if pin_dbm is None else twotone.emf(pin_dbm)
+    title = "no tone" if pin_dbm is None else f"{pin_dbm:g} dBm at 4 GHz"
+    nodes = sorted({vector for vector in vectors.values() if vector is not None})
+    run.simulate(name, f"stress, {title}", dut,
+                 decks.SINGLE_TONE.format(emf=emf, freq=FREQUENCY, step=STEP, stop=stop, nodes=" ".join(nodes),
+                                          table=f"{name}.txt"))
+    return stress.read_record(run.folder / f"{name}.txt", nodes, stop)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"stress: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 1
+
+    started = time.monotonic()
+    run = decks.Run(folder, header)
+    try:
+        # Merged fingers would share one mismatch draw, so a mismatch sample is refused.
+        if "mismatch" in Path(header).read_text(errors="replace"):
+            raise MeasurementError("the header loads mismatch models, which the merged fingers would share")
+
+        # devices
+        text = extracted_core(netlist)
+        ports, devices = stress.extracted_mos(text, CELL)
+        schematic = stress.schematic_mos(SCHEMATIC_CORE.read_text(),
+                                         [path.read_text() for path in SCHEMATIC_LEAVES], CELL)
+        names, dummies = stress.name_devices(devices, schematic)
+        print(f"{len(devices)} MOS fingers of the extracted {CELL} named as {len(set(names.values()))} "
+              f"schematic devices, {len(dummies)} dummies with all terminals on one net")
+
+        # The fingers of each device with the same nets and orientation run as one instance with
+        # m, which is the same circuit: a 10 ns run at +5 dBm (typical corner) read every node's
+        # peak within 2 mV of the netlist as extracted, in an eighth of the time.
+        merged = folder / f"{CELL}_merged.spice"
+        merged.write_text(stress.merge_fingers(text, CELL))
+        dut = f".include {merged}\n.include {MACRO}"
+
+        nets = sorted({getattr(device, terminal) for device in schematic
+                       for terminal in ("drain", "gate", "source")})
+        vectors = stress.core_vectors(nets, chain_to_core(ports))
+
+        def peaks_at(pin_dbm):
+            name = "stress_quiet" if pin_dbm is None else f"stress_{pin_dbm:+05.1f}"
+            data = simulate(run, dut, name, pin_dbm, vectors, STOP)
+            found = stress.device_peaks(data["time"], data, schematic, vectors, FREQUENCY, WINDOW, name)
+            device, pair, change = stress.drift(found)
+            if change > SETTLE_V:
+                print(f"{name}: the {stress.PAIR_WORDS[pair]} peak of {device} moves {change * 1e3:.3g} mV "
+                      f"between the last two windows of {STOP * 1e9:g} ns; run again to {LONG_STOP * 1e9:g} ns")
+                name += "_long"
+                data = simulate(run, dut, name, pin_dbm, vectors, LONG_STOP)
+                found = stress.device_peaks(data["time"], data, schematic, vectors, FREQUENCY, WINDOW, name)
+            return stress.settled(found, SETTLE_V, name)
+
+        # no tone
+        quiet, drift = peaks_at(None)
+        rating = stress.thresholds(quiet, stress.RATING_V, QUIET_MARGIN_V)
+        breakdown = stress.thresholds(quiet, stress.BREAKDOWN_V, QUIET_MARGIN_V)
+
+        # stepped tone, extended where a level is not bracketed
+        measured = {}
+        powers = list(POWERS_DBM)
+        while True:
+            for pin in powers:
+                if pin not in measured:
+                    measured[pin] = peaks_at(pin)
+                    drift = max(drift, measured[pin][1])
+            steps = [measured[pin][0] for pin in powers]
+            if stress.passed_at_lowest(powers, steps, rating):
+                if powers[0] - EXTEND_DB < FLOOR_DBM:
+                    raise MeasurementError(f"a device passes {stress.RATING_V:g} V already at {powers[0]:g} dBm")
+                powers.insert(0, powers[0] - EXTEND_DB)
+                continue
+            if stress.first_crossing(powers, steps, breakdown) is None:
+                if powers[-1] + EXTEND_DB > CEILING_DBM:
+                    raise MeasurementError(f"no device reaches {stress.BREAKDOWN_V:g} V up to {powers[-1]:g} dBm")
+                powers.append(powers[-1] + EXTEND_DB)
+                continue
+            break
+        below = {key: limit for key, limit in rating.items() if quiet[key] + QUIET_MARGIN_V <= stress.RATING_V}
+        passes = {"rating": stress.crossings(powers, steps, rating),
+                  "rating_signal": stress.crossings(powers, steps, below),
+                  "breakdown": stress.crossings(powers, steps, breakdown)}
+        for label, found in passes.items():
+            if not found:
+                raise MeasurementError(f"no {label} crossing up to {powers[-1]:g} dBm")
+    except MeasurementError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+
+    # report
+    at_rating = sorted(key for key, value in quiet.items() if value + QUIET_MARGIN_V > stress.RATING_V)
+    for name, pair in at_rating:
+        print(f"with no tone {name} {stress.PAIR_WORDS[pair]} sits at {quiet[(name, pair)]:.4f} V, within "
+              f"{QUIET_MARGIN_V * 1e3:g} mV of the {stress.RATING_V:g} V rating")
+    name, pair, value = stress.largest(quiet)
+    print(f"largest with no tone: {name} {stress.PAIR_WORDS[pair]}")
+    print(f"quiet_largest_v = {value:.4f}")
+    for pin, steps in zip(powers, [measured[pin][0] for pin in powers]):
+        name, pair, value = stress.largest(steps)
+        tag = f"{'m' if pin < 0 else 'p'}{abs(pin):02.0f}"
+        print(f"largest at {pin:+g} dBm: {name} {stress.PAIR_WORDS[pair]}")
+        print(f"largest_v_{tag}dbm = {value:.4f}")
+    words = {"rating": f"rating {stress.RATING_V:g} V first passed by",
+             "rating_signal": f"rating {stress.RATING_V:g} V first passed, away from the supply, by",
+             "breakdown": f"breakdown {stress.BREAKDOWN_V:g} V first passed by"}
+    for label, found in passes.items():
+        first = found[0]
+        # devices across the same two nodes pass together, M3's gate-source with SG3's drain-source
+        same = [crossing for crossing in found[1:] if crossing.pin_dbm - first.pin_dbm < SAME_DB]
+        also = "".join(f", {crossing.device} {stress.PAIR_WORDS[crossing.pair]}" for crossing in same)
+        print(f"{words[label]}: {first.device} {stress.PAIR_WORDS[first.pair]}{also}")
+        print(f"{label}_pin_dbm = {first.pin_dbm:.2f}")
+    print(f"settle_drift_mv = {drift * 1e3:.3g}")
+    print(f"{len(measured) + 1} powers in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
