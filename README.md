@@ -110,8 +110,8 @@ make check                        # pytest, rules.py on the GDS, signoff run on 
 ```
 
 `bash .ci/run` does both, with the system packages that it needs, and is what
-CI runs. On a clean clone with an empty HOME it took 751 s on 8 cores (2026-12-24), most of it the
-wake-up transients on the extracted core. While working, one bench
+CI runs. On a clean clone with an empty HOME it took 1333 s on 8 cores (2026-12-25), most of it the
+wake-up transients on the extracted core and the stress bench. While working, one bench
 at one corner is `signoff sim signoff/lica.toml sparam --corner typ`. After a
 whole run, `build/venv/bin/python doc/results.py` rewrites the table above from
 build/signoff/lica/spec/values.csv.
