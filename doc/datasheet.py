@@ -128,6 +128,14 @@ def sim_run(number, folder, command):
     return Run(number, command, folder, file_date(values))
 
 
+def same_core(run, whole, target):
+    """The source label of a signoff sim run, refused where it simulated another lica_core than the whole run."""
+    if (run.folder / "netlists/lica_core.spice").read_bytes() != (whole.folder / "netlists/lica_core.spice").read_bytes():
+        raise DatasheetError(f"{shown(run.folder)} simulated another lica_core netlist than {shown(whole.folder)}; "
+                             f"run make {target} again")
+    return netlist_source(run)
+
+
 def netlist_source(run):
     """The label of what run simulated for lica_core, from its netlist's first line.
 
@@ -681,10 +689,7 @@ def write(without_model):
     whole.source = netlist_source(whole)
     core = signoff_run(2, CORE_RUN, "signoff run signoff/lica_core.toml")
     supply = sim_run(3, SUPPLY_RUN, SUPPLY_COMMAND)
-    if (supply.folder / "netlists/lica_core.spice").read_bytes() != (whole.folder / "netlists/lica_core.spice").read_bytes():
-        raise DatasheetError(f"{shown(SUPPLY_RUN)} simulated another lica_core netlist than {shown(WHOLE_RUN)}; "
-                             "run make supply-corners again")
-    supply.source = netlist_source(supply)
+    supply.source = same_core(supply, whole, "supply-corners")
     values = Values(whole, limits)
 
     with_model = not without_model
@@ -719,10 +724,7 @@ def write(without_model):
     p1db_all = p1db_sweep(whole, p1db_run, p1db_in)
     core_area, core_width, core_height = layout_size(core, whole)
     stress_run = sim_run(6, STRESS_RUN, STRESS_COMMAND)
-    if (stress_run.folder / "netlists/lica_core.spice").read_bytes() != (whole.folder / "netlists/lica_core.spice").read_bytes():
-        raise DatasheetError(f"{shown(STRESS_RUN)} simulated another lica_core netlist than {shown(WHOLE_RUN)}; "
-                             "run make stress again")
-    stress_run.source = netlist_source(stress_run)
+    stress_run.source = same_core(stress_run, whole, "stress")
     ratings = stress_sweep(stress_run)
 
     if with_model:
