@@ -116,15 +116,16 @@ def main():
 
         def peaks_at(pin_dbm):
             name = "stress_quiet" if pin_dbm is None else f"stress_{pin_dbm:+05.1f}"
-            data = simulate(run, dut, name, pin_dbm, vectors, STOP)
-            found = stress.device_peaks(data["time"], data, schematic, vectors, FREQUENCY, WINDOW, name)
-            device, pair, change = stress.drift(found)
-            if change > SETTLE_V:
-                print(f"{name}: the {stress.PAIR_WORDS[pair]} peak of {device} moves {change * 1e3:.3g} mV "
-                      f"between the last two windows of {STOP * 1e9:g} ns; run again to {LONG_STOP * 1e9:g} ns")
-                name += "_long"
-                data = simulate(run, dut, name, pin_dbm, vectors, LONG_STOP)
+            for stop in (STOP, LONG_STOP):
+                if stop == LONG_STOP:
+                    print(f"{name}: the {stress.PAIR_WORDS[pair]} peak of {device} moves {change * 1e3:.3g} mV "
+                          f"between the last two windows of {STOP * 1e9:g} ns; run again to {LONG_STOP * 1e9:g} ns")
+                    name += "_long"
+                data = simulate(run, dut, name, pin_dbm, vectors, stop)
                 found = stress.device_peaks(data["time"], data, schematic, vectors, FREQUENCY, WINDOW, name)
+                device, pair, change = stress.drift(found)
+                if change <= SETTLE_V:
+                    break
             return stress.settled(found, SETTLE_V, name)
 
         # no tone
@@ -176,15 +177,12 @@ def main():
         tag = f"{'m' if pin < 0 else 'p'}{abs(pin):02.0f}"
         print(f"largest at {pin:+g} dBm: {name} {stress.PAIR_WORDS[pair]}")
         print(f"largest_v_{tag}dbm = {value:.4f}")
-    words = {"rating": f"rating {stress.RATING_V:g} V first passed by",
-             "rating_signal": f"rating {stress.RATING_V:g} V first passed, away from the supply, by",
-             "breakdown": f"breakdown {stress.BREAKDOWN_V:g} V first passed by"}
     for label, found in passes.items():
         first = found[0]
         # devices across the same two nodes pass together, M3's gate-source with SG3's drain-source
         same = [crossing for crossing in found[1:] if crossing.pin_dbm - first.pin_dbm < SAME_DB]
         also = "".join(f", {crossing.device} {stress.PAIR_WORDS[crossing.pair]}" for crossing in same)
-        print(f"{words[label]}: {first.device} {stress.PAIR_WORDS[first.pair]}{also}")
+        print(f"{stress.CROSSING_WORDS[label]}: {first.device} {stress.PAIR_WORDS[first.pair]}{also}")
         print(f"{label}_pin_dbm = {first.pin_dbm:.2f}")
     print(f"settle_drift_mv = {drift * 1e3:.3g}")
     print(f"{len(measured) + 1} powers in {time.monotonic() - started:.0f} s")

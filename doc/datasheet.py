@@ -318,14 +318,11 @@ def logged_line(folder, prefix):
 
 def stress_sweep(run):
     """The stress bench at every corner: where the rating and the hard limit are first passed, and 0 dBm."""
-    words = {"rating": f"rating {stress.RATING_V:g} V first passed by",
-             "rating_signal": f"rating {stress.RATING_V:g} V first passed, away from the supply, by",
-             "breakdown": f"breakdown {stress.BREAKDOWN_V:g} V first passed by"}
     found = {}
     for corner in CORNERS:
         folder = run.folder / "spec/stress" / corner
         crossing = {label: (figure(folder, f"{label}_pin_dbm"), logged_line(folder, prefix))
-                    for label, prefix in words.items()}
+                    for label, prefix in stress.CROSSING_WORDS.items()}
         at_0dbm = (figure(folder, "largest_v_p00dbm"), logged_line(folder, "largest at +0 dBm"))
         found[corner] = StressCorner(**crossing, at_0dbm=at_0dbm)
     return found

@@ -253,7 +253,8 @@ mismatch samples at the worst corners and under one strong 4 GHz tone.
      - M0 and M0c went to four fingers of M1's unit under a 365 uA
        reference, with M1 at 24.75 and M3 at 10 times M0, and the coils were
        re-tuned over the five corners and the crossings. Power at typ now
-       reads 14.13 to 15.63 mW over 30 samples (power attempt record).
+       reads 14.13 to 15.63 mW over 30 samples (extracted core, whole run
+       of 2026-12-24; power attempt record).
      - rows power_mismatch (typ), s21_min_mismatch and nf_max_mismatch
        (slow_hot) and s11_max_mismatch (fast_cold), 30 samples each
    * - X2
@@ -267,7 +268,8 @@ mismatch samples at the worst corners and under one strong 4 GHz tone.
        and the datasheet's absolute maximum ratings give the input power at
        which the 1.32 V rating and the 2.0 V breakdown are first passed at
        each corner. No device passes 2.0 V at 0 dBm at any corner; the first
-       to do so is M1's gate-source, near +9.3 to +10 dBm. The bypass is to
+       to do so is M1's gate-source, at +9.3 to +10.0 dBm (make stress,
+       extracted core, 2026-12-24). The bypass is to
        carry strong signals, and its stress is added with it.
      - stress bench at the five corners in the whole run; datasheet,
        Absolute maximum ratings

@@ -361,7 +361,7 @@ Supply power over 16 mW in a third of the mismatch samples
   supply --corner typ --samples 30``, 2026-12-24). M0's threshold mismatch
   sets both stage currents, and the mirror ratios spread by sigma 3.5 and
   4 %. M0 went to four fingers under 365 uA and the coils were re-tuned; the
-  same run now reads 14.13 to 15.63 mW. The power attempt record gives the
+  same run now reads 14.13 to 15.63 mW, on the extracted core as before. The power attempt record gives the
   three attempts.
 
 Bench reference mirror out of saturation at 380 uA
@@ -369,8 +369,10 @@ Bench reference mirror out of saturation at 380 uA
   200 uA, delivered 369 uA instead of 380 uA at slow, where the 1.08 V supply
   leaves it the least headroom (``signoff sim signoff/lica.toml supply`` at
   the five corners, 2026-12-24). Both sides went to 400 um by 2 um, so that
-  the current density stays that of the 200 uA mirror; it now delivers the
-  reference within 1 % at every corner.
+  the current density stays near that of the 200 uA mirror; for 365 uA it now
+  delivers 356.5 to 368.6 uA over the five corners (``make supply-corners``,
+  extracted core, 2026-12-25), as close as the 200 uA mirror came to its own
+  value (195.0 to 201.8 uA).
 
 S21 under 15 dB at a crossing after the reference was lowered
   Lowering the reference to 380 uA met the power row but took S21 at the
@@ -388,3 +390,26 @@ Model IIP3 checks moved by the coil re-tune
   transistors' products did not move the same way; the cause in the
   transistors was not traced. Both checks stand in signoff/pending, and the
   model description says how far to trust the model's IIP3 there.
+
+Stress bench stopped at the two 1.32 V corners
+  The first cut of the stress bench failed at fast_cold with "the devices and
+  pairs differ between the powers" (``signoff sim signoff/lica.toml stress
+  --corner fast_cold``, extracted core, 2026-12-24). Its column away from the
+  supply reads only the pairs that sit under the rating with no tone, and the
+  crossing code required every pair. It now requires only the pairs that it
+  is given, and a test holds the subset case.
+
+Stress record at fast not settled in 40 ns
+  At fast, +10 dBm, M1's gate-drain peak moved 5.55 mV between the last two
+  10 ns windows of a 40 ns record, over the 5 mV that the bench allows (the
+  same run form at fast, extracted core, 2026-12-24). The cause inside the
+  circuit was not traced beyond the slow recharge of g1 through RG1 that the
+  bench's comment describes. A record that still moves is now run once more
+  at 80 ns, and the bench fails if that one moves too.
+
+Supply corners ran the power samples at every corner
+  With the row power_mismatch in signoff/lica.toml, ``make supply-corners``
+  ran its 30 mismatch samples at each of the five corners on one thread and
+  had not finished after 20 minutes (2026-12-25), since signoff sim holds a
+  row at every corner that it is given. The target now passes ``--samples
+  0``; the whole run holds the samples at typ.

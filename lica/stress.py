@@ -24,6 +24,10 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 THICK_OXIDE = ("sg13_hv_nmos", "sg13_hv_pmos")
 PAIRS = {"ds": ("drain", "source"), "gs": ("gate", "source"), "gd": ("gate", "drain")}
 PAIR_WORDS = {"ds": "drain-source", "gs": "gate-source", "gd": "gate-drain"}
+# the bench's log line for each crossing, which the datasheet reads back
+CROSSING_WORDS = {"rating": f"rating {RATING_V:g} V first passed by",
+                  "rating_signal": f"rating {RATING_V:g} V first passed, away from the supply, by",
+                  "breakdown": f"breakdown {BREAKDOWN_V:g} V first passed by"}
 GROUND = ("0", "gnd")
 
 # 256 samples a period read a sine's peak 0.008 % low
