@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 VENV := build/venv
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := lica_input_stage lica_output_stage lica_bias
+LEAVES := lica_input_stage lica_output_stage lica_bias lica_bypass
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice)
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

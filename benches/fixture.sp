@@ -12,11 +12,12 @@ xmirror_in mirror mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
 xmirror_out iref_out mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
 viref iref_out iref 0
 
-* enable through a kit buffer
+* enable and bypass through kit buffers
 xenable en en_in bench 0 sg13g2_buf_1
+xbypass byp byp_in bench 0 sg13g2_buf_1
 
 * ports: EMF behind noiseless 50 ohm
 rport1 src1 p1 50 noisy=0
 rport2 src2 p2 50 noisy=0
 
-xdut p1 p2 en iref vdd 0 lica
+xdut p1 p2 en byp iref vdd 0 lica

@@ -43,6 +43,7 @@ CONSISTENCY_DB = 0.05
 BAND = (3e9, 5e9)
 
 AC = """ven en_in 0 {{vdd}}
+vbyp byp_in 0 0
 vport1 src1 0 dc 0 ac 1
 vport2 src2 0 dc 0 ac 0
 
@@ -62,6 +63,7 @@ wrdata {prefix}2.txt v(src1) v(p1) v(src2) v(p2)
 """
 
 NOISE = """ven en_in 0 {{vdd}}
+vbyp byp_in 0 0
 vport1 src1 0 dc 0 ac 1
 vport2 src2 0 dc 0
 
@@ -77,6 +79,7 @@ wrdata noise.txt inoise_spectrum
 
 ENABLE = """* enable rises at 20 ns and falls at {falls:g} s, no tone
 ven en_in 0 pwl(0 0 20n 0 20.1n {{vdd}} {falls:g} {{vdd}} {falls_end:g} 0)
+vbyp byp_in 0 0
 vport1 src1 0 0
 vport2 src2 0 0
 

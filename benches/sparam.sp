@@ -4,6 +4,7 @@
 .include ../spice/lica_coil.spice
 
 ven en_in 0 {vdd}
+vbyp byp_in 0 0
 vport1 src1 0 dc 0 ac 1
 vport2 src2 0 dc 0 ac 0
 

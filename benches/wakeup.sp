@@ -5,6 +5,7 @@
 
 * -40 dBm available is 6.3246 mV of EMF amplitude behind 50 ohm
 ven en_in 0 pwl(0 0 20n 0 20.1n {vdd})
+vbyp byp_in 0 0
 vport1 src1 0 sin(0 6.3246m 4e9)
 vport2 src2 0 0
 

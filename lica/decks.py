@@ -29,6 +29,7 @@ HEAD = """* LICA {title}
 """
 
 SINGLE_TONE = """ven en_in 0 {{vdd}}
+vbyp byp_in 0 0
 vport1 src1 0 sin(0 {emf:.6e} {freq:g})
 vport2 src2 0 0
 
@@ -45,6 +46,7 @@ wrdata {table} {nodes}
 """
 
 TWO_TONE = """ven en_in 0 {{vdd}}
+vbyp byp_in 0 0
 vport1 src1 tone2 sin(0 {emf:.6e} {low:.10g})
 vtone2 tone2 0 sin(0 {emf:.6e} {high:.10g})
 vport2 src2 0 0

@@ -19,6 +19,12 @@ def sparam_figures(folder):
     return results
 
 
+def bypass_figures(folder):
+    results = sparam_figures(folder)
+    results.update(read_params(folder / "bypass.par", ["ron2_ohm"]))
+    return results
+
+
 def noise_figures(folder):
     path = folder / "noise.txt"
     _, data = read_table(path, min_rows=3, expect=["frequency", "inoise_spectrum"])
@@ -38,7 +44,7 @@ def wakeup_figures(folder):
                           **params)
 
 
-BENCHES = {"sparam": sparam_figures, "noise": noise_figures, "wakeup": wakeup_figures}
+BENCHES = {"sparam": sparam_figures, "bypass": bypass_figures, "noise": noise_figures, "wakeup": wakeup_figures}
 
 
 def main(argv=None):

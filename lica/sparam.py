@@ -74,6 +74,7 @@ def figures(network):
         "s22_max_db": float(np.max(in_band(freq, s22))),
         "s21_4g_db": value_at(freq, s21, 4e9),
         "s21_peak_db": float(np.max(in_band(freq, s21))),
+        "s21_ripple_db": float(np.ptp(in_band(freq, s21))),
         "k_min": float(np.min(k)),
         "b1_min": float(np.min(b1)),
         "s12_max_db": float(np.max(in_band(freq, s12))),

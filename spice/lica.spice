@@ -1,11 +1,11 @@
 * lica: the macro as it is instantiated, core and the seven coils
 
-.subckt lica rfin rfout en iref vdd vss
-xcore rfin t1 t2 s1 d1 d3 mx rfout en iref vdd vss lica_core
+.subckt lica rfin rfout en byp iref vdd vss
+xcore rfin t0 t1 t2 s1 d1 d3 mx tm rfout en byp iref vdd vss lica_core
 
 * input network
 * L1 with C1 resonates near 1.3 GHz, so its in-band reactance stays small
-xl1 rfin t1 lica_coil l=0.805n
+xl1 t0 t1 lica_coil l=0.805n
 * L2 with L3 tunes Ct and C2 to about 4 GHz
 xl2 t1 t2 lica_coil l=2.448n
 
@@ -24,4 +24,8 @@ xl5 d3 vdd lica_coil l=3.039n
 * output match: shunt L6 after C5, then a short series L7 into C6
 xl6 mx vss lica_coil l=6.359n
 xl7 mx rfout lica_coil l=0.325n
+
+* bypass: shunt L8 at the T's middle resonates the switches' capacitance near 4 GHz;
+* the shunt switch shorts it in high gain
+xl8 tm vss lica_coil l=2.9n
 .ends lica

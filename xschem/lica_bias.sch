@@ -4,37 +4,127 @@ K {}
 V {}
 S {}
 E {}
-T {LICA bias: replica-cascode mirror, switched cascode node, enable inverters, decoupling} 0 -420 0 0 0.4 0.4 {}
+T {LICA bias: replica-cascode mirror, switched cascode node, mode decode, decoupling} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=en}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=vb}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=vc}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=enb}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 -240 0 0 {name=p8 lab=byp}
+C {iopin.sym} -400 -210 0 0 {name=p3 lab=vb}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vc}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=enb}
+C {iopin.sym} -400 -120 0 0 {name=p9 lab=eni}
+C {iopin.sym} -400 -90 0 0 {name=p10 lab=ton}
+C {iopin.sym} -400 -60 0 0 {name=p11 lab=bypn}
+C {iopin.sym} -400 -30 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 0 0 0 {name=p7 lab=vss}
 
-T {Enable inverters} 0 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=enb}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=l5 lab=enb}
-C {lab_pin.sym} -20 100 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-T {2:1 so that the switch gates on enb swing in well under 1 ns} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 180 0 0 0 {name=l10 lab=enb}
-C {lab_pin.sym} 220 30 0 0 {name=l11 lab=eni}
-C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 0 {name=l13 lab=eni}
-C {lab_pin.sym} 180 100 0 0 {name=l14 lab=enb}
-C {lab_pin.sym} 220 130 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 220 100 0 0 {name=l16 lab=vss}
+T {Mode decode} -2400 -80 0 0 0.25 0.25 {}
+T {Break before make: the RC-delayed copies of BYP and of its complement each hold one path off for about 17 ns after the other is switched off; gates and RCs only, so no state is kept} -2400 -60 0 0 0.2 0.2 {}
+T {enb = not (EN and not BYP): any low input switches the amplifier off at once} -1780 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 0 0 0 {name=MP1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2380 -30 0 0 {name=l104 lab=enb}
+C {lab_pin.sym} -2420 0 0 0 {name=l105 lab=en}
+C {lab_pin.sym} -2380 30 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} -2380 0 0 0 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 0 0 0 {name=MP1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2180 -30 0 0 {name=l108 lab=enb}
+C {lab_pin.sym} -2220 0 0 0 {name=l109 lab=bypn}
+C {lab_pin.sym} -2180 30 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} -2180 0 0 0 {name=l111 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 0 0 0 {name=MP1C l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1980 -30 0 0 {name=l112 lab=enb}
+C {lab_pin.sym} -2020 0 0 0 {name=l113 lab=bypnd}
+C {lab_pin.sym} -1980 30 0 0 {name=l114 lab=vdd}
+C {lab_pin.sym} -1980 0 0 0 {name=l115 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 100 0 0 {name=MN1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2380 70 0 0 {name=l116 lab=enb}
+C {lab_pin.sym} -2420 100 0 0 {name=l117 lab=en}
+C {lab_pin.sym} -2380 130 0 0 {name=l118 lab=n1a}
+C {lab_pin.sym} -2380 100 0 0 {name=l119 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 100 0 0 {name=MN1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2180 70 0 0 {name=l120 lab=n1a}
+C {lab_pin.sym} -2220 100 0 0 {name=l121 lab=bypn}
+C {lab_pin.sym} -2180 130 0 0 {name=l122 lab=n1b}
+C {lab_pin.sym} -2180 100 0 0 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2000 100 0 0 {name=MN1C l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1980 70 0 0 {name=l124 lab=n1b}
+C {lab_pin.sym} -2020 100 0 0 {name=l125 lab=bypnd}
+C {lab_pin.sym} -1980 130 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} -1980 100 0 0 {name=l127 lab=vss}
+T {2:1 so that the switch gates on enb swing in well under 1 ns} -2360 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 300 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2380 270 0 0 {name=l128 lab=eni}
+C {lab_pin.sym} -2420 300 0 0 {name=l129 lab=enb}
+C {lab_pin.sym} -2380 330 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} -2380 300 0 0 {name=l131 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 400 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2380 370 0 0 {name=l132 lab=eni}
+C {lab_pin.sym} -2420 400 0 0 {name=l133 lab=enb}
+C {lab_pin.sym} -2380 430 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} -2380 400 0 0 {name=l135 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 300 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2180 270 0 0 {name=l136 lab=bypn}
+C {lab_pin.sym} -2220 300 0 0 {name=l137 lab=byp}
+C {lab_pin.sym} -2180 330 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} -2180 300 0 0 {name=l139 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 400 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2180 370 0 0 {name=l140 lab=bypn}
+C {lab_pin.sym} -2220 400 0 0 {name=l141 lab=byp}
+C {lab_pin.sym} -2180 430 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} -2180 400 0 0 {name=l143 lab=vss}
+T {tonb = not (EN and BYP), ton its complement: the T closes only once the delayed BYP is high too} -1780 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 500 0 0 {name=MP4A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2380 470 0 0 {name=l144 lab=tonb}
+C {lab_pin.sym} -2420 500 0 0 {name=l145 lab=en}
+C {lab_pin.sym} -2380 530 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} -2380 500 0 0 {name=l147 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2200 500 0 0 {name=MP4B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2180 470 0 0 {name=l148 lab=tonb}
+C {lab_pin.sym} -2220 500 0 0 {name=l149 lab=byp}
+C {lab_pin.sym} -2180 530 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} -2180 500 0 0 {name=l151 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 500 0 0 {name=MP4C l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1980 470 0 0 {name=l152 lab=tonb}
+C {lab_pin.sym} -2020 500 0 0 {name=l153 lab=bypd}
+C {lab_pin.sym} -1980 530 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} -1980 500 0 0 {name=l155 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 600 0 0 {name=MN4A l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2380 570 0 0 {name=l156 lab=tonb}
+C {lab_pin.sym} -2420 600 0 0 {name=l157 lab=en}
+C {lab_pin.sym} -2380 630 0 0 {name=l158 lab=n4a}
+C {lab_pin.sym} -2380 600 0 0 {name=l159 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2200 600 0 0 {name=MN4B l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2180 570 0 0 {name=l160 lab=n4a}
+C {lab_pin.sym} -2220 600 0 0 {name=l161 lab=byp}
+C {lab_pin.sym} -2180 630 0 0 {name=l162 lab=n4b}
+C {lab_pin.sym} -2180 600 0 0 {name=l163 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2000 600 0 0 {name=MN4C l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1980 570 0 0 {name=l164 lab=n4b}
+C {lab_pin.sym} -2020 600 0 0 {name=l165 lab=bypd}
+C {lab_pin.sym} -1980 630 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} -1980 600 0 0 {name=l167 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2400 800 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2380 770 0 0 {name=l168 lab=ton}
+C {lab_pin.sym} -2420 800 0 0 {name=l169 lab=tonb}
+C {lab_pin.sym} -2380 830 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} -2380 800 0 0 {name=l171 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2400 900 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2380 870 0 0 {name=l172 lab=ton}
+C {lab_pin.sym} -2420 900 0 0 {name=l173 lab=tonb}
+C {lab_pin.sym} -2380 930 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} -2380 900 0 0 {name=l175 lab=vss}
+T {Delays, 25 kohm and 1 pF: the amplifier's cascode node and the disconnects fall within about 10 ns, the T's gates in 5 ns} -2400 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -2400 1100 0 0 {name=RDA w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -2400 1070 0 0 {name=l174 lab=bypn}
+C {lab_pin.sym} -2400 1130 0 0 {name=l175 lab=bypnd}
+C {sg13g2_pr/cap_cmim.sym} -2200 1100 0 0 {name=CDA model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -2200 1070 0 0 {name=l176 lab=bypnd}
+C {lab_pin.sym} -2200 1130 0 0 {name=l177 lab=vss}
+C {sg13g2_pr/rppd.sym} -2000 1100 0 0 {name=RDB w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -2000 1070 0 0 {name=l178 lab=byp}
+C {lab_pin.sym} -2000 1130 0 0 {name=l179 lab=bypd}
+C {sg13g2_pr/cap_cmim.sym} -1800 1100 0 0 {name=CDB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1800 1070 0 0 {name=l180 lab=bypd}
+C {lab_pin.sym} -1800 1130 0 0 {name=l181 lab=vss}
 
 T {Reference switch Sref, a transmission gate so that it passes vb at every corner} 0 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=SRN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}

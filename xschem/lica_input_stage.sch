@@ -6,20 +6,22 @@ S {}
 E {}
 T {LICA stage 1: series-parallel input network, degenerated cascode with added Cgs} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=rfin}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=t1}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=t2}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=s1}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=d1}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=vb}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=vc}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=enb}
-C {iopin.sym} -400 -60 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 -30 0 0 {name=p10 lab=vss}
+C {iopin.sym} -400 -270 0 0 {name=p11 lab=t0}
+C {iopin.sym} -400 -240 0 0 {name=p2 lab=t1}
+C {iopin.sym} -400 -210 0 0 {name=p3 lab=t2}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=s1}
+C {iopin.sym} -400 -150 0 0 {name=p5 lab=d1}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=vb}
+C {iopin.sym} -400 -90 0 0 {name=p7 lab=vc}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=enb}
+C {iopin.sym} -400 -30 0 0 {name=p12 lab=eni}
+C {iopin.sym} -400 0 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 30 0 0 {name=p10 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=113.5e-6 l=113.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=t0}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=t1}
-T {tank C1, 19.3 pF: with L1 of 0.81 nH it resonates near 1.3 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
+T {tank C1, 19.3 pF, hung from t0 behind the disconnect: with L1 of 0.81 nH it resonates near 1.3 GHz, below the band, and a large C1 keeps Re(Zin) flat} 20 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=90.6e-6 l=90.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=g1}
@@ -62,6 +64,17 @@ C {lab_pin.sym} 600 370 0 0 {name=l21 lab=d1}
 C {lab_pin.sym} 600 430 0 0 {name=l22 lab=vdd}
 T {Rq, 200 ohm de-Q across L4: flattens stage 1 and keeps its 4 GHz gain low for P1dB; lower costs NF} 620 390 0 0 0.2 0.2 {}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=SDI l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l37 lab=rfin}
+C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=gdi}
+C {lab_pin.sym} 1220 30 0 0 {name=l39 lab=t0}
+C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=vss}
+T {Input disconnect ahead of the tank, open in bypass: 2.9 ohm at slow_hot, about 0.25 dB of NF; in bypass RFIN sees its junction, not the tank and the off M1} 1240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RDI w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 170 0 0 {name=l41 lab=eni}
+C {lab_pin.sym} 1200 230 0 0 {name=l42 lab=gdi}
+T {RDI, 10 kohm: the gate floats at RF, so the switch's gate capacitance does not load RFIN} 1220 190 0 0 0.2 0.2 {}
+
 T {Wire loads for the benches that stay on the schematic (P1dB, the model's cubic, the IIP3 checks); each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 600 570 0 0 {name=l23 lab=rfin}
@@ -86,3 +99,6 @@ C {lab_pin.sym} 800 830 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 900 570 0 0 {name=l35 lab=d1}
 C {lab_pin.sym} 900 630 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CW8 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1000 570 0 0 {name=l43 lab=t0}
+C {lab_pin.sym} 1000 630 0 0 {name=l44 lab=vss}

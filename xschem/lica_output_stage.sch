@@ -12,8 +12,9 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=rfout}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vb}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vc}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=enb}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -90 0 0 {name=p10 lab=eni}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -30 0 0 {name=p9 lab=vss}
 
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=16.1e-6 l=16.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=g3}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 600 430 0 0 {name=l18 lab=vdd}
 T {Rq2, 515 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.4e-6 l=21.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=mx}
+C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=m5}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=d3}
 T {C5, 0.69 pF series with shunt L6 of 6.36 nH: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
 
@@ -60,6 +61,17 @@ C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C6 model=cap_cmim w=12.45e-6 l=12.
 C {lab_pin.sym} 1200 170 0 0 {name=l21 lab=rfout}
 C {lab_pin.sym} 1200 230 0 0 {name=l22 lab=vss}
 T {C6, 0.23 pF shunt at RFOUT after L7: second, low-pass section; the match is set for P1dB and S21, which leaves S22 near -1.4 dB at worst} 1220 190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=SDO l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l35 lab=m5}
+C {lab_pin.sym} 1180 400 0 0 {name=l36 lab=gdo}
+C {lab_pin.sym} 1220 430 0 0 {name=l37 lab=mx}
+C {lab_pin.sym} 1220 400 0 0 {name=l38 lab=vss}
+T {Output disconnect between C5 and mx, open in bypass; mx sits at 0 V through L6, d3 at VDD could not take it} 1240 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RDO w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l39 lab=eni}
+C {lab_pin.sym} 1200 630 0 0 {name=l40 lab=gdo}
+T {RDO, 10 kohm} 1220 590 0 0 0.2 0.2 {}
 
 T {Wire loads for the benches that stay on the schematic (P1dB, the model's cubic, the IIP3 checks); each MIM bottom plate (7.2 aF/um2 of Metal5 over substrate, as Magic extracts it) is added to its net} 600 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
