@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS := typ slow slow_hot fast fast_cold
 
-.PHONY: all netlists venv layout model model-cards rules test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet stress clean
+.PHONY: all netlists venv layout model model-cards rules antenna test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet stress clean
 
 all: netlists venv layout model
 
@@ -48,6 +48,15 @@ build/gds/lica_core.gds: layout/lica_core.tcl
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/gds/lica_core.gds lica_core
 
+# signoff checks no antennas, so the kit's KLayout antenna deck runs here on one thread;
+# its runner exits non-zero on any violation and on a run that leaves no report
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+antenna: layout
+	@rm -rf build/antenna
+	$(PYTHON_EXE) $(ANTENNA_DECK) --path build/gds/lica_core.gds --topcell lica_core --antenna_only --mp 1 --density_thr 1 --run_dir build/antenna > build/antenna.log 2>&1 || { tail -20 build/antenna.log; exit 1; }
+	@grep -q 'No DRC violations detected' build/antenna.log || { echo "antenna: no clean verdict in build/antenna.log" >&2; exit 1; }
+	@echo "antenna: no violation on lica_core"
+
 # the Verilog-A model, loaded by every simulation of signoff/lica.toml
 model: build/model/lica.osdi
 
@@ -78,7 +87,7 @@ test: venv netlists
 signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-check: test rules signoff stress
+check: test rules antenna signoff stress
 
 # Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
 # from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)
