@@ -1,4 +1,4 @@
-"""model bench: fit model/lica.va to the extracted core at one corner, run it, and compare S21 at 4 GHz."""
+"""model bench: fit model/lica.va to the extracted core at one corner, run it, and compare S21 at 4 GHz in both modes."""
 
 import datetime
 import os
@@ -43,7 +43,7 @@ CONSISTENCY_DB = 0.05
 BAND = (3e9, 5e9)
 
 AC = """ven en_in 0 {{vdd}}
-vbyp byp_in 0 0
+vbyp byp_in 0 {byp}
 vport1 src1 0 dc 0 ac 1
 vport2 src2 0 dc 0 ac 0
 
@@ -97,6 +97,38 @@ wrdata enable.txt v(en) v(iref) v(xdut.xcore.vb) v(xdut.xcore.xinput_g1) v(xdut.
 ENABLE_COLUMNS = ["time", "v(en)", "v(iref)", "v(xdut.xcore.vb)", "v(xdut.xcore.xinput_g1)",
                   "v(xdut.xcore.xoutput_g3)", "i(vsupply)", "i(viref)", "i(l.xdut.xl3.l1)", "i(l.xdut.xl5.l1)"]
 
+MODES = """* BYP rises at {rise:g} s and falls at {fall:g} s with EN high, no tone
+ven en_in 0 {{vdd}}
+vbyp byp_in 0 pwl(0 0 {rise:g} 0 {rise_end:g} {{vdd}} {fall:g} {{vdd}} {fall_end:g} 0)
+vport1 src1 0 0
+vport2 src2 0 0
+
+.save {nodes}
+.tran 1n {stop:g} 0 1n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata modes.txt {nodes}
+.endc
+.end
+"""
+BYP_RISES = 20e-9
+BYP_HOLD = 300e-9
+
+
+def core_node(path):
+    """A node inside the extracted core, named as the extraction flattens the schematic's path."""
+    return f"v(xdut.xcore.{path.replace('/', '_')})"
+
+
+# decode and gate nodes of the mode states, in the order of model.MODE_NODES
+MODE_PROBES = ["v(byp)", core_node("bypn"), core_node("xbias/bypd"), core_node("xbias/bypnd"), core_node("eni"),
+               core_node("ton"), core_node("xinput/gdi"), core_node("xoutput/gdo"), core_node("xbypass/gt1"),
+               core_node("xbypass/gt2")]
+
+
 def extracted_core(netlist):
     text = Path(netlist).read_text(errors="replace")
     if "extracted by Magic" not in text:
@@ -109,8 +141,23 @@ def extracted_core(netlist):
 def transistor_ac(run, dut):
     nodes = "wrdata core_nodes.txt " + " ".join(model.NODE_COLUMNS[1:])
     run.simulate("core_ac", "S-parameters and the d1, g3 and d3 transfers of the extracted core", dut,
-                 AC.format(grid=AC_GRID, nodes=nodes, prefix="core_sparam"))
+                 AC.format(grid=AC_GRID, nodes=nodes, prefix="core_sparam", byp="0"))
     return model.read_ac(run.folder, "core_sparam", "core_nodes")
+
+
+def bypass_ac(run, name, title, dut):
+    run.simulate(name, title, dut, AC.format(grid=AC_GRID, nodes="", prefix=f"{name}_sparam", byp="{vdd}"))
+    return model.read_bypass(run.folder, f"{name}_sparam")
+
+
+def mode_trace(run, dut, vdd, problems):
+    fall = BYP_RISES + BYP_HOLD
+    run.simulate("core_modes", "mode changes without a tone", dut,
+                 MODES.format(rise=BYP_RISES, rise_end=BYP_RISES + 0.1e-9, fall=fall, fall_end=fall + 0.1e-9,
+                              stop=fall + BYP_HOLD, nodes=" ".join(MODE_PROBES)))
+    _, data = read_table(run.folder / "modes.txt", min_rows=100, expect=["time", *MODE_PROBES])
+    trace = {"time": data["time"], **{name: data[probe] for name, probe in zip(model.MODE_NODES, MODE_PROBES)}}
+    return model.fit_modes(trace, vdd, problems)
 
 
 def noise_figure(run, name, dut):
@@ -164,8 +211,8 @@ def cubic(run, problems):
 def write_card(path, corner, parameters):
     today = datetime.date.today().isoformat()
     lines = [f"* LICA model card, corner {corner}: written by benches/model.py on {today} from the extracted",
-             "* core (S-parameters, the d1, g3 and d3 transfers, noise, enable transient) and the",
-             "* schematic (M3's cubic, from stepped tones at reltol=1e-6)",
+             "* core (S-parameters in high gain and in bypass, the d1, g3 and d3 transfers, noise, enable",
+             "* and mode transients) and the schematic (M3's cubic, from stepped tones at reltol=1e-6)",
              ".model lica_card lica_model"]
     lines += [f"+ {name}={value:.9g}" for name, value in parameters.items()]
     path.write_text("\n".join(lines) + "\n")
@@ -198,6 +245,15 @@ def band_error(freq, model_values, transistor_values, band=BAND):
     return float(np.max(error[inside]))
 
 
+def band_difference(freq, model_values, transistor_values, band=BAND):
+    """Greatest magnitude of the complex difference in the band, in dB. The bypass matches sit
+    near 50 ohm, where a difference of their dB values says little."""
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasurementError(f"no point from {band[0]:g} to {band[1]:g} Hz on the grid")
+    return float(model.db(np.max(np.abs(model_values - transistor_values)[inside])))
+
+
 def at(freq, values, point):
     index = int(np.argmin(np.abs(freq - point)))
     if abs(freq[index] - point) > 1e-6 * point:
@@ -227,6 +283,8 @@ def main():
         # model is still measured; the row model_fit fails on any
         problems = []
         bias = enable_trace(run, core, vdd, problems)
+        bypass = bypass_ac(run, "core_bypass", "bypass S-parameters of the extracted core", core)
+        modes = mode_trace(run, core, vdd, problems)
 
         # fit
         linear = model.fit_forward(data, problems).values
@@ -237,13 +295,16 @@ def main():
         p1db = model.input_p1db_dbm(linear["c3"], g3_4g)
         scale = model.cubic_scale_dbm(linear["c3"], g3_4g)
         linear.update(bias)
+        linear.update(model.fit_bypass(bypass, problems).values)
+        linear.update(modes)
         card = folder / f"lica_{corner}.mod"
         write_card(card, corner, linear)
         dut = decks.model_dut(card)
 
         # the compiled model in the same fixture; its two tones sit under the P1dB of a
         # compressing cubic as large as its own, which is its P1dB where the cubic compresses
-        run.simulate("model_ac", "S-parameters of the model", dut, AC.format(grid=AC_GRID, nodes="", prefix="model_sparam"))
+        run.simulate("model_ac", "S-parameters of the model", dut,
+                     AC.format(grid=AC_GRID, nodes="", prefix="model_sparam", byp="0"))
         network = sparam.network_from_runs(folder / "model_sparam.txt", folder / "model_sparam2.txt")
         if not np.allclose(network.f, data.freq, rtol=1e-9, atol=0):
             raise MeasurementError("model and transistor grids differ")
@@ -251,6 +312,12 @@ def main():
         expected = model.s_parameters(linear, data.freq)
         if band_error(data.freq, ms[:, 1, 0], expected["s21"]) > CONSISTENCY_DB:
             raise MeasurementError("the compiled model's S21 departs from the fitted equations by more than "
+                                   f"{CONSISTENCY_DB:g} dB, so model/lica.va and lica/model.py disagree")
+        model_bypass = bypass_ac(run, "model_bypass", "bypass S-parameters of the model", dut)
+        if not np.allclose(model_bypass.freq, bypass.freq, rtol=1e-9, atol=0):
+            raise MeasurementError("model and transistor bypass grids differ")
+        if band_error(bypass.freq, model_bypass.s21, model.bypass_s(linear, bypass.freq)["s21"]) > CONSISTENCY_DB:
+            raise MeasurementError("the compiled model's bypass S21 departs from the fitted T by more than "
                                    f"{CONSISTENCY_DB:g} dB, so model/lica.va and lica/model.py disagree")
         nf_model_freq, nf_model = noise_figure(run, "model_noise", dut)
         woken = model_wakeup(run, dut, vdd)
@@ -268,6 +335,8 @@ def main():
 
     s21_core = model.db(at(data.freq, data.s21, FREQUENCY))
     s21_model = model.db(at(data.freq, ms[:, 1, 0], FREQUENCY))
+    byp_core = model.db(at(bypass.freq, bypass.s21, FREQUENCY))
+    byp_model = model.db(at(bypass.freq, model_bypass.s21, FREQUENCY))
     figures = {
         "s21_error_db": abs(s21_model - s21_core),
         "s21_model_4g_db": s21_model,
@@ -275,11 +344,18 @@ def main():
         "s21_error_max_db": band_error(data.freq, ms[:, 1, 0], data.s21),
         "s11_error_max_db": band_error(data.freq, ms[:, 0, 0], data.s11),
         "s22_error_max_db": band_error(data.freq, ms[:, 1, 1], data.s22),
+        "byp_s21_error_db": abs(byp_model - byp_core),
+        "byp_s21_model_4g_db": byp_model,
+        "byp_s21_transistors_4g_db": byp_core,
+        "byp_s21_error_max_db": band_error(bypass.freq, model_bypass.s21, bypass.s21),
+        "byp_s11_difference_db": band_difference(bypass.freq, model_bypass.s11, bypass.s11),
+        "byp_s22_difference_db": band_difference(bypass.freq, model_bypass.s22, bypass.s22),
         "nf_4g_db": float(at(nf_model_freq, nf_model, FREQUENCY)),
         "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
         "wake_ns": woken["wake_ns"],
         "gain_db": woken["gain_db"],
         "c3": linear["c3"],
+        **{f"{name}_ns": linear[name] * 1e9 for name in ("tau_bd", "tau_dis", "tau_t")},
         **compression,
         "fit_problems": len(problems),
     }

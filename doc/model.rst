@@ -2,13 +2,14 @@ Behavioural model
 =================
 
 model/lica.va is a Verilog-A model of LICA for system simulation, compiled by
-OpenVAF for ngspice. It is a unilateral two-port with the macro's six pins, a
-bias network that follows IREF and EN, and a supply current. One card for each
-corner carries its parameters. The model bench (benches/model.py, bench
-``model`` of signoff/lica.toml) fits the card at each corner to the extracted
-core with its coils, runs the compiled model in the same fixture as the
-transistors, and prints the model's S21 error at 4 GHz, which the row
-model_s21 holds to 1 dB.
+OpenVAF for ngspice. It has the macro's seven pins, a unilateral amplifier for
+high gain, a passive T for bypass, a bias network that follows IREF and EN, the
+mode states, and a supply current. One card for each corner carries its
+parameters. The model bench (benches/model.py, bench ``model`` of
+signoff/lica.toml) fits the card at each corner to the extracted core with its
+coils, runs the compiled model in the same fixture as the transistors, and
+prints the model's S21 error at 4 GHz in high gain, which the row model_s21
+holds to 1 dB, and in bypass, which the row model_byp_s21 holds to 1 dB.
 
 Using it
 --------
@@ -18,13 +19,23 @@ macro's order, so it takes the place of spice/lica.spice in a netlist::
 
     .include model/lica_model.spice
     .include build/model/lica_typ.mod
-    xlna rfin rfout en iref vdd vss lica
+    xlna rfin rfout en byp iref vdd vss lica
 
 ngspice loads the compiled model with ``osdi build/model/lica.osdi`` in
 .spiceinit, or ``pre_osdi build/model/lica.osdi`` in a control block ahead of
 the circuit. ``make model`` compiles it, and ``make model-cards`` copies the
 five cards of the last whole run into build/model/. IREF must be fed a current
-of about 365 uA, as the transistors need, and EN must swing to VDD.
+of about 365 uA, as the transistors need, and EN and BYP must swing to VDD.
+
+The model follows the macro's three modes:
+
+====  ===  ==========  ==========================================  ==============
+EN    BYP  Mode        Model                                       Supply
+====  ===  ==========  ==========================================  ==============
+0     x    power-down  both paths open                             i_off
+1     0    high gain   amplifier connected to both pins, T open    stage currents
+1     1    bypass      amplifier open and unbiased, T closed       i_off
+====  ===  ==========  ==========================================  ==============
 
 The form
 --------
@@ -47,6 +58,8 @@ stage 2                   M3's current, gain3 (v - c3 v^3) of the g3 voltage v, 
 output match, forward     a second-order high-pass from d3 to the voltage into        2
                           50 ohm: corner fo, quality qo, pass-band gain ao
 output match, at RFOUT    series ro_s, lo_s, co_s and a parallel ro_p, lo_p, co_p     4
+bypass T                  series rb_in, then at the middle node cb_mid beside         2
+                          lb_mid with its loss rb_mid, then series rb_out
 ========================  ==========================================================  ======
 
 The zero of stage 1 is the gate-drain capacitance of M1 feeding the gate's
@@ -58,6 +71,14 @@ is not named element by element: a fit with series C5, shunt L6 and shunt C6
 into 50 ohm took L6 at 33 nH and C6 at 58 fF against the 7.27 nH and 0.23 pF
 drawn then, since L7, the pad and the coil's loss fold into the same high-pass,
 and the voltage into 50 ohm fixes only that.
+
+The bypass is the T that carries it, so it is reciprocal and its matches and
+through path come from the same five elements: the two series switches, and
+at their middle node L8 with its loss beside the switches' capacitance. A
+first fit with a shunt capacitance at each pin as well put both near zero at
+the typical corner on the schematic, because the input and output disconnects
+leave little at RFIN and RFOUT in bypass, so the form has none. S12 in bypass
+equals S21, and no element of the amplifier loads the pins in bypass.
 
 The forward voltage is what RFOUT shows into 50 ohm. A copy of the output
 one-port, driven by that voltage, sets a Norton current at RFOUT, so a 50 ohm
@@ -78,6 +99,21 @@ Noise is white: a current si_g at the gate, input noise, and a voltage sv_d1 at
 d1 that shapes the noise figure where stage 1's gain falls. A voltage in series
 with RFIN was fitted at zero at every corner (model bench of 2026-12-24 before
 the present form), so the form has none.
+
+Mode changes are continuous, as in the transistors' decode. BYP is read as a
+level like EN, and a lag tau_bd stands for the RC that delays BYP and its
+complement in the decode. The amplifier is on with EN high, BYP low and the
+delayed complement above the decode's threshold th_dec; the T closes with EN
+high, BYP high and the delayed BYP above th_dec. Each decision drives a lag of
+its own, tau_dis for the disconnects' gates and tau_t for the T's series
+gates, and each switch conducts as the same smooth level of its gate state.
+The amplifier's bias, reference and supply current follow the amplifier's
+decision, so it wakes from bypass as it does from EN. When BYP rises, the
+amplifier is cut off at once and the T closes about tau_bd ln 2 later; when
+BYP falls the T opens at once and the amplifier returns after the same delay.
+At typical on the schematic the model's 4 GHz output goes from 20.2 dB to
+-1.1 dB with about 17 ns of silence between, and back over the wake-up
+envelope.
 
 The bias network follows the transistors' start-up. IREF charges vb through the
 reference switch (conductance g_sref) and the mirror diode, whose current law
@@ -102,6 +138,12 @@ The fit is lica/model.py. It reads, at the bench's corner:
 - vb, g1, g3, the stage currents, the supply current and the IREF pin from a
   transient without a tone, enable rising at 20 ns and falling at 700 ns, at
   steps of 1 ns;
+- S11, S21 and S22 in bypass (EN and BYP high), from an .ac run of the
+  extracted core on the same grid;
+- BYP, its complement, their delayed copies, the decode's outputs eni and ton,
+  and the gates of the disconnects and of the T's series switches, from a
+  transient without a tone at steps of 1 ns or less, with EN high and BYP
+  rising at 20 ns and falling 300 ns later;
 - the amplitudes at g3 and d3 of a 4 GHz tone at -40, -36, -32 and -28 dBm,
   20 ns each, on the schematic with its wire loads, at reltol=1e-6. The top
   step lies 8 dB under P1dB at slow, the corner where P1dB is lowest.
@@ -112,7 +154,16 @@ stage 2 from d3 over g3, and the output high-pass from the voltage into 50 ohm
 over d3. Each takes the points from 2 to 3.7 GHz and from 4.3 to 7 GHz, so that
 the model holds out of band where a system simulation puts its blockers, and
 nothing is read between 3.7 and 4.3 GHz, so S21 at 4 GHz is a prediction and
-the row model_s21 tests it. The output one-port takes S22 alone, from 2.8 to
+the row model_s21 tests it. The bypass T is fitted to its S21 as a log error
+and to S11 and S22 as complex differences, since its matches lie near 50 ohm
+where a log error of the reflection means little, from the same bands, so
+bypass S21 at 4 GHz is a prediction that the row model_byp_s21 tests. L8 and
+the switches are still being tuned, so the T's fit starts from three
+resonators (1.5, 3 and 6 nH, each tuned to 4 GHz) and keeps the best. Each
+lag of the mode states is fitted by integrating it against its drive as
+traced (byp and bypn for the decode's delay, eni for the disconnects, ton for
+the T's gates), and th_dec is the delayed copy's level where ton and eni
+cross half of VDD. The output one-port takes S22 alone, from 2.8 to
 3.7 GHz and from 4.3 to 5.5 GHz, where it holds the band better. The two noise
 sources come from the noise figure by non-negative least squares. The bias
 states are integrated against vb, g1 and g3 with the traced reference current,
@@ -131,20 +182,21 @@ where it expands.
 Every fitted parameter must be fixed by the data. Each fit computes, from the
 Jacobian of its residuals at the solution, how far the logarithm of each
 parameter would move were every residual in error by 1 % (1 mV for the bias
-states), and fails where that spread exceeds 0.5, where the data do not see a
+states, a thousandth of VDD for the mode states), and fails where that spread exceeds 0.5, where the data do not see a
 parameter at all, or where a parameter ends within 0.1 % of a bound of its
 range (a factor of 1000 either side of its start); a noise source at zero is at
-its bound. Such a failure is a failure of the fit. The model bench lists each
-one and counts them, with a two-tone of the model at 4 GHz that falls outside
+its bound. Such a failure is a failure of the fit, the bypass T's and the
+mode lags' included. The model bench lists each one and counts them, with a two-tone of the model at 4 GHz that falls outside
 the third-order region, and with a top step that loses more than 0.3 dB, which a cubic loses 5 dB
 under its P1dB, in the figure fit_problems, which the project's row
 model_fit holds to zero, so CI fails on it; the bench still fits and runs the
-rest of the model, so that the row model_s21 is measured as well (under the
+rest of the model, so that the rows model_s21 and model_byp_s21 are measured as well (under the
 planted C1 fault the noise fit ends with sv_d1 at zero, and the S21 error is
 what the fault must show). The bench refuses, as a numerical error, a
-settling record that still moves, a fit that does not converge to finite
-values, and a compiled model whose S21 departs from the fitted equations by
-more than 0.05 dB.
+settling record that still moves, a mode record whose states have not
+settled before each edge of BYP, a fit that does not converge to finite
+values, and a compiled model whose S21, in high gain or in bypass, departs from
+the fitted equations by more than 0.05 dB.
 
 A poor residual is printed, never refused, because the row must be able to
 catch a circuit that the model cannot follow. tests/test_model_fit.py recovers
@@ -152,7 +204,12 @@ a synthetic circuit, reads a 4 GHz notch as more than 1 dB of error, checks
 that the fit never reads the excluded band, refuses garbled input, and reports
 a stage with an extra zero and pole that the data cannot fix, a corner that
 runs to a bound of its range, and a noise source at zero, and that a bench may
-list such a failure and keep the fitted values.
+list such a failure and keep the fitted values. For the bypass it recovers
+three synthetic T's far apart, reads an 80 ohm notch at 4 GHz as more than
+1 dB of error, checks that the excluded band is never read, and refuses a
+table with a missing column; for the mode states it recovers known lags and a
+threshold, tells two unequal lags apart in both orders, and refuses a record
+that has not settled, a missing node and a second BYP edge.
 
 Agreement
 ---------

@@ -14,8 +14,15 @@ together. RFOUT shows a one-port of its own (series ro_s, lo_s, co_s and a
 parallel ro_p, lo_p, co_p), fitted to S22, with a Norton current that gives
 the forward voltage into 50 ohm.
 
-Every linear parameter is fitted outside EXCLUDED, so the row that compares
-S21 at 4 GHz judges a prediction. A fit whose parameter ends at a bound of its
+In bypass the amplifier is cut off at both pins and the T switch carries the
+signal. Its form is the T itself: the series switches rb_in and rb_out and, at
+the middle node, the switch capacitance cb_mid beside L8 as lb_mid with its loss
+rb_mid. The mode states are first-order lags (the BYP delay of the decode, the
+disconnect gates and the T's series gates), fitted from a transient without a
+tone.
+
+Every linear parameter is fitted outside EXCLUDED, so the rows that compare
+S21 at 4 GHz, in high gain and in bypass, judge a prediction. A fit whose parameter ends at a bound of its
 range, or which the data do not fix, fails; given a list of problems, it adds the
 failure there instead, for a bench that counts it and goes on.
 """
@@ -337,6 +344,78 @@ def fit_output(data, problems=None):
     return require_identified(min(fits, key=lambda fit: fit.cost), "model fit, output one-port", problems)
 
 
+# bypass: the T switch from RFIN to RFOUT
+
+BYPASS = [
+    ("rb_in", "ohm", 3.0), ("rb_out", "ohm", 3.0), ("cb_mid", "F", 0.5e-12), ("lb_mid", "H", 3e-9),
+    ("rb_mid", "ohm", 5.0),
+]
+# L8 and the switch widths are still being tuned, so the fit starts from three resonators
+# near the band's centre and keeps the best; none of them reads the excluded band.
+BYPASS_STARTS = [
+    [3.0, 3.0, 1 / ((2 * np.pi * 4e9) ** 2 * inductance), inductance, 5.0] for inductance in (1.5e-9, 3e-9, 6e-9)
+]
+BYPASS_WEIGHTS = {"s21": 2.0, "s11": 1.0, "s22": 1.0}
+
+
+@dataclass
+class BypassData:
+    """Transistor S-parameters in bypass, EN and BYP high."""
+    freq: np.ndarray
+    s11: np.ndarray
+    s21: np.ndarray
+    s22: np.ndarray
+
+
+def read_bypass(folder, name):
+    """BypassData from the two driven runs NAME.txt and NAME2.txt of a folder."""
+    network = sparam.network_from_runs(folder / f"{name}.txt", folder / f"{name}2.txt")
+    s = network.s
+    return BypassData(freq=network.f, s11=s[:, 0, 0], s21=s[:, 1, 0], s22=s[:, 1, 1])
+
+
+def bypass_s(p, freq):
+    """S11, S21 (equal to S12) and S22 of the T: rb_in, then cb_mid beside rb_mid and lb_mid
+    in series to VSS, then rb_out."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    z1, z2 = p["rb_in"], p["rb_out"]
+    y = s * p["cb_mid"] + 1 / (p["rb_mid"] + s * p["lb_mid"])
+    a, b, c, d = 1 + z1 * y, z1 + z2 + z1 * z2 * y, y, 1 + z2 * y
+    denominator = a + b / R0 + c * R0 + d
+    return {"s11": (a + b / R0 - c * R0 - d) / denominator, "s21": 2 / denominator,
+            "s22": (-a + b / R0 - c * R0 + d) / denominator}
+
+
+def fit_bypass(data, problems=None):
+    """The T from the bypass S-parameters outside EXCLUDED.
+
+    S21 counts as its log error, like the forward path. The matches are near 50 ohm, where
+    a log error of the reflection means little, so S11 and S22 count as complex differences.
+    """
+    for name in ("freq", "s11", "s21", "s22"):
+        values = getattr(data, name)
+        if values.shape != data.freq.shape or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"bypass fit: {name} is not a finite response on the frequency grid")
+    if np.any(data.s21 == 0):
+        raise MeasurementError("bypass fit: s21 is zero on the frequency grid")
+    mask = fit_mask(data.freq)
+    freq = data.freq[mask]
+    names = [name for name, _, _ in BYPASS]
+    s11, s21, s22 = (getattr(data, name)[mask] for name in ("s11", "s21", "s22"))
+
+    def residual(x):
+        model = bypass_s(dict(zip(names, np.exp(x))), freq)
+        error = _log_error(model["s21"], s21)
+        parts = [BYPASS_WEIGHTS["s21"] * error.real, PHASE_WEIGHT * BYPASS_WEIGHTS["s21"] * error.imag]
+        for name, values in (("s11", s11), ("s22", s22)):
+            difference = model[name] - values
+            parts += [BYPASS_WEIGHTS[name] * difference.real, BYPASS_WEIGHTS[name] * difference.imag]
+        return np.concatenate(parts)
+
+    fits = [_solve(residual, start, names) for start in BYPASS_STARTS]
+    return require_identified(min(fits, key=lambda fit: fit.cost), "bypass fit, T switch", problems)
+
+
 def noise_shapes(p, freq):
     """Source-EMF referred noise per unit of each white source: gate current, d1 voltage."""
     s = 2j * np.pi * freq
@@ -584,6 +663,113 @@ def fit_enable(trace, vdd, enable_falls, window=50e-9, problems=None):
         "i1": final["i1"], "i3": final["i3"], "i_rest": max(final["supply"] - final["i1"] - final["i3"], 0.0),
         "i_off": max(off, 0.0), "vdd0": vdd,
     }
+
+
+# mode states: BYP delay of the decode, disconnect gates and T gates
+
+# the decode's threshold is read where its output crosses half of VDD
+MODE_LAGS = {
+    "tau_bd": ("BYP delay", [("byp", "bypd"), ("bypn", "bypnd")]),
+    "tau_dis": ("disconnect gates", [("eni", "gdi"), ("eni", "gdo")]),
+    "tau_t": ("T series gates", [("ton", "gt1"), ("ton", "gt2")]),
+}
+MODE_NODES = ["byp", "bypn", "bypd", "bypnd", "eni", "ton", "gdi", "gdo", "gt1", "gt2"]
+# states in error by 1 mV of a 1 V swing
+MODE_RESIDUAL_SCALE = 1e-3
+MODE_TAU_START = 5e-9
+# a state within this share of its swing of where it ends has settled
+MODE_SETTLED = 0.01
+# and is judged this long before an edge of BYP
+MODE_EDGE_MARGIN = 2e-9
+
+
+def first_order(time, drive, start, tau):
+    """A lag tau dy/dt = drive - y from y = start, exact for a drive linear between the points."""
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    state = np.empty(time.size)
+    state[0] = start
+    step = np.diff(time)
+    decay = np.exp(-step / tau)
+    slope = np.diff(drive) / step
+    for n in range(1, time.size):
+        state[n] = drive[n] - slope[n - 1] * tau + (state[n - 1] - drive[n - 1] + slope[n - 1] * tau) * decay[n - 1]
+    return state
+
+
+def crossings(time, values, level):
+    """Times at which values cross level upward and downward, interpolated."""
+    above = values >= level
+    times = {"up": [], "down": []}
+    for n in np.nonzero(above[1:] != above[:-1])[0]:
+        fraction = (level - values[n]) / (values[n + 1] - values[n])
+        times["up" if above[n + 1] else "down"].append(time[n] + fraction * (time[n + 1] - time[n]))
+    return times
+
+
+def fit_lag(time, pairs, what, problems=None):
+    """One time constant for every (drive, response) pair, each normalised to VDD."""
+    def residual(x):
+        tau = float(np.exp(x[0]))
+        return np.concatenate([first_order(time, drive, response[0], tau) - response for drive, response in pairs])
+
+    x0 = np.log([MODE_TAU_START])
+    fit = bounded_fit(residual, x0, x0 - np.log(SPAN), x0 + np.log(SPAN), ["tau"], MODE_RESIDUAL_SCALE,
+                      max_nfev=200)
+    require_identified(fit, f"mode fit, {what}", problems)
+    return fit.values["tau"]
+
+
+def fit_modes(trace, vdd, problems=None):
+    """Time constants and the decode threshold from a transient without a tone.
+
+    trace holds time and the MODE_NODES voltages, with EN high throughout and BYP rising
+    once and falling once; every state must settle before each edge and at the end.
+    """
+    missing = [name for name in ["time", *MODE_NODES] if name not in trace]
+    if missing:
+        raise MeasurementError("mode fit: the trace has no " + ", ".join(missing))
+    time = np.asarray(trace["time"], dtype=float)
+    levels = {}
+    for name in MODE_NODES:
+        values = np.asarray(trace[name], dtype=float) / vdd
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"mode fit: {name} is not a finite trace on the time points")
+        levels[name] = values
+    if time.size < 50 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("mode fit: need 50 or more increasing time points")
+
+    edges = crossings(time, levels["byp"], 0.5)
+    if len(edges["up"]) != 1 or len(edges["down"]) != 1 or not edges["up"][0] < edges["down"][0]:
+        raise MeasurementError(f"mode fit: BYP rises {len(edges['up'])} and falls {len(edges['down'])} times, "
+                               "expected once each, rising first")
+    rise, fall = edges["up"][0], edges["down"][0]
+
+    # each state must have settled before each edge and at the end, or its lag is cut short
+    for name in MODE_NODES:
+        for end in (rise - MODE_EDGE_MARGIN, fall - MODE_EDGE_MARGIN, time[-1]):
+            index = int(np.searchsorted(time, end, side="right")) - 1
+            if abs(levels[name][index] - np.round(levels[name][index])) > MODE_SETTLED:
+                raise MeasurementError(f"mode fit: {name} is at {levels[name][index]:.3g} of VDD at "
+                                       f"{end * 1e9:.4g} ns, so it has not settled")
+
+    values = {}
+    for key, (what, pairs) in MODE_LAGS.items():
+        values[key] = fit_lag(time, [(levels[drive], levels[response]) for drive, response in pairs], what, problems)
+
+    # the decode switches where a delayed copy crosses its threshold: ton rises as bypd
+    # rises, and eni as bypnd rises
+    thresholds = []
+    for output, delayed, after in (("ton", "bypd", rise), ("eni", "bypnd", fall)):
+        up = [moment for moment in crossings(time, levels[output], 0.5)["up"] if moment > after]
+        if not up:
+            raise MeasurementError(f"mode fit: {output} never rises after BYP's edge at {after * 1e9:.4g} ns")
+        thresholds.append(float(np.interp(up[0], time, levels[delayed])))
+    threshold = float(np.mean(thresholds))
+    if not 0.1 < threshold < 0.9:
+        raise MeasurementError(f"mode fit: the decode's threshold reads {threshold:.3g} of VDD, outside 0.1 to 0.9")
+    values["th_dec"] = threshold
+    return values
 
 
 def worst(values, pick):

@@ -280,3 +280,161 @@ def test_a_bench_may_collect_what_the_fit_does_not_fix():
                           [(lambda p: output_with_extra_zero(FREQ[mask], p), ratio, 1.0)], problems)
     assert len(problems) == 1 and "extra zero" in problems[0]
     assert np.all(np.isfinite(list(fit.values.values())))
+
+
+# bypass
+
+BYPASS_KNOWN = {"rb_in": 3.4, "rb_out": 2.6, "cb_mid": 0.7e-12, "lb_mid": 2.2e-9, "rb_mid": 6.5}
+
+
+def bypass_synthetic(p=BYPASS_KNOWN, factor=None):
+    figures = model.bypass_s(p, FREQ)
+    s21 = figures["s21"] if factor is None else figures["s21"] * factor
+    return model.BypassData(freq=FREQ, s11=figures["s11"], s21=s21, s22=figures["s22"])
+
+
+# L8 and the switch widths may move, so the fit must find a T far from any one start
+@pytest.mark.parametrize("known", [
+    BYPASS_KNOWN,
+    {"rb_in": 1.8, "rb_out": 2.1, "cb_mid": 1.6e-12, "lb_mid": 1.1e-9, "rb_mid": 3.0},
+    {"rb_in": 6.0, "rb_out": 5.0, "cb_mid": 0.3e-12, "lb_mid": 4.8e-9, "rb_mid": 12.0},
+], ids=["near", "wide switches", "narrow switches"])
+def test_bypass_fit_recovers_the_t(known):
+    data = bypass_synthetic(known)
+    fitted = model.fit_bypass(data).values
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=0.01), name
+    # 4 GHz lies outside the fit bands, so this is the prediction the row model_byp_s21 judges
+    predicted = model.bypass_s(fitted, FREQ)["s21"][I4]
+    assert model.db(predicted) == pytest.approx(model.db(data.s21[I4]), abs=0.01)
+
+
+def test_bypass_is_reciprocal_and_lossy():
+    figures = model.bypass_s(BYPASS_KNOWN, FREQ)
+    power = np.abs(figures["s11"]) ** 2 + np.abs(figures["s21"]) ** 2
+    assert np.all(power < 1) and np.all(power > 0.5)
+    # a symmetric T has equal matches
+    symmetric = dict(BYPASS_KNOWN, rb_out=BYPASS_KNOWN["rb_in"])
+    figures = model.bypass_s(symmetric, FREQ)
+    assert np.allclose(figures["s11"], figures["s22"])
+
+
+def test_a_bypass_notch_at_4_ghz_reads_as_model_error():
+    # a parallel tank of 80 ohm at 4 GHz in series with the through path
+    s = 2j * np.pi * FREQ
+    inductance = 0.32e-9
+    capacitance = 1 / ((2 * np.pi * 4e9) ** 2 * inductance)
+    tank = 1 / (1 / (2.0 + s * inductance) + s * capacitance)
+    data = bypass_synthetic(factor=100 / (100 + tank))
+    fitted = model.fit_bypass(data, problems=[]).values
+    error = abs(model.db(model.bypass_s(fitted, FREQ)["s21"][I4]) - model.db(data.s21[I4]))
+    assert error > 1.0
+
+
+def test_bypass_fit_never_reads_the_excluded_band():
+    data = bypass_synthetic()
+    inside = (FREQ > model.EXCLUDED[0]) & (FREQ < model.EXCLUDED[1])
+    data.s21 = np.where(inside, data.s21 * 0.5, data.s21)
+    data.s11 = np.where(inside, 0.5, data.s11)
+    changed = model.fit_bypass(data).values
+    clean = model.fit_bypass(bypass_synthetic()).values
+    for name in BYPASS_KNOWN:
+        assert changed[name] == pytest.approx(clean[name], rel=1e-6)
+
+
+def test_garbled_bypass_response_fails():
+    data = bypass_synthetic()
+    data.s22 = data.s22.copy()
+    data.s22[20] = np.inf
+    with pytest.raises(MeasurementError, match="s22"):
+        model.fit_bypass(data)
+
+
+def write_bypass(folder, data, name="core_bypass_sparam"):
+    """Tables as the model bench's bypass .ac decks write them, with ideal ports."""
+    for suffix, drive in (("", 0), ("2", 1)):
+        s = np.moveaxis(np.array([[data.s11, data.s21], [data.s21, data.s22]]), 2, 0)
+        a = np.zeros((len(FREQ), 2), complex)
+        a[:, drive] = 0.5
+        voltage = a + np.einsum("fij,fj->fi", s, a)
+        source = 2 * a
+        write_table(folder / f"{name}{suffix}.txt", ["frequency", "v(src1)", "v(p1)", "v(src2)", "v(p2)"],
+                    [FREQ, source[:, 0], voltage[:, 0], source[:, 1], voltage[:, 1]])
+
+
+def test_read_bypass_round_trip(tmp_path):
+    data = bypass_synthetic()
+    write_bypass(tmp_path, data)
+    read = model.read_bypass(tmp_path, "core_bypass_sparam")
+    assert np.allclose(read.s21, data.s21, rtol=1e-6)
+    assert np.allclose(read.s11, data.s11, rtol=1e-5, atol=1e-7)
+
+
+def test_read_bypass_missing_column_fails(tmp_path):
+    write_bypass(tmp_path, bypass_synthetic())
+    path = tmp_path / "core_bypass_sparam2.txt"
+    lines = path.read_text().splitlines()
+    # drop v(p2), its real and imaginary columns, from the header and every row
+    path.write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="v\\(p2\\)|header"):
+        model.read_bypass(tmp_path, "core_bypass_sparam")
+
+
+# mode states
+
+def mode_trace(tau_bd=24e-9, tau_dis=4e-9, tau_t=2.5e-9, threshold=0.45, rise=20e-9, fall=320e-9, stop=620e-9,
+               vdd=1.2):
+    """A decode made of first-order lags and ideal gates, sampled finely and kept every 1 ns."""
+    fine = np.arange(0, stop + 1e-12, 5e-12)
+    byp = np.clip((fine - rise) / 0.1e-9, 0, 1) - np.clip((fine - fall) / 0.1e-9, 0, 1)
+    bypn = 1 - byp
+    bypd = model.first_order(fine, byp, 0.0, tau_bd)
+    bypnd = model.first_order(fine, bypn, 1.0, tau_bd)
+    eni = ((bypn > 0.5) & (bypnd > threshold)).astype(float)
+    ton = ((byp > 0.5) & (bypd > threshold)).astype(float)
+    gdi = model.first_order(fine, eni, 1.0, tau_dis)
+    gt = model.first_order(fine, ton, 0.0, tau_t)
+    keep = np.isclose(fine / 1e-9, np.round(fine / 1e-9), atol=1e-6) | (np.abs(np.diff(eni + ton, prepend=0)) > 0)
+    # the simulator steps finely across each edge, so the record holds the points around it
+    for edge in np.nonzero(np.diff(byp + eni + ton) != 0)[0]:
+        keep[max(edge - 2, 0):edge + 3] = True
+    levels = {"byp": byp, "bypn": bypn, "bypd": bypd, "bypnd": bypnd, "eni": eni, "ton": ton, "gdi": gdi,
+              "gdo": gdi, "gt1": gt, "gt2": gt}
+    return {"time": fine[keep], **{name: vdd * values[keep] for name, values in levels.items()}}
+
+
+def test_mode_fit_recovers_the_lags_and_threshold():
+    fitted = model.fit_modes(mode_trace(), 1.2)
+    assert fitted["tau_bd"] == pytest.approx(24e-9, rel=0.02)
+    assert fitted["tau_dis"] == pytest.approx(4e-9, rel=0.05)
+    assert fitted["tau_t"] == pytest.approx(2.5e-9, rel=0.05)
+    assert fitted["th_dec"] == pytest.approx(0.45, abs=0.02)
+
+
+def test_mode_fit_tells_unequal_lags_apart_in_both_orders():
+    one = model.fit_modes(mode_trace(tau_dis=2e-9, tau_t=6e-9), 1.2)
+    other = model.fit_modes(mode_trace(tau_dis=6e-9, tau_t=2e-9), 1.2)
+    assert one["tau_dis"] == pytest.approx(other["tau_t"], rel=0.05)
+    assert one["tau_t"] == pytest.approx(other["tau_dis"], rel=0.05)
+    assert one["tau_t"] > 2 * one["tau_dis"]
+
+
+def test_mode_fit_refuses_a_record_that_has_not_settled():
+    with pytest.raises(MeasurementError, match="not settled"):
+        model.fit_modes(mode_trace(tau_bd=150e-9), 1.2)
+
+
+def test_mode_fit_refuses_a_missing_node_and_a_second_edge():
+    trace = mode_trace()
+    del trace["gt2"]
+    with pytest.raises(MeasurementError, match="gt2"):
+        model.fit_modes(trace, 1.2)
+    trace = mode_trace()
+    trace["byp"] = np.where((trace["time"] > 400e-9) & (trace["time"] < 420e-9), 1.2, trace["byp"])
+    with pytest.raises(MeasurementError, match="rises 2"):
+        model.fit_modes(trace, 1.2)
+    trace = mode_trace()
+    trace["eni"] = trace["eni"].copy()
+    trace["eni"][30] = np.nan
+    with pytest.raises(MeasurementError, match="eni"):
+        model.fit_modes(trace, 1.2)
