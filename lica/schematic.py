@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # xschem's loaded netlists, not the bare ones under build/xschem/lvs/
 LEAVES = ["build/xschem/lica_input_stage.spice", "build/xschem/lica_output_stage.spice",
-          "build/xschem/lica_bias.spice"]
+          "build/xschem/lica_bias.spice", "build/xschem/lica_bypass.spice"]
 CORE = "spice/lica_core.spice"
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
