@@ -413,3 +413,29 @@ Supply corners ran the power samples at every corner
   had not finished after 20 minutes (2026-12-25), since signoff sim holds a
   row at every corner that it is given. The target now passes ``--samples
   0``; the whole run holds the samples at typ.
+
+Bypass S11 at -7.6 dB with the T alone
+  The first cut of the bypass had the T of two 200 um series switches and a
+  50 um shunt, with the input disconnect of 300 um. Bypass S11 rose to -7.6 dB
+  and S22 to -7.4 dB at 5 GHz (bypass bench on the schematic, typ, 2026-12-25):
+  RFIN looked into about 28 - j26 ohm, the junctions of four wide switches
+  that sit at 0 V. Halving the disconnect gained only 1.3 dB. A coil L8 from
+  the T's middle node to VSS now resonates that capacitance near 4 GHz; the
+  shunt switch shorts it in high gain. Bypass S11 went to -13.3 dB and S22 to
+  -12.5 dB (same bench, 2.9 nH).
+
+High-gain S21 and S11 lost to the switches at RFIN
+  With the off T and the on disconnect at RFIN and the coils unchanged, S21
+  fell at the 3 GHz edge from 15.96 to 14.47 dB at slow_hot and 14.38 dB at
+  fast, and S11 rose to -6.88 dB at fast (sparam bench on the schematic,
+  2026-12-25). The switches' junctions add shunt capacitance ahead of the tank
+  and pull Re(Zin) down at 3 GHz. The coils were re-tuned with the switches in
+  place; the disconnect's 2.9 ohm at slow_hot costs about 0.085 dB of noise
+  figure directly, and the re-tune trades more of the noise margin at
+  slow_hot for S21 and S11.
+
+Mode fit judged the decode in the middle of an edge
+  The model bench's first fit of the mode states read the settled decode
+  levels at the BYP crossing itself, where BYP stood at 0.47 of VDD, and
+  refused the record as unsettled (model bench on the schematic, typ). It now
+  reads them 2 ns ahead of each edge.
