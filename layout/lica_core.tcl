@@ -9,15 +9,34 @@ set size(M0)   {w 2.7 l 0.13 nf 4}
 set size(M0C)  {w 2.7 l 0.13 nf 4}
 set size(SG1)  {w 1 l 0.13 nf 1}
 set size(SG3)  {w 1 l 0.13 nf 1}
-set size(MP1)  {w 2 l 0.13 nf 1}
-set size(MN1)  {w 1 l 0.13 nf 1}
+set size(MP1A) {w 2 l 0.13 nf 1}
+set size(MP1B) {w 2 l 0.13 nf 1}
+set size(MP1C) {w 2 l 0.13 nf 1}
+set size(MN1A) {w 2 l 0.13 nf 1}
+set size(MN1B) {w 2 l 0.13 nf 1}
+set size(MN1C) {w 2 l 0.13 nf 1}
 set size(MP2)  {w 2 l 0.13 nf 1}
 set size(MN2)  {w 1 l 0.13 nf 1}
+set size(MP3)  {w 2 l 0.13 nf 1}
+set size(MN3)  {w 1 l 0.13 nf 1}
+set size(MP4A) {w 2 l 0.13 nf 1}
+set size(MP4B) {w 2 l 0.13 nf 1}
+set size(MP4C) {w 2 l 0.13 nf 1}
+set size(MN4A) {w 2 l 0.13 nf 1}
+set size(MN4B) {w 2 l 0.13 nf 1}
+set size(MN4C) {w 2 l 0.13 nf 1}
+set size(MP5)  {w 2 l 0.13 nf 1}
+set size(MN5)  {w 1 l 0.13 nf 1}
 set size(SRN)  {w 2 l 0.13 nf 4}
 set size(SRP)  {w 2 l 0.13 nf 40}
 set size(SC)   {w 2 l 0.13 nf 2}
 set size(SVC)  {w 1 l 0.13 nf 1}
 set size(SVB)  {w 1 l 0.13 nf 1}
+set size(SDI)  {w 5 l 0.13 nf 60}
+set size(SDO)  {w 5 l 0.13 nf 40}
+set size(ST1)  {w 5 l 0.13 nf 40}
+set size(ST2)  {w 5 l 0.13 nf 40}
+set size(SH)   {w 5 l 0.13 nf 10}
 set size(C1)   {side 113.5}
 set size(C2)   {side 90.6}
 set size(C3)   {side 15.8}
@@ -31,11 +50,20 @@ set size(CD2)  {side 60}
 set size(CD3)  {side 60}
 set size(CD4)  {side 60}
 set size(CD5)  {side 60}
+set size(CDA)  {side 26}
+set size(CDB)  {side 26}
 set size(RG1)  {w 0.5 l 5}
 set size(RG2)  {w 0.5 l 8}
 set size(RQ)   {w 2 l 1.3}
 set size(RQ2)  {w 2 l 3.72}
 set size(RD)   {w 10 l 4}
+set size(RDI)  {w 0.5 l 18}
+set size(RDO)  {w 0.5 l 18}
+set size(RT1)  {w 0.5 l 18}
+set size(RT2)  {w 0.5 l 18}
+set size(RH)   {w 0.5 l 18}
+set size(RDA)  {w 0.5 l 46}
+set size(RDB)  {w 0.5 l 46}
 
 # Layout constants in um
 set pitch      0.51
@@ -43,6 +71,8 @@ set mim_max    5625.0
 set pad        10.0
 set source_w   5.0
 set gap        2.0
+set switch_bus 3.0
+set line_w     5.0
 
 proc fail {message} {
     puts stderr "lica_core.tcl: $message"
@@ -418,6 +448,99 @@ proc spine {name layer x y_from} {
     }
 }
 
+# Switch: near bus on the fingers of one parity (Metal1, strapped on Metal3 to
+# Metal5), far bus on the others (Metal2 to Metal5), the gate strap on the other
+# side of the device and a substrate tie beyond it
+proc rf_switch {inst sizes x y flip} {
+    global switch_bus bus_gap
+    if {$flip} {
+        set dev [mos $inst nmos $sizes $x $y 1 {viasrc 0 viadrn 100}]
+        set near_parity 1
+        set near_y1 [dict get $dev y2]
+        set near_y2 [expr {$near_y1 + $switch_bus}]
+        set far_y1 [expr {$near_y2 + $bus_gap}]
+        set far_y2 [expr {$far_y1 + $switch_bus}]
+        strips $dev 1 m1 [expr {$near_y1 + 0.1}]
+        strips $dev 0 m2 [expr {$far_y1 + 0.1}]
+    } else {
+        set dev [mos $inst nmos $sizes $x $y 0 {viasrc 100 viadrn 0}]
+        set near_parity 0
+        set near_y2 [dict get $dev y1]
+        set near_y1 [expr {$near_y2 - $switch_bus}]
+        set far_y2 [expr {$near_y1 - $bus_gap}]
+        set far_y1 [expr {$far_y2 - $switch_bus}]
+        strips $dev 0 m1 [expr {$near_y2 - 0.1}]
+        strips $dev 1 m2 [expr {$far_y2 - 0.1}]
+    }
+    set x1 [expr {[finger $dev 0] - 0.13}]
+    set x2 [expr {[finger $dev [dict get $dev nf]] + 0.13}]
+    rect m1 $x1 $near_y1 $x2 $near_y2
+    strap $dev $near_parity $x1 $near_y1 $x2 $near_y2
+    # Metal2 past the ends of the strap's via columns (M2.c1, V2.c1)
+    for {set i $near_parity} {$i <= [dict get $dev nf]} {incr i 2} {
+        set x [finger $dev $i]
+        rect m2 [expr {$x - 0.13}] [expr {$near_y1 + 0.05}] [expr {$x + 0.13}] [expr {$near_y2 - 0.05}]
+    }
+    stack $x1 $far_y1 $x2 $far_y2 2 5
+    set gate [gate_strap $dev]
+    lassign $gate gx1 gy1 gx2 gy2
+    if {$flip} {
+        set tie [list $x1 [expr {$gy1 - 1.4}] $x2 [expr {$gy1 - 0.6}]]
+    } else {
+        set tie [list $x1 [expr {$gy2 + 0.6}] $x2 [expr {$gy2 + 1.4}]]
+    }
+    ptap_strip {*}$tie
+    return [dict merge $dev [dict create near [list $x1 $near_y1 $x2 $near_y2] \
+        far [list $x1 $far_y1 $x2 $far_y2] gate $gate tie $tie]]
+}
+
+# rppd with each end stacked to m4 in a lane beside the body: the lower end on
+# the left and the upper end on the right, or the other way round if mirrored
+proc resistor_lanes {inst sizes x y {mirror 0}} {
+    set res [resistor $inst rppd $sizes [expr {$x + 1.5}] $y]
+    set left [list $x [expr {$x + 1.0}]]
+    set right [list [expr {[dict get $res x2] + 0.5}] [expr {[dict get $res x2] + 1.5}]]
+    if {$mirror} {
+        lassign [list $right $left] low_lane high_lane
+    } else {
+        lassign [list $left $right] low_lane high_lane
+    }
+    lassign [dict get $res bottom] bx1 by1 bx2 by2
+    lassign $low_lane lx1 lx2
+    set low [list $lx1 [expr {$by1 - 1.2}] $lx2 [expr {$by1 - 0.2}]]
+    stack {*}$low 1 4
+    foreach layer {m1 m2} {
+        rect $layer [expr {min($lx1, $bx1)}] [expr {$by1 - 1.2}] [expr {max($lx2, $bx2)}] $by2
+    }
+    lassign [dict get $res top] tx1 ty1 tx2 ty2
+    lassign $high_lane hx1 hx2
+    set high [list $hx1 [expr {$ty2 + 0.2}] $hx2 [expr {$ty2 + 1.2}]]
+    stack {*}$high 1 4
+    foreach layer {m1 m2} {
+        rect $layer [expr {min($hx1, $tx1)}] $ty1 [expr {max($hx2, $tx2)}] [expr {$ty2 + 1.2}]
+    }
+    return [dict merge $res [dict create low $low high $high right [expr {[lindex $right 1]}]]]
+}
+
+# Gate resistor over a switch: lower end down to the gate strap on m3
+proc gate_resistor {inst sizes sw} {
+    global size
+    lassign [dict get $sw gate] gx1 gy1 gx2 gy2
+    set tie_top [lindex [dict get $sw tie] 3]
+    set res [resistor_lanes $inst $sizes [expr {$gx1 + 0.5}] [expr {$tie_top + 2.0}]]
+    lassign [dict get $res low] lx1 ly1 lx2 ly2
+    rect m3 $lx1 $gy1 $lx2 $ly2
+    return $res
+}
+
+# m4 from a stack to a trunk, with via3 at the trunk
+proc lane_drop {name box} {
+    global trunk
+    lassign $box x1 y1 x2 y2
+    set y [expr {[lindex $trunk($name) 0] > $y2 ? $y1 : $y2}]
+    drop $name $x1 $y [expr {$x2 - $x1}]
+}
+
 # Magic writes rppd without EXTBlock (111/0): this adds it around each rppd's
 # poly, grown by 0.18 um as the kit's cifoutput rule means to
 set extblock {
@@ -582,31 +705,48 @@ if {[catch {
     # d3: drain bus out to the right, Metal5 to C5 and to its pad
     lassign [drain_bus $m4 $nf4] x_d3_1 x_d3_2
 
-    # Output match: C5 (bottom d3, top mx), C6 (bottom vss, top rfout)
+    # Output match: C5 (bottom d3, top m5), SDO from m5 to mx, C6 (bottom vss, top rfout)
     set x_c5 [expr {$x_d3_2 + 4.0}]
     set c5_box [mim C5 $x_c5 $y_sig]
     rect m5 $x_d3_1 $y_d1 [expr {[lindex $c5_box 0] + 0.6}] [expr {$y_d1 + $near_h}]
-    set x_c6 [expr {[lindex $c5_box 2] + 6.0}]
+    set y_switch_low [expr {$pad + 0.5 + 2 * $switch_bus + $bus_gap}]
+    set sdo [rf_switch SDO $size(SDO) [expr {[lindex $c5_box 2] + 3.0}] $y_switch_low 0]
+    set rdo [gate_resistor RDO $size(RDO) $sdo]
+    set x_c6 [expr {[dict get $sdo x2] + 4.0}]
     set c6_box [mim C6 $x_c6 $y_sig]
-    set x_core [expr {[lindex $c6_box 2] + 4.0 + $pad}]
+    lassign [plate_inner $c6_box] c6_x1 c6_y1 c6_x2 c6_y2
+    set c6_cy [expr {($c6_y1 + $c6_y2) / 2.0}]
+
+    # ST2 over the rfout bar: far bus on rfout, near bus on tm
+    set y_st2 [expr {$c6_cy + $pad / 2.0 + 2 * $switch_bus + $bus_gap}]
+    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.0}] $y_st2 0]
+    set rt2 [gate_resistor RT2 $size(RT2) $st2]
+
+    # Core width: the bottom row ends in ST2, the decoupling rows in the decode
+    # RC, two risers, RH and SH; the tm line runs down the right edge
     set lower_row 0.0
-    foreach name {CD1 CD2 CVB CVC} {
+    foreach name {CD1 CD2 CVB CVC CDA CDB} {
         set lower_row [expr {$lower_row + [lindex [mim_units $name] 0] + 4.2}]
     }
     set upper_row [expr {[dict get $size(RD) w] + 5.0}]
     foreach name {CD3 CD4 CD5} {
         set upper_row [expr {$upper_row + [lindex [mim_units $name] 0] + 4.2}]
     }
-    set x_core [expr {max($x_core, [lindex $c2_box 2] + 3.0 + max($lower_row, $upper_row) - 3.0)}]
+    set x_riser [expr {[lindex $c2_box 2] + 3.0 + $lower_row}]
+    set x_rh [expr {$x_riser + 4.0}]
+    set x_sh [expr {$x_rh + 5.5}]
+    set x_core [expr {max([dict get $st2 x2] + 3.0 + $line_w, $x_sh + [mos_width $size(SH)] + 2.0 + $pad)}]
+    set x_core [expr {max($x_core, [lindex $c2_box 2] + 3.0 + $upper_row)}]
+    set x_tm [expr {$x_core - $line_w}]
 
     # Input network wiring
     lassign [plate_inner $c1_box] c1_x1 c1_y1 c1_x2 c1_y2
     lassign [plate_inner $c2_box] c2_x1 c2_y1 c2_x2 c2_y2
     lassign [plate_inner $c3_box] c3_x1 c3_y1 c3_x2 c3_y2
     set c1_cy [expr {($c1_y1 + $c1_y2) / 2.0}]
-    # rfin: pad at the left edge to the C1 top plates
+    # t0: pad at the left edge to the C1 top plates
     rect m6 0 [expr {$c1_cy - $pad / 2.0}] [expr {($c1_x1 + $c1_x2) / 2.0 + 4.0}] [expr {$c1_cy + $pad / 2.0}]
-    pin rfin m7 0 [expr {$c1_cy - $pad / 2.0}] $pad [expr {$c1_cy + $pad / 2.0}]
+    pin t0 m7 0 [expr {$c1_cy - $pad / 2.0}] $pad [expr {$c1_cy + $pad / 2.0}]
     rect via6 0.5 [expr {$c1_cy - $pad / 2.0 + 0.5}] [expr {$pad - 0.5}] [expr {$c1_cy + $pad / 2.0 - 0.5}]
 
     # t1, t2: bottom plates straight down
@@ -630,34 +770,45 @@ if {[catch {
     coil_pad d1 [expr {($x_d1_1 + $x_d1_2) / 2.0}] 5
     coil_pad d3 [expr {($x_d3_1 + $x_d3_2) / 2.0}] 5
 
-    # mx: C5 top plate down to its pad
-    set c5_cx [expr {([lindex $c5_box 0] + [lindex $c5_box 2]) / 2.0}]
-    rect m6 [expr {$c5_cx - 4}] 1 [expr {$c5_cx + 4}] [expr {[lindex $c5_box 1] + 2.0}]
-    coil_pad mx $c5_cx 6
+    # m5: C5 top plate to the SDO near bus; mx: SDO far bus down to its pad
+    lassign [plate_inner $c5_box] c5_x1 c5_y1 c5_x2 c5_y2
+    lassign [dict get $sdo near] nx1 ny1 nx2 ny2
+    stack $nx1 $ny1 [expr {$nx1 + 3.0}] $ny2 5 6
+    rect m6 [expr {$c5_x2 - 2.0}] $ny1 [expr {$nx1 + 3.0}] [expr {[lindex $c5_box 1] + 2.0}]
+    set sdo_cx [dict get $sdo cx]
+    lassign [dict get $sdo far] fx1 fy1 fx2 fy2
+    rect m5 [expr {$sdo_cx - 4}] [expr {$pad - 1.0}] [expr {$sdo_cx + 4}] [expr {$fy1 + 0.5}]
+    coil_pad mx $sdo_cx 5
+
+    # ST2: far bus onto the rfout bar, near bus out to the tm line
+    lassign [dict get $st2 far] fx1 fy1 fx2 fy2
+    stack $fx1 $fy1 $fx2 $fy2 5 6
+    lassign [dict get $st2 near] nx1 ny1 nx2 ny2
+    stack $nx2 $ny1 $x_core $ny2 3 5
+    stack $x_tm $ny1 $x_core $ny2 5 7
+    set y_tm_low $ny1
 
     # rfout: C6 top plate to the right edge
-    lassign [plate_inner $c6_box] c6_x1 c6_y1 c6_x2 c6_y2
-    set c6_cy [expr {($c6_y1 + $c6_y2) / 2.0}]
     rect m6 [expr {$c6_x2 - 2.0}] [expr {$c6_cy - $pad / 2.0}] $x_core [expr {$c6_cy + $pad / 2.0}]
     pin rfout m7 [expr {$x_core - $pad}] [expr {$c6_cy - $pad / 2.0}] $x_core [expr {$c6_cy + $pad / 2.0}]
     rect via6 [expr {$x_core - $pad + 0.5}] [expr {$c6_cy - $pad / 2.0 + 0.5}] [expr {$x_core - 0.5}] [expr {$c6_cy + $pad / 2.0 - 0.5}]
 
     # Trunks on m3 above the signal row
-    set y_sig_top [expr {max([lindex $cc_box 3], [lindex $c5_box 3], $y_high_tie + 30.0)}]
+    set y_sig_top [expr {max([lindex $cc_box 3], [lindex $c5_box 3], $y_high_tie + 30.0,
+        [lindex [dict get $rdo high] 3] + 1.0, [lindex [dict get $rt2 high] 3] + 1.0)}]
     set trunk_x1 [expr {[lindex $c2_box 2] + 3.0}]
     set trunk_x2 $x_core
     set y_trunk [expr {$y_sig_top + 3.0}]
-    set trunk_names {vss vdd vb vc enb eni en iref}
+    set trunk_names {vss vdd vb vc enb eni ton bypn tonb n1a n1b n4a n4b bypnd bypd en byp iref}
     foreach name $trunk_names {
         set height [expr {$name in {vss vdd} ? 5.0 : 1.0}]
         set trunk($name) [list $y_trunk [expr {$y_trunk + $height}]]
         rect m3 $trunk_x1 $y_trunk $trunk_x2 [expr {$y_trunk + $height}]
         set y_trunk [expr {$y_trunk + $height + 1.0}]
     }
-    pin vss m3 [expr {$trunk_x2 - 2.0}] [lindex $trunk(vss) 0] $trunk_x2 [lindex $trunk(vss) 1]
-    pin vdd m3 [expr {$trunk_x2 - 2.0}] [lindex $trunk(vdd) 0] $trunk_x2 [lindex $trunk(vdd) 1]
-    pin en m3 [expr {$trunk_x2 - 2.0}] [lindex $trunk(en) 0] $trunk_x2 [lindex $trunk(en) 1]
-    pin iref m3 [expr {$trunk_x2 - 2.0}] [lindex $trunk(iref) 0] $trunk_x2 [lindex $trunk(iref) 1]
+    foreach name {vss vdd en byp iref} {
+        pin $name m3 [expr {$trunk_x2 - 2.0}] [lindex $trunk($name) 0] $trunk_x2 [lindex $trunk($name) 1]
+    }
 
     # vb column and vc straps
     drop vb $vb_x1 [lindex $vb_gate 1] 1.0
@@ -682,6 +833,8 @@ if {[catch {
 
     load_resistor RQ $size(RQ) $x_d1_1 $y_d1
     load_resistor RQ2 $size(RQ2) $x_d3_1 $y_d1
+    lane_drop eni [dict get $rdo high]
+    lane_drop ton [dict get $rt2 high]
 
     # C6 bottom plate to vss
     rect m5 [lindex $c6_box 0] [lindex $c6_box 3] [expr {[lindex $c6_box 0] + 3.0}] [expr {[lindex $c6_box 3] + 4.0}]
@@ -689,22 +842,36 @@ if {[catch {
     stack $x_c6v [expr {[lindex $c6_box 3] + 2.0}] [expr {$x_c6v + 3.0}] [expr {[lindex $c6_box 3] + 4.0}] 4 5
     drop vss $x_c6v [expr {[lindex $c6_box 3] + 2.0}] 3.0
 
-    # Bias cluster above the trunks, over CC: flipped devices with risers down
+    # Bias and mode decode above the trunks: flipped devices with risers down
     set y_cluster [expr {$y_trunk + 3.0}]
 
     # name type source drain gate
     set bias_list {
-        MN1 nmos vss enb en
+        MN1A nmos n1a enb en
+        MN1B nmos n1b n1a bypn
+        MN1C nmos vss n1b bypnd
         MN2 nmos vss eni enb
+        MN3 nmos vss bypn byp
+        MN4A nmos n4a tonb en
+        MN4B nmos n4b n4a byp
+        MN4C nmos vss n4b bypd
+        MN5 nmos vss ton tonb
         SRN nmos vb iref eni
         SVC nmos vss vc enb
         SVB nmos vss vb enb
-        MP1 pmos vdd enb en
+        MP1A pmos vdd enb en
+        MP1B pmos vdd enb bypn
+        MP1C pmos vdd enb bypnd
         MP2 pmos vdd eni enb
+        MP3 pmos vdd bypn byp
+        MP4A pmos vdd tonb en
+        MP4B pmos vdd tonb byp
+        MP4C pmos vdd tonb bypd
+        MP5 pmos vdd ton tonb
         SRP pmos iref vb enb
         SC pmos vdd vc enb
     }
-    set x_bias [expr {$x_cc - 4.0}]
+    set x_bias [expr {$trunk_x1 + 3.0}]
     set nmos_x1 $x_bias
     set previous nmos
     foreach {inst type source drain gate} $bias_list {
@@ -736,7 +903,7 @@ if {[catch {
     set x_dec0 $trunk_x1
     set y_dec [expr {$y_cluster + 10.0}]
     set x_dec $x_dec0
-    foreach name {CD1 CD2 CVB CVC} {
+    foreach name {CD1 CD2 CVB CVC CDA CDB} {
         set cap($name) [mim $name $x_dec $y_dec]
         set x_dec [expr {[lindex $cap($name) 2] + 3.0}]
     }
@@ -770,17 +937,87 @@ if {[catch {
     stack $rx1 [expr {$ry1 - 2.5}] $rx2 [expr {$ry1 - 0.5}] 1 5
     rect m5 $rx1 [expr {[lindex $cap(CD1) 3] - 1.0}] $rx2 [expr {$ry1 - 0.5}]
 
-    # vss bottom plates joined on Metal5 along the lower edge of the lower row
-    rect m5 [lindex $cap(CD1) 0] $y_dec [lindex $cap(CVC) 2] [expr {$y_dec + 3.0}]
+    # SH at the end of the lower row: far bus on vss, near bus out to the tm line
+    set sh [rf_switch SH $size(SH) $x_sh [expr {$y_dec + 2 * $switch_bus + $bus_gap}] 0]
+    lassign [dict get $sh near] nx1 ny1 nx2 ny2
+    stack $nx2 $ny1 $x_core $ny2 3 5
+    stack $x_tm $ny1 $x_core $ny2 5 7
+    set tm_cy [expr {($ny1 + $ny2) / 2.0}]
+    pin tm m7 [expr {$x_core - $pad}] [expr {$tm_cy - $pad / 2.0}] $x_core [expr {$tm_cy + $pad / 2.0}]
+    lassign [dict get $sh gate] gx1 gy1 gx2 gy2
+    set rh [resistor_lanes RH $size(RH) $x_rh [expr {$gy1 + 1.155}] 1]
+    lassign [dict get $rh low] lx1 ly1 lx2 ly2
+    rect m3 $lx1 $gy1 [expr {$gx1 + 1.0}] [expr {$gy1 + 1.0}]
+    lane_drop bypn [dict get $rh high]
+
+    # vss bottom plates joined on Metal5 along the lower edge of the lower row, on to SH
+    rect m5 [lindex $cap(CD1) 0] $y_dec [expr {[lindex [dict get $sh far] 0] + 1.0}] [expr {$y_dec + 3.0}]
 
     spine vss 5 [expr {[lindex $cap(CD2) 0] + 10.0}] [expr {$y_dec + 3.0}]
     spine vdd 6 [expr {[lindex $cap(CD2) 0] + 20.0}] [expr {$y_dec + 3.0}]
     spine vb 6 [expr {[lindex $cap(CVB) 0] + 10.0}] [expr {$y_dec + 3.0}]
     spine vc 6 [expr {[lindex $cap(CVC) 0] + 10.0}] [expr {$y_dec + 3.0}]
-    foreach name {CD2 CVB CVC} {
+    spine bypnd 6 [expr {[lindex $cap(CDA) 0] + 10.0}] [expr {$y_dec + 3.0}]
+    spine bypd 6 [expr {[lindex $cap(CDB) 0] + 10.0}] [expr {$y_dec + 3.0}]
+    foreach name {CD2 CVB CVC CDA CDB} {
         set cx [expr {[lindex $cap($name) 0] + ($name eq "CD2" ? 20.0 : 10.0)}]
         rect m6 $cx [expr {$y_dec + 0.6}] [expr {$cx + 3.0}] [expr {$y_dec + 3.0}]
     }
+
+    # Decode delays: RDA and RDB above their caps, both ends down to the trunks
+    foreach {name below low high} {RDA CDA bypn bypnd RDB CDB byp bypd} {
+        set res [resistor_lanes $name $size($name) [expr {[lindex $cap($below) 0] + 2.0}] [expr {[lindex $cap($below) 3] + 3.0}]]
+        lane_drop $low [dict get $res low]
+        lane_drop $high [dict get $res high]
+    }
+
+    # Input switches above C1, on one rfin bus from the pad: SDI to t0, ST1 to tm
+    set y_top_switch [expr {[lindex $c1_box 3] + 2.5 + 2 * $switch_bus + $bus_gap}]
+    set sdi [rf_switch SDI $size(SDI) [expr {$pad + 3.0}] $y_top_switch 0]
+    set st1 [rf_switch ST1 $size(ST1) [expr {max([dict get $sdi x2], $c1_cx + 4.0) + 3.0}] $y_top_switch 0]
+    lassign [dict get $sdi near] ax1 ay1 ax2 ay2
+    lassign [dict get $st1 near] bx1 by1 bx2 by2
+    stack $ax2 $ay1 $bx1 $ay2 3 5
+    set py1 [expr {($ay1 + $ay2 - $pad) / 2.0}]
+    pin rfin m7 0 $py1 $pad [expr {$py1 + $pad}]
+    stack 0.5 [expr {$py1 + 0.5}] [expr {$pad - 0.5}] [expr {$py1 + $pad - 0.5}] 3 7
+    stack [expr {$pad - 0.5}] $ay1 $ax1 $ay2 3 5
+
+    # t0: SDI far bus onto the C1 top plates
+    lassign [dict get $sdi far] fx1 fy1 fx2 fy2
+    rect m5 $fx2 $fy1 [expr {max($fx2, $c1_cx + 4.0)}] $fy2
+    stack [expr {$c1_cx - 4.0}] $fy1 [expr {$c1_cx + 4.0}] $fy2 5 6
+    rect m6 [expr {$c1_cx - 4.0}] [expr {[lindex $c1_box 3] - 2.0}] [expr {$c1_cx + 4.0}] $fy2
+
+    # tm: ST1 far bus up to the line along the top edge, down the right edge to ST2
+    lassign [dict get $st1 far] fx1 fy1 fx2 fy2
+    set x_tm_left [expr {$fx2 + 2.0}]
+    set y_tm1 [expr {$y_dec_top + 3.0}]
+    set y_tm2 [expr {$y_tm1 + $line_w}]
+    rect m5 $fx2 $fy1 [expr {$x_tm_left + $line_w}] $fy2
+    stack $x_tm_left $fy1 [expr {$x_tm_left + $line_w}] $fy2 5 7
+    rect m7 $x_tm_left $fy1 [expr {$x_tm_left + $line_w}] $y_tm2
+    rect m7 $x_tm_left $y_tm1 $x_core $y_tm2
+    rect m7 $x_tm $y_tm_low $x_core $y_tm2
+
+    # eni and ton: gate resistors up to lines along the top edge, fed by risers
+    # beside the decode RC
+    set rdi [gate_resistor RDI $size(RDI) $sdi]
+    set rt1 [gate_resistor RT1 $size(RT1) $st1]
+    set y_line [expr {max([lindex [dict get $rdi high] 3], [lindex [dict get $rt1 high] 3], $y_tm2) + 2.0}]
+    set trunk(top_eni) [list $y_line [expr {$y_line + 1.0}]]
+    set trunk(top_ton) [list [expr {$y_line + 2.0}] [expr {$y_line + 3.0}]]
+    foreach {name x} [list eni $x_riser ton [expr {$x_riser + 2.0}]] {
+        lassign $trunk($name) t1 t2
+        lassign $trunk(top_$name) u1 u2
+        rect m3 [expr {$pad + 1.0}] $u1 [expr {$x + 1.0}] $u2
+        rect m4 $x $t1 [expr {$x + 1.0}] $u2
+        rect via3 $x $t1 [expr {$x + 1.0}] $t2
+        rect via3 $x $u1 [expr {$x + 1.0}] $u2
+    }
+    lane_drop top_eni [dict get $rdi high]
+    lane_drop top_ton [dict get $rt1 high]
+    set y_top [expr {[lindex $trunk(top_ton) 1] + 1.0}]
 
     # Write the GDS
     select top cell
@@ -795,7 +1032,7 @@ if {[catch {
     if {[catch {exec $python -c $extblock $gds_file} message]} {
         fail "EXTBlock: $message"
     }
-    puts "lica_core: [snap $x_core] x [snap $y_dec_top] um"
+    puts "lica_core: [snap $x_core] x [snap $y_top] um"
     lassign $s1_route s1_down s1_across s1_fingers
     puts "s1 route: Metal5 $source_w um wide, [snap $s1_down] um from the pad edge to the source bus;\
         bus $near_h um wide (Metal1, Metal3 to Metal5), [snap $s1_across] um to the first finger, [snap $s1_fingers] um along the fingers"
