@@ -72,7 +72,7 @@ set pad        10.0
 set source_w   5.0
 set gap        2.0
 set switch_bus 3.0
-set line_w     5.0
+set tm_w       5.0
 
 proc fail {message} {
     puts stderr "lica_core.tcl: $message"
@@ -448,50 +448,42 @@ proc spine {name layer x y_from} {
     }
 }
 
-# Switch: near bus on the fingers of one parity (Metal1, strapped on Metal3 to
-# Metal5), far bus on the others (Metal2 to Metal5), the gate strap on the other
-# side of the device and a substrate tie beyond it
-proc rf_switch {inst sizes x y flip} {
-    global switch_bus bus_gap
-    if {$flip} {
-        set dev [mos $inst nmos $sizes $x $y 1 {viasrc 0 viadrn 100}]
-        set near_parity 1
-        set near_y1 [dict get $dev y2]
-        set near_y2 [expr {$near_y1 + $switch_bus}]
-        set far_y1 [expr {$near_y2 + $bus_gap}]
-        set far_y2 [expr {$far_y1 + $switch_bus}]
-        strips $dev 1 m1 [expr {$near_y1 + 0.1}]
-        strips $dev 0 m2 [expr {$far_y1 + 0.1}]
-    } else {
-        set dev [mos $inst nmos $sizes $x $y 0 {viasrc 100 viadrn 0}]
-        set near_parity 0
-        set near_y2 [dict get $dev y1]
-        set near_y1 [expr {$near_y2 - $switch_bus}]
-        set far_y2 [expr {$near_y1 - $bus_gap}]
-        set far_y1 [expr {$far_y2 - $switch_bus}]
-        strips $dev 0 m1 [expr {$near_y2 - 0.1}]
-        strips $dev 1 m2 [expr {$far_y2 - 0.1}]
-    }
+# Switch with its two buses on opposite sides, so that they never overlap and the
+# fingers interleave on Metal1 only. Low bus under the device: even fingers on
+# Metal1, stacked to Metal5 outside the diffusion. High bus over the gate bar:
+# odd fingers rise to Metal2 only at their upper ends and cross the Metal1 gate
+# bar, which leaves the device at the left end to a stack up to Metal3. The
+# substrate tie sits over the high bus, or under the low bus when that is vss.
+proc rf_switch {inst sizes x y {tie_side high}} {
+    global switch_bus
+    set dev [mos $inst nmos $sizes $x $y 0 {viasrc -10 viadrn 0 viagate 0}]
+    set nf [dict get $dev nf]
+    set dtop [dict get $dev dtop]
     set x1 [expr {[finger $dev 0] - 0.13}]
-    set x2 [expr {[finger $dev [dict get $dev nf]] + 0.13}]
-    rect m1 $x1 $near_y1 $x2 $near_y2
-    strap $dev $near_parity $x1 $near_y1 $x2 $near_y2
-    # Metal2 past the ends of the strap's via columns (M2.c1, V2.c1)
-    for {set i $near_parity} {$i <= [dict get $dev nf]} {incr i 2} {
-        set x [finger $dev $i]
-        rect m2 [expr {$x - 0.13}] [expr {$near_y1 + 0.05}] [expr {$x + 0.13}] [expr {$near_y2 - 0.05}]
+    set x2 [expr {[finger $dev $nf] + 0.13}]
+
+    set low [list $x1 [expr {[dict get $dev y1] - $switch_bus}] $x2 [dict get $dev y1]]
+    strips $dev 0 m1 [expr {[lindex $low 1] + 0.1}]
+    stack {*}$low 1 5
+
+    set high [list $x1 [expr {$dtop + 0.6}] $x2 [expr {$dtop + 0.6 + $switch_bus}]]
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        set xf [finger $dev $i]
+        rect m2 [expr {$xf - 0.1}] [expr {$dtop - 0.7}] [expr {$xf + 0.1}] [expr {[lindex $high 1] + 0.5}]
     }
-    stack $x1 $far_y1 $x2 $far_y2 2 5
-    set gate [gate_strap $dev]
-    lassign $gate gx1 gy1 gx2 gy2
-    if {$flip} {
-        set tie [list $x1 [expr {$gy1 - 1.4}] $x2 [expr {$gy1 - 0.6}]]
+    stack {*}$high 2 5
+
+    set gate [list [expr {$x1 - 1.8}] [expr {$dtop - 0.3}] [expr {$x1 - 0.8}] [expr {$dtop + 0.7}]]
+    rect m1 [lindex $gate 0] [expr {$dtop + 0.14}] [finger $dev 0] [expr {$dtop + 0.3}]
+    stack {*}$gate 1 3
+
+    if {$tie_side eq "high"} {
+        set tie [list $x1 [expr {[lindex $high 3] + 0.6}] $x2 [expr {[lindex $high 3] + 1.4}]]
     } else {
-        set tie [list $x1 [expr {$gy2 + 0.6}] $x2 [expr {$gy2 + 1.4}]]
+        set tie [list $x1 [expr {[lindex $low 1] - 0.8}] $x2 [lindex $low 1]]
     }
     ptap_strip {*}$tie
-    return [dict merge $dev [dict create near [list $x1 $near_y1 $x2 $near_y2] \
-        far [list $x1 $far_y1 $x2 $far_y2] gate $gate tie $tie]]
+    return [dict merge $dev [dict create low $low high $high gate $gate tie $tie]]
 }
 
 # rppd with each end stacked to m4 in a lane beside the body: the lower end on
@@ -527,7 +519,7 @@ proc gate_resistor {inst sizes sw} {
     global size
     lassign [dict get $sw gate] gx1 gy1 gx2 gy2
     set tie_top [lindex [dict get $sw tie] 3]
-    set res [resistor_lanes $inst $sizes [expr {$gx1 + 0.5}] [expr {$tie_top + 2.0}]]
+    set res [resistor_lanes $inst $sizes $gx1 [expr {$tie_top + 2.0}]]
     lassign [dict get $res low] lx1 ly1 lx2 ly2
     rect m3 $lx1 $gy1 $lx2 $ly2
     return $res
@@ -710,16 +702,16 @@ if {[catch {
     set c5_box [mim C5 $x_c5 $y_sig]
     rect m5 $x_d3_1 $y_d1 [expr {[lindex $c5_box 0] + 0.6}] [expr {$y_d1 + $near_h}]
     set y_switch_low [expr {$pad + 0.5 + 2 * $switch_bus + $bus_gap}]
-    set sdo [rf_switch SDO $size(SDO) [expr {[lindex $c5_box 2] + 3.0}] $y_switch_low 0]
+    set sdo [rf_switch SDO $size(SDO) [expr {[lindex $c5_box 2] + 3.0}] $y_switch_low]
     set rdo [gate_resistor RDO $size(RDO) $sdo]
     set x_c6 [expr {[dict get $sdo x2] + 4.0}]
     set c6_box [mim C6 $x_c6 $y_sig]
     lassign [plate_inner $c6_box] c6_x1 c6_y1 c6_x2 c6_y2
     set c6_cy [expr {($c6_y1 + $c6_y2) / 2.0}]
 
-    # ST2 over the rfout bar: far bus on rfout, near bus on tm
-    set y_st2 [expr {$c6_cy + $pad / 2.0 + 2 * $switch_bus + $bus_gap}]
-    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.0}] $y_st2 0]
+    # ST2 over the rfout bar: low bus on rfout, high bus on tm
+    set y_st2 [expr {$c6_cy + $pad / 2.0 + 1.0}]
+    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.0}] $y_st2]
     set rt2 [gate_resistor RT2 $size(RT2) $st2]
 
     # Core width: the bottom row ends in ST2, the decoupling rows in the decode
@@ -735,9 +727,9 @@ if {[catch {
     set x_riser [expr {[lindex $c2_box 2] + 3.0 + $lower_row}]
     set x_rh [expr {$x_riser + 4.0}]
     set x_sh [expr {$x_rh + 5.5}]
-    set x_core [expr {max([dict get $st2 x2] + 3.0 + $line_w, $x_sh + [mos_width $size(SH)] + 2.0 + $pad)}]
+    set x_core [expr {max([dict get $st2 x2] + 3.0 + $tm_w, $x_sh + [mos_width $size(SH)] + 2.0 + $pad)}]
     set x_core [expr {max($x_core, [lindex $c2_box 2] + 3.0 + $upper_row)}]
-    set x_tm [expr {$x_core - $line_w}]
+    set x_tm [expr {$x_core - $tm_w}]
 
     # Input network wiring
     lassign [plate_inner $c1_box] c1_x1 c1_y1 c1_x2 c1_y2
@@ -770,20 +762,20 @@ if {[catch {
     coil_pad d1 [expr {($x_d1_1 + $x_d1_2) / 2.0}] 5
     coil_pad d3 [expr {($x_d3_1 + $x_d3_2) / 2.0}] 5
 
-    # m5: C5 top plate to the SDO near bus; mx: SDO far bus down to its pad
+    # m5: C5 top plate to the SDO high bus; mx: SDO low bus down to its pad
     lassign [plate_inner $c5_box] c5_x1 c5_y1 c5_x2 c5_y2
-    lassign [dict get $sdo near] nx1 ny1 nx2 ny2
+    lassign [dict get $sdo high] nx1 ny1 nx2 ny2
     stack $nx1 $ny1 [expr {$nx1 + 3.0}] $ny2 5 6
     rect m6 [expr {$c5_x2 - 2.0}] $ny1 [expr {$nx1 + 3.0}] [expr {[lindex $c5_box 1] + 2.0}]
     set sdo_cx [dict get $sdo cx]
-    lassign [dict get $sdo far] fx1 fy1 fx2 fy2
+    lassign [dict get $sdo low] fx1 fy1 fx2 fy2
     rect m5 [expr {$sdo_cx - 4}] [expr {$pad - 1.0}] [expr {$sdo_cx + 4}] [expr {$fy1 + 0.5}]
     coil_pad mx $sdo_cx 5
 
-    # ST2: far bus onto the rfout bar, near bus out to the tm line
-    lassign [dict get $st2 far] fx1 fy1 fx2 fy2
+    # ST2: low bus onto the rfout bar, high bus out to the tm line
+    lassign [dict get $st2 low] fx1 fy1 fx2 fy2
     stack $fx1 $fy1 $fx2 $fy2 5 6
-    lassign [dict get $st2 near] nx1 ny1 nx2 ny2
+    lassign [dict get $st2 high] nx1 ny1 nx2 ny2
     stack $nx2 $ny1 $x_core $ny2 3 5
     stack $x_tm $ny1 $x_core $ny2 5 7
     set y_tm_low $ny1
@@ -937,9 +929,9 @@ if {[catch {
     stack $rx1 [expr {$ry1 - 2.5}] $rx2 [expr {$ry1 - 0.5}] 1 5
     rect m5 $rx1 [expr {[lindex $cap(CD1) 3] - 1.0}] $rx2 [expr {$ry1 - 0.5}]
 
-    # SH at the end of the lower row: far bus on vss, near bus out to the tm line
-    set sh [rf_switch SH $size(SH) $x_sh [expr {$y_dec + 2 * $switch_bus + $bus_gap}] 0]
-    lassign [dict get $sh near] nx1 ny1 nx2 ny2
+    # SH at the end of the lower row: low bus on the vss rail, high bus out to the tm line
+    set sh [rf_switch SH $size(SH) $x_sh [expr {$y_dec + $switch_bus}] low]
+    lassign [dict get $sh high] nx1 ny1 nx2 ny2
     stack $nx2 $ny1 $x_core $ny2 3 5
     stack $x_tm $ny1 $x_core $ny2 5 7
     set tm_cy [expr {($ny1 + $ny2) / 2.0}]
@@ -951,7 +943,7 @@ if {[catch {
     lane_drop bypn [dict get $rh high]
 
     # vss bottom plates joined on Metal5 along the lower edge of the lower row, on to SH
-    rect m5 [lindex $cap(CD1) 0] $y_dec [expr {[lindex [dict get $sh far] 0] + 1.0}] [expr {$y_dec + 3.0}]
+    rect m5 [lindex $cap(CD1) 0] $y_dec [expr {[lindex [dict get $sh low] 0] + 1.0}] [expr {$y_dec + 3.0}]
 
     spine vss 5 [expr {[lindex $cap(CD2) 0] + 10.0}] [expr {$y_dec + 3.0}]
     spine vdd 6 [expr {[lindex $cap(CD2) 0] + 20.0}] [expr {$y_dec + 3.0}]
@@ -972,31 +964,31 @@ if {[catch {
     }
 
     # Input switches above C1, on one rfin bus from the pad: SDI to t0, ST1 to tm
-    set y_top_switch [expr {[lindex $c1_box 3] + 2.5 + 2 * $switch_bus + $bus_gap}]
-    set sdi [rf_switch SDI $size(SDI) [expr {$pad + 3.0}] $y_top_switch 0]
-    set st1 [rf_switch ST1 $size(ST1) [expr {max([dict get $sdi x2], $c1_cx + 4.0) + 3.0}] $y_top_switch 0]
-    lassign [dict get $sdi near] ax1 ay1 ax2 ay2
-    lassign [dict get $st1 near] bx1 by1 bx2 by2
+    set y_top_switch [expr {[lindex $c1_box 3] + 2.5 + $switch_bus}]
+    set sdi [rf_switch SDI $size(SDI) [expr {$pad + 3.0}] $y_top_switch]
+    set st1 [rf_switch ST1 $size(ST1) [expr {max([dict get $sdi x2], $c1_cx + 4.0) + 3.0}] $y_top_switch]
+    lassign [dict get $sdi low] ax1 ay1 ax2 ay2
+    lassign [dict get $st1 low] bx1 by1 bx2 by2
     stack $ax2 $ay1 $bx1 $ay2 3 5
     set py1 [expr {($ay1 + $ay2 - $pad) / 2.0}]
     pin rfin m7 0 $py1 $pad [expr {$py1 + $pad}]
     stack 0.5 [expr {$py1 + 0.5}] [expr {$pad - 0.5}] [expr {$py1 + $pad - 0.5}] 3 7
     stack [expr {$pad - 0.5}] $ay1 $ax1 $ay2 3 5
 
-    # t0: SDI far bus onto the C1 top plates
-    lassign [dict get $sdi far] fx1 fy1 fx2 fy2
+    # t0: SDI high bus onto the C1 top plates
+    lassign [dict get $sdi high] fx1 fy1 fx2 fy2
     rect m5 $fx2 $fy1 [expr {max($fx2, $c1_cx + 4.0)}] $fy2
     stack [expr {$c1_cx - 4.0}] $fy1 [expr {$c1_cx + 4.0}] $fy2 5 6
     rect m6 [expr {$c1_cx - 4.0}] [expr {[lindex $c1_box 3] - 2.0}] [expr {$c1_cx + 4.0}] $fy2
 
-    # tm: ST1 far bus up to the line along the top edge, down the right edge to ST2
-    lassign [dict get $st1 far] fx1 fy1 fx2 fy2
+    # tm: ST1 high bus up to the line along the top edge, down the right edge to ST2
+    lassign [dict get $st1 high] fx1 fy1 fx2 fy2
     set x_tm_left [expr {$fx2 + 2.0}]
     set y_tm1 [expr {$y_dec_top + 3.0}]
-    set y_tm2 [expr {$y_tm1 + $line_w}]
-    rect m5 $fx2 $fy1 [expr {$x_tm_left + $line_w}] $fy2
-    stack $x_tm_left $fy1 [expr {$x_tm_left + $line_w}] $fy2 5 7
-    rect m7 $x_tm_left $fy1 [expr {$x_tm_left + $line_w}] $y_tm2
+    set y_tm2 [expr {$y_tm1 + $tm_w}]
+    rect m5 $fx2 $fy1 [expr {$x_tm_left + $tm_w}] $fy2
+    stack $x_tm_left $fy1 [expr {$x_tm_left + $tm_w}] $fy2 5 7
+    rect m7 $x_tm_left $fy1 [expr {$x_tm_left + $tm_w}] $y_tm2
     rect m7 $x_tm_left $y_tm1 $x_core $y_tm2
     rect m7 $x_tm $y_tm_low $x_core $y_tm2
 
