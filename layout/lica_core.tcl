@@ -72,7 +72,7 @@ set pad        10.0
 set source_w   5.0
 set gap        2.0
 set switch_bus 3.0
-set tm_w       5.0
+set tm_w       2.5
 
 proc fail {message} {
     puts stderr "lica_core.tcl: $message"
