@@ -486,6 +486,13 @@ proc rf_switch {inst sizes x y {tie_side high}} {
     return [dict merge $dev [dict create low $low high $high gate $gate tie $tie]]
 }
 
+# Tie of a switch to a vss line on Metal3 above, up a Metal4 riser at its right end
+proc tie_riser {sw name} {
+    lassign [dict get $sw tie] x1 y1 x2 y2
+    stack [expr {$x2 - 1.0}] $y1 $x2 $y2 1 4
+    drop $name [expr {$x2 - 1.0}] $y1 1.0
+}
+
 # rppd with each end stacked to m4 in a lane beside the body: the lower end on
 # the left and the upper end on the right, or the other way round if mirrored
 proc resistor_lanes {inst sizes x y {mirror 0}} {
@@ -772,12 +779,13 @@ if {[catch {
     rect m5 [expr {$sdo_cx - 4}] [expr {$pad - 1.0}] [expr {$sdo_cx + 4}] [expr {$fy1 + 0.5}]
     coil_pad mx $sdo_cx 5
 
-    # ST2: low bus onto the rfout bar, high bus out to the tm line
+    # ST2: low bus onto the rfout bar, high bus out to the tm line. TopMetal1
+    # grows 0.5 um round a stack, so the stack stops short of the edge.
     lassign [dict get $st2 low] fx1 fy1 fx2 fy2
     stack $fx1 $fy1 $fx2 $fy2 5 6
     lassign [dict get $st2 high] nx1 ny1 nx2 ny2
     stack $nx2 $ny1 $x_core $ny2 3 5
-    stack $x_tm $ny1 $x_core $ny2 5 7
+    stack [expr {$x_tm - 0.5}] $ny1 [expr {$x_core - 0.5}] $ny2 5 7
     set y_tm_low $ny1
 
     # rfout: C6 top plate to the right edge
@@ -827,6 +835,8 @@ if {[catch {
     load_resistor RQ2 $size(RQ2) $x_d3_1 $y_d1
     lane_drop eni [dict get $rdo high]
     lane_drop ton [dict get $rt2 high]
+    tie_riser $sdo vss
+    tie_riser $st2 vss
 
     # C6 bottom plate to vss
     rect m5 [lindex $c6_box 0] [lindex $c6_box 3] [expr {[lindex $c6_box 0] + 3.0}] [expr {[lindex $c6_box 3] + 4.0}]
@@ -933,7 +943,7 @@ if {[catch {
     set sh [rf_switch SH $size(SH) $x_sh [expr {$y_dec + $switch_bus}] low]
     lassign [dict get $sh high] nx1 ny1 nx2 ny2
     stack $nx2 $ny1 $x_core $ny2 3 5
-    stack $x_tm $ny1 $x_core $ny2 5 7
+    stack [expr {$x_tm - 0.5}] $ny1 [expr {$x_core - 0.5}] $ny2 5 7
     set tm_cy [expr {($ny1 + $ny2) / 2.0}]
     pin tm m7 [expr {$x_core - $pad}] [expr {$tm_cy - $pad / 2.0}] $x_core [expr {$tm_cy + $pad / 2.0}]
     lassign [dict get $sh gate] gx1 gy1 gx2 gy2
@@ -999,7 +1009,8 @@ if {[catch {
     set y_line [expr {max([lindex [dict get $rdi high] 3], [lindex [dict get $rt1 high] 3], $y_tm2) + 2.0}]
     set trunk(top_eni) [list $y_line [expr {$y_line + 1.0}]]
     set trunk(top_ton) [list [expr {$y_line + 2.0}] [expr {$y_line + 3.0}]]
-    foreach {name x} [list eni $x_riser ton [expr {$x_riser + 2.0}]] {
+    set trunk(top_vss) [list [expr {$y_line + 4.0}] [expr {$y_line + 5.0}]]
+    foreach {name x} [list eni $x_riser ton [expr {$x_riser + 2.0}] vss [expr {$x_riser - 2.0}]] {
         lassign $trunk($name) t1 t2
         lassign $trunk(top_$name) u1 u2
         rect m3 [expr {$pad + 1.0}] $u1 [expr {$x + 1.0}] $u2
@@ -1009,7 +1020,9 @@ if {[catch {
     }
     lane_drop top_eni [dict get $rdi high]
     lane_drop top_ton [dict get $rt1 high]
-    set y_top [expr {[lindex $trunk(top_ton) 1] + 1.0}]
+    tie_riser $sdi top_vss
+    tie_riser $st1 top_vss
+    set y_top [expr {[lindex $trunk(top_vss) 1] + 1.0}]
 
     # Write the GDS
     select top cell
