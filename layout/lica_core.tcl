@@ -974,7 +974,7 @@ if {[catch {
     }
 
     # Input switches above C1, on one rfin bus from the pad: SDI to t0, ST1 to tm
-    set y_top_switch [expr {[lindex $c1_box 3] + 2.5 + $switch_bus}]
+    set y_top_switch [expr {max([lindex $c1_box 3], [lindex $c2_box 3]) + 2.5 + $switch_bus}]
     set sdi [rf_switch SDI $size(SDI) [expr {$pad + 3.0}] $y_top_switch]
     set st1 [rf_switch ST1 $size(ST1) [expr {max([dict get $sdi x2], $c1_cx + 4.0) + 3.0}] $y_top_switch]
     lassign [dict get $sdi low] ax1 ay1 ax2 ay2
