@@ -45,8 +45,8 @@ def figures(time, byp, out, freq, pin_dbm, vdd, settle_window, rising):
     settled = settled_amplitude(time, out, freq, periods, DRIFT_DB, source)
 
     # Every whole cycle from the edge on is held to the window, so a cycle more than 1 dB above
-    # the settled amplitude counts as much as one below. A burst of gain while both paths
-    # conduct would lengthen the change even where the old mode's level hides it.
+    # the settled amplitude counts as much as one below, and a burst of gain while both paths
+    # conduct lengthens the change.
     cycles = int(np.floor((time[-1] - edge) * freq + 1e-6))
     with np.errstate(divide="ignore"):
         error_db = 20 * np.log10(amplitudes(curve(time, out), edge, freq, cycles) / settled)

@@ -257,7 +257,7 @@ def write_steps(folder, pins, gain_db, x_sat, emf_error_db=0.0):
     (folder / "bypass_p1db.par").write_text("\n".join(lines) + "\n")
 
 
-P1DB_PINS = [-25, -22, -19, -10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10, 12, 14]
+P1DB_PINS = [-16, -13, -10, -2, 0, 2, 4, 6, 8, 10, 12, 14]
 
 
 def tanh_p1db(x_sat):
@@ -274,24 +274,24 @@ def tanh_p1db(x_sat):
 
 
 def test_bypass_p1db(tmp_path):
-    # known answer: a limiter at 0.4 V behind -1.5 dB compresses 1 dB at the input power of
-    # tanh's own 1 dB point, near +5 dBm; the steps of 2 dB read it within 0.1 dB
-    write_steps(tmp_path, P1DB_PINS, -1.5, 0.4)
+    # known answer: a limiter at 1 V behind -1.5 dB compresses 1 dB at the input power of
+    # tanh's own 1 dB point, near +7 dBm; the steps of 2 dB read it within 0.1 dB
+    write_steps(tmp_path, P1DB_PINS, -1.5, 1.0)
     figures = modepost.BENCHES["bypass_p1db"](tmp_path)
     # tanh takes 0.01 dB off the mean of the three small-signal steps
     assert figures["s21_small_db"] == pytest.approx(-1.51, abs=0.005)
-    assert figures["p1db_in_dbm"] == pytest.approx(tanh_p1db(0.4), abs=0.1)
+    assert figures["p1db_in_dbm"] == pytest.approx(tanh_p1db(1.0), abs=0.1)
 
 
 def test_bypass_p1db_wrong_source_fails(tmp_path):
     # known answer: a source 30 dB under the power its step names is refused
-    write_steps(tmp_path, P1DB_PINS, -1.5, 0.4, emf_error_db=-30)
+    write_steps(tmp_path, P1DB_PINS, -1.5, 1.0, emf_error_db=-30)
     with pytest.raises(MeasurementError, match="available"):
         modepost.BENCHES["bypass_p1db"](tmp_path)
 
 
 def test_bypass_p1db_missing_step_fails(tmp_path):
-    write_steps(tmp_path, P1DB_PINS, -1.5, 0.4)
+    write_steps(tmp_path, P1DB_PINS, -1.5, 1.0)
     (tmp_path / "bypass_p1db_7.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):
         modepost.BENCHES["bypass_p1db"](tmp_path)
