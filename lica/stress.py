@@ -20,6 +20,11 @@ from lica.tone import curve, require_resolution
 RATING_V = 1.32
 BREAKDOWN_V = 2.0
 
+# A node between two off transistors floats and follows leakage for microseconds (x1 between
+# M1 and M2 in bypass drifts about 0.5 mV/ns with its pairs near 0.15 V). Pairs that stay
+# under half the rating are far from every crossing, so their drift is not held against a record.
+JUDGED_FROM_V = RATING_V / 2
+
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 THICK_OXIDE = ("sg13_hv_nmos", "sg13_hv_pmos")
 PAIRS = {"ds": ("drain", "source"), "gs": ("gate", "source"), "gd": ("gate", "drain")}
@@ -332,15 +337,22 @@ def device_peaks(time, data, devices, vectors, freq, window, source):
     return peaks
 
 
-def drift(peaks):
-    """Device, pair and volts of the largest change of a peak between the last two windows."""
-    (name, pair), (before, last) = max(peaks.items(), key=lambda item: abs(item[1][1] - item[1][0]))
+def drift(peaks, floor=0.0):
+    """Device, pair and volts of the largest change of a peak between the last two windows.
+
+    Only pairs whose peak reaches floor in either window are judged; with
+    none, the device and pair are None and the change is 0.
+    """
+    judged = {key: value for key, value in peaks.items() if max(value) >= floor}
+    if not judged:
+        return None, None, 0.0
+    (name, pair), (before, last) = max(judged.items(), key=lambda item: abs(item[1][1] - item[1][0]))
     return name, pair, abs(last - before)
 
 
-def settled(peaks, tolerance, source):
-    """The last window's peaks, refused where any moved by more than tolerance from the window before."""
-    name, pair, change = drift(peaks)
+def settled(peaks, tolerance, source, floor=0.0):
+    """The last window's peaks, refused where any that reaches floor moved by more than tolerance."""
+    name, pair, change = drift(peaks, floor)
     if change > tolerance:
         raise MeasurementError(f"{source}: the {PAIR_WORDS[pair]} peak of {name} moves {change * 1e3:.3g} mV "
                                f"between the last two windows, more than {tolerance * 1e3:g} mV, so the "
@@ -425,3 +437,16 @@ def first_crossing(powers, peaks, limits):
     """The earliest of crossings(), or None where no pair passes within the steps."""
     found = crossings(powers, peaks, limits)
     return found[0] if found else None
+
+
+# decks
+
+BYPASS_OFF = "vbyp byp_in 0 0\n"
+BYPASS_ON = "vbyp byp_in 0 {vdd}\n"
+
+
+def bypass_deck(body):
+    """A single-tone deck body with BYP driven high instead of low, refused where its BYP source is not the one line."""
+    if body.count(BYPASS_OFF) != 1 or "vbyp" in body.replace(BYPASS_OFF, ""):
+        raise MeasurementError("stress: the deck does not drive BYP low from one source 'vbyp byp_in 0 0'")
+    return body.replace(BYPASS_OFF, BYPASS_ON)

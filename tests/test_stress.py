@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from lica import stress
+from lica import decks, stress
 from lica.errors import MeasurementError
 
 FREQ = 4e9
@@ -225,6 +225,20 @@ def test_drift_names_the_pair_that_moves_most():
     assert change == pytest.approx(4e-3)
 
 
+def test_drift_under_the_floor_is_not_judged():
+    # known answer: a floating pair near 0.15 V moving 20 mV is left out at a 0.66 V floor,
+    # in either order of the windows, and the pair above it is judged
+    for before, last in [(0.13, 0.15), (0.15, 0.13)]:
+        peaks = {("M1", "gd"): (before, last), ("M3", "gs"): (1.200, 1.203)}
+        assert stress.drift(peaks, 0.66) == ("M3", "gs", pytest.approx(3e-3))
+        assert stress.drift(peaks)[:2] == ("M1", "gd")
+        last_peaks, change = stress.settled(peaks, 5e-3, "test", 0.66)
+        assert change == pytest.approx(3e-3)
+        with pytest.raises(MeasurementError, match="gate-drain peak of M1 moves 20 mV"):
+            stress.settled(peaks, 5e-3, "test")
+    assert stress.drift({("M1", "gd"): (0.13, 0.15)}, 0.66) == (None, None, 0.0)
+
+
 @pytest.mark.parametrize("powers, peaks", [
     ([-10.0, -10.0, 0.0], steps(EARLY, LATE)),
     ([0.0, -5.0, -10.0], steps(EARLY, LATE)),
@@ -236,3 +250,21 @@ def test_drift_names_the_pair_that_moves_most():
 def test_garbled_steps_fail(powers, peaks):
     with pytest.raises(MeasurementError):
         stress.first_crossing(powers, peaks, {("M2", "ds"): 1.32, ("M3", "gs"): 1.32})
+
+
+# bypass
+
+def test_bypass_deck_drives_byp_high():
+    body = decks.SINGLE_TONE.format(emf=0.1, freq=4e9, step=4e-12, stop=40e-9, nodes="v(p2)", table="t.txt")
+    bypass = stress.bypass_deck(body)
+    assert "vbyp byp_in 0 {vdd}\n" in bypass
+    assert "vbyp byp_in 0 0\n" not in bypass
+    assert bypass.replace("vbyp byp_in 0 {vdd}\n", "vbyp byp_in 0 0\n") == body
+
+
+@pytest.mark.parametrize("body", ["ven en_in 0 {vdd}\nvport1 src1 0 0\n",
+                                  "vbyp byp_in 0 0\nvbyp byp_in 0 0\n",
+                                  "vbyp byp_in 0 0\nvbyp2 byp_in 0 pwl(0 0 1n 1)\n"])
+def test_bypass_deck_without_one_low_source_fails(body):
+    with pytest.raises(MeasurementError, match="does not drive BYP low"):
+        stress.bypass_deck(body)
