@@ -85,6 +85,9 @@ BIAS_MARGIN_V = 0.15
 ON_A = 1e-3
 OFF_A = 20e-6
 AVERAGE = 10e-9
+# the window closes ahead of the next pin edge, since the decode's switching current on that
+# edge alone lifts a 10 ns average of the supply by tens of uA
+GUARD = 2e-9
 
 
 def mode(en, byp):
@@ -142,8 +145,8 @@ def sequence_errors(data, vdd, hold, states_expected):
         errors.append(f"eni and ton both high from {time[first] * 1e9:.1f} ns")
 
     for start, end, state in states:
-        window = (time >= end - AVERAGE) & (time <= end)
-        if end - AVERAGE < start or np.count_nonzero(window) < 3:
+        window = (time >= end - GUARD - AVERAGE) & (time <= end - GUARD)
+        if end - GUARD - AVERAGE < start or np.count_nonzero(window) < 3:
             raise MeasurementError(f"sequence: too few points to average at {end * 1e9:.0f} ns")
         byp_high = np.mean(data["v(byp)"][window]) > vdd / 2
         for net in NETS + ["supply"]:
