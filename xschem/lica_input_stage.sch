@@ -58,6 +58,12 @@ C {lab_pin.sym} 580 200 0 0 {name=l18 lab=enb}
 C {lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
 T {g1 pull-down in power-down; small, its drain adds little to Ct} 640 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=SX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 0 {name=l45 lab=x1}
+C {lab_pin.sym} 1580 800 0 0 {name=l46 lab=enb}
+C {lab_pin.sym} 1620 830 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1620 800 0 0 {name=l48 lab=vss}
+T {x1 pull-down when the amplifier is off: with M1 and M2 both off x1 floats, and a strong tone in bypass walks it for hundreds of ns} 1640 790 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l21 lab=d1}

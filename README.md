@@ -20,16 +20,36 @@ mirror under a replica cascode biases both stages from IREF through gate
 resistors of 2.8 kohm (RG1) and 4.3 kohm (RG2).
 
 ```
- RFIN -[L1 || C1]- L2 - C2 -+- g1 --M1--M2-- d1 - Cc - g3 --M3--M4-- d3 -[C5, L6 | L7, C6]- RFOUT
-                            C3   source: L3    L4 || Rq         L5 || Rq2         match
+ RFIN -+- SDI - t0 -[L1 || C1]- L2 - C2 -+- g1 --M1--M2-- d1 - Cc - g3 --M3--M4-- d3 - C5 - SDO -[mx: L6 | L7, C6]- RFOUT
+       |                                 C3   source: L3    L4 || Rq         L5 || Rq2                             |
+       +---------- ST1 ------------ tm (L8 to VSS, SH to VSS) ------------ ST2 ----------------------------------+
  IREF - Sref - vb (M0c over M0) - RG1 - g1     vb - RG2 - g3
  VDD - Sc - vc (decoupled): gates of M2, M4 and M0c
- EN - INV - INV: switches on g1, g3, vb, vc, Sref and Sc
+ EN, BYP - decode (gates and RC delays): enb and eni to the bias switches and the disconnects SDI and SDO,
+           ton to the T's series switches ST1 and ST2, BYP's complement to the shunt SH
 ```
 
 In power-down (EN low) the switches pull g1, g3, vb and vc to VSS and open
 Sref and Sc, so the mirror and its reference carry no current and every
 signal-path transistor is off with its cascode off above it.
+
+A gain-step bypass takes strong signals past the amplifier. BYP selects it
+while EN is high:
+
+| EN | BYP | Mode | Amplifier | Bypass T | Supply current |
+|---|---|---|---|---|---|
+| 0 | x | power-down | off, reference cut | off | leakage |
+| 1 | 0 | high gain | on | off, its middle node tm shunted to VSS by SH | as enabled |
+| 1 | 1 | bypass | off, reference cut, disconnected from RFIN by SDI and from mx by SDO | on | leakage |
+
+The T is two series NMOS switches ST1 and ST2 with their channels at 0 V and
+their gates fed through 10 kohm, so that the gates follow a strong tone. The
+coil L8 from tm to VSS resonates the switches' capacitance near 4 GHz in
+bypass, and SH shorts it in high gain. The decode is a few transistor-level
+gates in lica_bias with RC delays of 25 kohm and 1 pF, so each mode change
+breaks before it makes: on BYP rising the amplifier and the disconnects are
+switched off about 17 ns before the T closes, and on BYP falling the T opens
+first. The decode holds no state.
 
 ## Results
 
@@ -132,14 +152,14 @@ Targets run by hand after a whole run, never in CI:
 
 model/lica.va is a Verilog-A model of the macro for system simulation, compiled
 by OpenVAF (`make model`, into build/model/lica.osdi). The subcircuit `lica` in
-model/lica_model.spice has the macro's six pins in the macro's order, so it
+model/lica_model.spice has the macro's seven pins in the macro's order, so it
 replaces spice/lica.spice in a netlist:
 
 ```
 * .spiceinit: osdi build/model/lica.osdi
 .include model/lica_model.spice
 .include build/model/lica_typ.mod
-xlna rfin rfout en iref vdd vss lica
+xlna rfin rfout en byp iref vdd vss lica
 ```
 
 It holds the input match, a cascade of stage transfers that each match a node
@@ -164,6 +184,7 @@ holds the IIP3 records.
 | RFIN | in | RF input, 50 ohm, DC-blocked by C2 |
 | RFOUT | out | RF output into 50 ohm, DC-blocked by C5 in the match |
 | EN | in | 1.2 V CMOS, high enables |
+| BYP | in | 1.2 V CMOS, high selects the bypass while EN is high |
 | IREF | in | 365 uA from the chip's bias generator, cut when EN is low; the pin sits at 0.60 to 0.78 V (see below) |
 | VDD, VSS | supply | 1.2 V nominal |
 
@@ -174,8 +195,8 @@ slow, the worst corner, so a reference
 source fed from a 1.08 V supply must keep its 365 uA with 0.30 V across it.
 At fast it is 0.60 V on 1.32 V.
 
-lica_core, the drawn unit, has the same pins plus t1, t2, s1, d1, d3 and mx
-for the coil ends that are not VDD or VSS. The seven coils are lumped models
+lica_core, the drawn unit, has the same pins plus t0, t1, t2, s1, d1, d3, mx
+and tm for the coil ends that are not VDD or VSS. The eight coils are lumped models
 (lica_coil, Q of 10 at 4 GHz with a noisy series resistor) outside the core.
 
 ## Layout
@@ -208,8 +229,8 @@ picture above from the GDS.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells lica_input_stage, lica_output_stage and lica_bias |
-| spice/ | lica_core (the three leaves), lica_coil and lica (core and coils) |
+| xschem/ | leaf cells lica_input_stage, lica_output_stage, lica_bias and lica_bypass |
+| spice/ | lica_core (the four leaves), lica_coil and lica (core and coils) |
 | layout/ | lica_core.tcl, the Magic script that draws the core, and rules.py, which measures LU.b and the wide-metal spacing rules on its GDS |
 | benches/ | ngspice decks sparam, noise, supply and wakeup, their fixture, the p1db, model and stress command benches, and the scripts of the runs made by hand (crossings, iip3 with iip3_forms, envelope) |
 | model/ | lica.va, the Verilog-A model, and lica_model.spice, its subcircuit with the macro's pins |
