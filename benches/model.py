@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lica import decks, model, noise, sparam, twotone, wakeup  # noqa: E402
+from lica import decks, model, modepost, noise, sparam, twotone, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import read_params, read_table  # noqa: E402
 from lica.tone import settled_amplitude  # noqa: E402
@@ -116,6 +116,9 @@ wrdata modes.txt {nodes}
 """
 BYP_RISES = 20e-9
 BYP_HOLD = 300e-9
+# the transistors' mode-change benches, with the direction of BYP's edge
+MODE_CHANGES = {"mode_bypass": (True, "mode change of the model into bypass"),
+                "mode_gain": (False, "mode change of the model into high gain")}
 
 
 def core_node(path):
@@ -226,15 +229,30 @@ def model_two_tone(run, dut, centre, pins, tag):
     return twotone.intercept(pins, rows)
 
 
+def model_bench(run, dut, bench, title):
+    """A transistor bench's deck, run on the model; its records get the prefix model_."""
+    name = f"model_{bench}"
+    run.simulate(name, title, dut, model.model_deck((ROOT / f"benches/{bench}.sp").read_text(), bench, name))
+    return name
+
+
 def model_wakeup(run, dut, vdd):
-    body = (ROOT / "benches/wakeup.sp").read_text()
-    body = "\n".join(line for line in body.splitlines()
-                     if not line.startswith(".include") and not line.startswith("* LICA wake-up"))
-    body = body.replace("wrdata wakeup.txt", "wrdata model_wakeup.txt").replace("wakeup.par", "model_wakeup.par")
-    run.simulate("model_wakeup", "wake-up of the model in the wakeup bench's fixture", dut, body)
-    params = read_params(run.folder / "model_wakeup.par", ["freq", "pin_dbm", "settle_window"])
-    _, data = read_table(run.folder / "model_wakeup.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
+    name = model_bench(run, dut, "wakeup", "wake-up of the model in the wakeup bench's fixture")
+    params = read_params(run.folder / f"{name}.par", ["freq", "pin_dbm", "settle_window"])
+    _, data = read_table(run.folder / f"{name}.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
     return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"], vdd=vdd, **params)
+
+
+def model_mode_changes(run, dut):
+    """Change time and settled gain of the model through each mode-change bench, read as lica.modepost
+    reads the transistors' records."""
+    figures = {}
+    for bench, (rising, title) in MODE_CHANGES.items():
+        name = model_bench(run, dut, bench, title)
+        found = modepost.mode_figures(run.folder, name, rising=rising)
+        figures[f"{bench}_ns"] = found["change_ns"]
+        figures[f"{bench}_gain_db"] = found["gain_db"]
+    return figures
 
 
 def band_error(freq, model_values, transistor_values, band=BAND):
@@ -321,6 +339,7 @@ def main():
                                    f"{CONSISTENCY_DB:g} dB, so model/lica.va and lica/model.py disagree")
         nf_model_freq, nf_model = noise_figure(run, "model_noise", dut)
         woken = model_wakeup(run, dut, vdd)
+        changes = model_mode_changes(run, dut)
         pins = [scale - below for below in TWO_TONE_BELOW_SCALE]
         try:
             iip3 = model_two_tone(run, dut, FREQUENCY, pins, "model_two_tone")
@@ -354,6 +373,7 @@ def main():
         "nf_4g_transistors_db": float(at(nf_freq, nf_core, FREQUENCY)),
         "wake_ns": woken["wake_ns"],
         "gain_db": woken["gain_db"],
+        **changes,
         "c3": linear["c3"],
         **{f"{name}_ns": linear[name] * 1e9 for name in ("tau_bd", "tau_dis", "tau_t")},
         **compression,

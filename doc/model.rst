@@ -209,7 +209,10 @@ three synthetic T's far apart, reads an 80 ohm notch at 4 GHz as more than
 1 dB of error, checks that the excluded band is never read, and refuses a
 table with a missing column; for the mode states it recovers known lags and a
 threshold, tells two unequal lags apart in both orders, and refuses a record
-that has not settled, a missing node and a second BYP edge.
+that has not settled, a missing node and a second BYP edge. For the transistors'
+benches that the model reruns, it checks that a deck loses its title and its
+includes and keeps its stimulus and times, that only its own records are
+renamed, and that a deck without a title, an .end or either record is refused.
 
 Agreement
 ---------
@@ -309,6 +312,23 @@ fast_cold  101.5 / 125.5  -4.4 / -8.6    -2.1 / -4.4   -1.1 / -2.3  -0.2 / -0.5 
 =========  =============  =============  ============  ===========  ===========  ===========
 
 .. envelope table end
+
+Mode changes
+------------
+
+The model bench also runs the fitted model through the transistors' two
+mode-change benches, benches/mode_bypass.sp (BYP rising at 10 ns) and
+benches/mode_gain.sp (BYP falling at 10 ns), with their fixture, tone and
+times. It writes model_mode_bypass.txt and model_mode_gain.txt into its run
+folder, measures them as ``python -m lica.modepost`` measures the transistors'
+records, and prints the change times as mode_bypass_ns and mode_gain_ns and
+the settled gains as mode_bypass_gain_db and mode_gain_gain_db. No row holds
+these figures, because a command bench does not read another bench's folder,
+so the comparison with the transistors is made here and in the datasheet.
+
+.. mode change table begin
+
+.. mode change table end
 
 Limits of the model
 -------------------

@@ -27,6 +27,7 @@ range, or which the data do not fix, fails; given a list of problems, it adds th
 failure there instead, for a bench that counts it and goes on.
 """
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -770,6 +771,26 @@ def fit_modes(trace, vdd, problems=None):
         raise MeasurementError(f"mode fit: the decode's threshold reads {threshold:.3g} of VDD, outside 0.1 to 0.9")
     values["th_dec"] = threshold
     return values
+
+
+# the transistors' benches rerun on the model
+
+def model_deck(text, record, renamed):
+    """The body of a transistor bench's deck for the model's fixture: its title and .include lines
+    dropped, and the files it writes, record.txt and record.par, renamed."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MeasurementError(f"{record}: the deck has no title line")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    if not any(line.strip().lower() == ".end" for line in body):
+        raise MeasurementError(f"{record}: the deck has no .end")
+    files = re.compile(rf"(?<![\w.]){re.escape(record)}\.(txt|par)\b")
+    body = "\n".join(body)
+    for suffix, verb in (("txt", "wrdata"), ("par", "echo")):
+        writes = re.findall(rf"^\s*{verb}\b.*(?<![\w.]){re.escape(record)}\.{suffix}\b", body, flags=re.M)
+        if not writes:
+            raise MeasurementError(f"{record}: the deck writes no {record}.{suffix}")
+    return files.sub(lambda match: f"{renamed}.{match[1]}", body) + "\n"
 
 
 def worst(values, pick):

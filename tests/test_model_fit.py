@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_table
+from conftest import ROOT, write_table
 from lica import model
 from lica.errors import MeasurementError
 
@@ -438,3 +438,59 @@ def test_mode_fit_refuses_a_missing_node_and_a_second_edge():
     trace["eni"][30] = np.nan
     with pytest.raises(MeasurementError, match="eni"):
         model.fit_modes(trace, 1.2)
+
+
+# transistor benches rerun on the model
+
+BENCH = """* LICA a bench
+.include fixture.sp
+.include ../spice/lica.spice
+vbyp byp_in 0 0
+.tran 5p 100n 0 5p
+.control
+run
+wrdata tone.txt v(byp) v(p2)
+echo "freq 4e9" > tone.par
+echo "pin_dbm -40" >> tone.par
+.endc
+.end
+"""
+
+
+def test_model_deck_drops_title_and_includes_and_renames_the_records():
+    body = model.model_deck(BENCH, "tone", "model_tone")
+    assert body == ("vbyp byp_in 0 0\n.tran 5p 100n 0 5p\n.control\nrun\nwrdata model_tone.txt v(byp) v(p2)\n"
+                    'echo "freq 4e9" > model_tone.par\necho "pin_dbm -40" >> model_tone.par\n.endc\n.end\n')
+
+
+def test_model_deck_leaves_other_files_alone():
+    text = BENCH.replace("wrdata tone.txt v(byp) v(p2)", "wrdata tone.txt v(byp) v(p2)\nwrdata overtone.txt v(p2)")
+    body = model.model_deck(text, "tone", "model_tone")
+    assert "wrdata overtone.txt" in body and "wrdata model_tone.txt" in body
+
+
+@pytest.mark.parametrize("bench, record", [("mode_bypass", "mode_bypass"), ("mode_gain", "mode_gain"),
+                                           ("wakeup", "wakeup")])
+def test_model_deck_of_each_bench(bench, record):
+    text = (ROOT / f"benches/{bench}.sp").read_text()
+    body = model.model_deck(text, record, f"model_{record}")
+    assert ".include" not in body and not body.startswith("* LICA")
+    assert f"wrdata model_{record}.txt" in body and f"> model_{record}.par" in body
+    assert f" {record}." not in body
+    # the stimulus and the times stay as the transistors' bench has them
+    assert [line for line in text.splitlines() if line.startswith(".tran") or line.startswith("vbyp")] == \
+        [line for line in body.splitlines() if line.startswith(".tran") or line.startswith("vbyp")]
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "title"),
+    (BENCH.replace("* LICA a bench\n", ""), "title"),
+    (BENCH.replace(".end\n", ""), r"\.end"),
+    (BENCH.replace("wrdata tone.txt", "wrdata other.txt"), r"tone\.txt"),
+    (BENCH.replace("> tone.par", "> other.par").replace(">> tone.par", ">> other.par"), r"tone\.par"),
+    (BENCH.replace("tone.txt", "overtone.txt"), r"tone\.txt"),
+])
+def test_model_deck_refuses_garbled_decks(text, match):
+    with pytest.raises(MeasurementError, match=match):
+        model.model_deck(text, "tone", "model_tone")
+
