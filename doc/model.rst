@@ -107,8 +107,11 @@ delayed complement above the decode's threshold th_dec; the T closes with EN
 high, BYP high and the delayed BYP above th_dec. Each decision drives a lag of
 its own, tau_dis for the disconnects' gates and tau_t for the T's series
 gates, and each switch conducts as the same smooth level of its gate state.
-The amplifier's bias, reference and supply current follow the amplifier's
-decision, so it wakes from bypass as it does from EN. When BYP rises, the
+The amplifier's bias and reference follow the amplifier's decision, so it
+wakes from bypass as it does from EN. The supply current follows the
+disconnects' gates instead, so that it moves over tau_dis rather than on BYP's
+edge, because a step of the whole current into the fixture's 0.5 nH supply
+stopped the model's mode change at fast with a timestep too small. When BYP rises, the
 amplifier is cut off at once and the T closes about tau_bd ln 2 later; when
 BYP falls the T opens at once and the amplifier returns after the same delay.
 At typical on the schematic the model's 4 GHz output goes from 20.2 dB to

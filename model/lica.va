@@ -198,8 +198,11 @@ module lica_model(rfin, rfout, en, byp, iref, vdd, vss);
     law1 = gain1 * gain1;
     law3 = gain3 * gain3;
 
-    // supply current, scaled with the supply so that it vanishes with VDD
-    I(vdd, vss) <+ (amp_on * (i1 * law1 + i3 * law3 + i_rest) + (1 - amp_on) * i_off) * v_dd / vdd0;
+    // Supply current, scaled with the supply so that it vanishes with VDD. It follows the
+    // disconnects' gates rather than the decision: a step of the whole current on BYP's
+    // edge stopped the fast corner's mode change with a timestep too small in the fixture's
+    // supply inductance.
+    I(vdd, vss) <+ (w_amp * (i1 * law1 + i3 * law3 + i_rest) + (1 - w_amp) * i_off) * v_dd / vdd0;
 
     // input and output disconnects
     I(rfin, ri) <+ (w_amp * g_on + g_leak) * V(rfin, ri);
