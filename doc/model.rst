@@ -333,6 +333,13 @@ so the comparison with the transistors is made here and in the datasheet.
 
 .. mode change table end
 
+On the schematic at the five corners (2026-12-25, before the layout of SX1)
+the model entered bypass 0.5 to 2.8 ns sooner than the transistors (19.8 ns
+against 21.0 ns at typical) and came back to high gain 10 to 28 ns later
+(155 ns against 139 ns at typical), the lag of its wake-up from EN in the
+enable envelope table, since the model wakes from bypass as it does from EN.
+Its settled gains after each change lay within 0.15 dB of the transistors'.
+
 Limits of the model
 -------------------
 
