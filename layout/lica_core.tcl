@@ -9,6 +9,7 @@ set size(M0)   {w 2.7 l 0.13 nf 4}
 set size(M0C)  {w 2.7 l 0.13 nf 4}
 set size(SG1)  {w 1 l 0.13 nf 1}
 set size(SG3)  {w 1 l 0.13 nf 1}
+set size(SX1)  {w 1 l 0.13 nf 1}
 set size(MP1A) {w 2 l 0.13 nf 1}
 set size(MP1B) {w 2 l 0.13 nf 1}
 set size(MP1C) {w 2 l 0.13 nf 1}
@@ -313,6 +314,15 @@ proc drop {name x y {width 0.8}} {
     rect via3 $x $t1 [expr {$x + $width}] $t2
 }
 
+# Gate strap of a pull-down switch up to the enb trunk
+proc enb_gate {sw} {
+    set strap [gate_strap $sw]
+    set x [expr {[dict get $sw cx] - 0.4}]
+    rect m3 [expr {$x - 0.2}] [lindex $strap 1] [expr {$x + 1.0}] [lindex $strap 3]
+    rect via3 $x [lindex $strap 1] [expr {$x + 0.8}] [lindex $strap 3]
+    drop enb $x [lindex $strap 1]
+}
+
 # Gate resistors and pull-down switches above each stage
 proc gate_bias {tag gate_x gate_y rg_sizes sg_sizes} {
     global y_tie_top
@@ -349,11 +359,7 @@ proc gate_bias {tag gate_x gate_y rg_sizes sg_sizes} {
     drop vss $vss_x [expr {$y_near1 - 1.5}]
     ptap_strip [expr {$vss_x + 1.2}] [expr {$y_near1 - 1.5}] [expr {$vss_x + 2.4}] [expr {$y_near1 + 2.0}]
     rect m1 $vss_x [expr {$y_near1 - 1.5}] [expr {$vss_x + 2.4}] [expr {$y_near1 - 0.7}]
-    set strap [gate_strap $sw]
-    set ex [expr {[dict get $sw cx] - 0.4}]
-    rect m3 [expr {$ex - 0.2}] [lindex $strap 1] [expr {$ex + 1.0}] [lindex $strap 3]
-    rect via3 $ex [lindex $strap 1] [expr {$ex + 0.8}] [lindex $strap 3]
-    drop enb $ex [lindex $strap 1]
+    enb_gate $sw
 }
 
 # Load resistors: d1 and d3 to vdd
@@ -830,6 +836,20 @@ if {[catch {
 
     gate_bias G1 $x_g1_1 [lindex $g1_drop 1] $size(RG1) $size(SG1)
     gate_bias G3 $x_g3_1 [lindex $g3_drop 1] $size(RG2) $size(SG3)
+
+    # x1 pull-down SX1 in the gap before CC. x1 is an RF node, so it reaches
+    # SX1 on a narrow Metal2 spur off the bar's right end, kept low under the d1 column.
+    set sx [mos SX1 nmos $size(SX1) [expr {$x_d1_2 + 1.0}] [expr {$y_x1 + $bar_h + 0.4}] 0 {viasrc 0 viadrn 100}]
+    set y_spur [expr {$y_x1 + 0.2}]
+    rect m2 [finger $m1 $nf1] $y_spur [expr {[finger $sx 0] + 0.1}] [expr {$y_spur + 0.3}]
+    strips $sx 0 m2 $y_spur
+    set x_source [finger $sx 1]
+    set x_sx_tie [expr {$x_source + 0.8}]
+    ptap_strip $x_sx_tie [dict get $sx y1] [expr {$x_sx_tie + 1.0}] $y_tie_top
+    rect m1 [expr {$x_source - 0.13}] [expr {[dict get $sx dbot] + 0.2}] $x_sx_tie [expr {[dict get $sx dtop] - 0.2}]
+    # source tie joined to the stage's upper tie
+    rect m1 $x_tie1_2 $y_high_tie $x_sx_tie $y_tie_top
+    enb_gate $sx
 
     load_resistor RQ $size(RQ) $x_d1_1 $y_d1
     load_resistor RQ2 $size(RQ2) $x_d3_1 $y_d1
