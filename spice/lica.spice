@@ -1,31 +1,31 @@
-* lica: the macro as it is instantiated, core and the seven coils
+* lica: the macro as it is instantiated, core and the eight coils
 
 .subckt lica rfin rfout en byp iref vdd vss
 xcore rfin t0 t1 t2 s1 d1 d3 mx tm rfout en byp iref vdd vss lica_core
 
 * input network
 * L1 with C1 resonates near 1.3 GHz, so its in-band reactance stays small
-xl1 t0 t1 lica_coil l=0.805n
+xl1 t0 t1 lica_coil l=0.819n
 * L2 with L3 tunes Ct and C2 to about 4 GHz
-xl2 t1 t2 lica_coil l=2.448n
+xl2 t1 t2 lica_coil l=2.713n
 
 * source degeneration, Re(Zin) = gm L3 / Ct slightly above 50 ohm at typical
 * The extraction has no inductance, so l is the whole source inductance. The
 * core's route to s1 holds about 20 pH of it (14 um of 5 um Metal5, and a third
-* of the 50 um source bus, by the straight-strip formula), so the coil is 0.587 nH.
-xl3 s1 vss lica_coil l=0.607n
+* of the 50 um source bus, by the straight-strip formula), so the coil is 0.518 nH.
+xl3 s1 vss lica_coil l=0.538n
 
 * stage loads, tuned with the drain and next-gate capacitance
-xl4 d1 vdd lica_coil l=3.393n
-* L5, L6 and L7 set lower in frequency than for the five corners alone, so that S21 at
-* 3 GHz holds 15 dB where ss transistors meet bcs passives at 85 C; B1 stays above 0.12
-xl5 d3 vdd lica_coil l=3.039n
+xl4 d1 vdd lica_coil l=3.373n
+* L1 to L7 re-tuned with the bypass switches drawn: the off T and the on input
+* disconnect load RFIN, and the output disconnect sits in the match
+xl5 d3 vdd lica_coil l=3.202n
 
 * output match: shunt L6 after C5, then a short series L7 into C6
-xl6 mx vss lica_coil l=6.359n
-xl7 mx rfout lica_coil l=0.325n
+xl6 mx vss lica_coil l=6.089n
+xl7 mx rfout lica_coil l=0.349n
 
 * bypass: shunt L8 at the T's middle resonates the switches' capacitance near 4 GHz;
 * the shunt switch shorts it in high gain
-xl8 tm vss lica_coil l=2.9n
+xl8 tm vss lica_coil l=2.486n
 .ends lica

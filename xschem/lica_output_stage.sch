@@ -47,20 +47,20 @@ C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {g3 pull-down in power-down} 640 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=3.72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=3.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l17 lab=d3}
 C {lab_pin.sym} 600 430 0 0 {name=l18 lab=vdd}
-T {Rq2, 515 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
+T {Rq2, 530 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.4e-6 l=21.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=22.15e-6 l=22.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=m5}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=d3}
-T {C5, 0.69 pF series with shunt L6 of 6.36 nH: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
+T {C5, 0.74 pF series with shunt L6 of 6.09 nH, through the output disconnect: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C6 model=cap_cmim w=12.45e-6 l=12.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C6 model=cap_cmim w=11.94e-6 l=11.94e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l21 lab=rfout}
 C {lab_pin.sym} 1200 230 0 0 {name=l22 lab=vss}
-T {C6, 0.23 pF shunt at RFOUT after L7: second, low-pass section; the match is set for P1dB and S21, which leaves S22 near -1.4 dB at worst} 1220 190 0 0 0.2 0.2 {}
+T {C6, 0.21 pF shunt at RFOUT after L7, beside the T's junction: second, low-pass section; the match is set for P1dB and S21, which leaves S22 near -1.4 dB at worst} 1220 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=SDO l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l35 lab=m5}
