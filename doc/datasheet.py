@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import p1db as p1db_bench  # noqa: E402
 import stress as stress_bench  # noqa: E402
-from lica import compression, noise, sparam, stress, wakeup  # noqa: E402
+from lica import compression, modechange, noise, sparam, stress, tone, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import printed_figures, read_table  # noqa: E402
 
@@ -40,6 +40,7 @@ CORE_RUN = BUILD / "signoff/lica_core"
 SUPPLY_RUN = BUILD / "signoff/supply_corners"
 IIP3_CSV = BUILD / "iip3/iip3.csv"
 LIMITS = ROOT / "signoff/lica.limits.toml"
+OWN_ROWS = ROOT / "signoff/lica.toml"
 DOC = ROOT / "doc"
 RST = DOC / "datasheet.rst"
 LAYOUT_PNG = DOC / "lica_core_layout.png"
@@ -59,7 +60,8 @@ TONE = 4e9
 BAND_GHZ = (3, 5)
 # two-tone centres keep both tones and both products in the band
 IIP3_CENTRES_GHZ = (3.1, 4.9)
-MODEL_FILES = ["command.log", "model_wakeup.txt", "model_sparam.txt", "model_sparam2.txt"]
+MODEL_FILES = ["command.log", "model_wakeup.txt", "model_sparam.txt", "model_sparam2.txt",
+               "model_mode_bypass.txt", "model_mode_gain.txt"]
 IIP3_COLUMNS = ["corner", "freq_ghz", "iip3_dbm"]
 
 # ngspice's .meas lines carry "from= ... to= ..." after the value, so only the first field counts
@@ -316,14 +318,17 @@ def logged_line(folder, prefix):
     return found[0]
 
 
-def stress_sweep(run):
-    """The stress bench at every corner: where the rating and the hard limit are first passed, and 0 dBm."""
+def stress_sweep(run, prefix=""):
+    """The stress bench at every corner, in high gain or (prefix bypass) in bypass: where the rating
+    and the hard limit are first passed, and 0 dBm."""
+    words = f"{prefix} " if prefix else ""
+    figure_prefix = f"{prefix}_" if prefix else ""
     found = {}
     for corner in CORNERS:
         folder = run.folder / "spec/stress" / corner
-        crossing = {label: (figure(folder, f"{label}_pin_dbm"), logged_line(folder, prefix))
-                    for label, prefix in stress.CROSSING_WORDS.items()}
-        at_0dbm = (figure(folder, "largest_v_p00dbm"), logged_line(folder, "largest at +0 dBm"))
+        crossing = {label: (figure(folder, f"{figure_prefix}{label}_pin_dbm"), logged_line(folder, words + text))
+                    for label, text in stress.CROSSING_WORDS.items()}
+        at_0dbm = (figure(folder, f"{figure_prefix}largest_v_p00dbm"), logged_line(folder, f"{words}largest at +0 dBm"))
         found[corner] = StressCorner(**crossing, at_0dbm=at_0dbm)
     return found
 
@@ -431,6 +436,62 @@ def plot_sparam(networks, model_networks):
     axes[2].legend(fontsize=7, ncol=6 if model_networks else 5, loc="lower right")
     fig.tight_layout()
     return save(fig, "datasheet_sparam.png")
+
+
+def plot_bypass(networks):
+    fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    for corner in CORNERS:
+        network = networks[corner]
+        ghz = network.f / 1e9
+        axes[0].plot(ghz, network.s_db[:, 1, 0], color=COLORS[corner], linewidth=1, label=corner)
+        axes[1].plot(ghz, network.s_db[:, 0, 0], color=COLORS[corner], linewidth=1)
+        axes[1].plot(ghz, network.s_db[:, 1, 1], color=COLORS[corner], linewidth=1, linestyle=":")
+    for axis, name in zip(axes, ["S21", "S11, S22 dotted"]):
+        shade_band(axis)
+        axis.set_ylabel(f"{name} (dB)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylim(-10, 0)
+    axes[1].set_ylim(-40, 0)
+    axes[1].set_xlim(0, 10)
+    axes[1].set_xlabel("Frequency (GHz)")
+    axes[0].legend(fontsize=7, ncol=5, loc="lower center")
+    fig.tight_layout()
+    return save(fig, "datasheet_bypass.png")
+
+
+def mode_envelope(path, vdd, rising):
+    """Output power of each whole 4 GHz cycle against time from BYP's 50% crossing."""
+    _, data = read_table(path, min_rows=10, expect=["time", "v(byp)", "v(p2)"])
+    try:
+        time = np.asarray(data["time"], dtype=float)
+        edge = modechange.crossing(time, data["v(byp)"], vdd / 2, rising, shown(path))
+        cycles = int(np.floor((time[-1] - edge) * TONE + 1e-6))
+        amplitude = tone.amplitudes(tone.curve(time, data["v(p2)"]), edge, TONE, cycles)
+    except MeasurementError as error:
+        raise DatasheetError(f"{shown(path)}: {error}") from None
+    with np.errstate(divide="ignore"):
+        power = 10 * np.log10(np.asarray(amplitude) ** 2 / (2 * 50) / 1e-3)
+    return (np.arange(cycles) + 0.5) / TONE * 1e9, power
+
+
+def plot_mode_change(transistors, model):
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 3.4), sharey=True)
+    for axis, name, title in zip(axes, ["mode_bypass", "mode_gain"], ["High gain to bypass", "Bypass to high gain"]):
+        for corner in CORNERS:
+            axis.plot(*transistors[name][corner], color=COLORS[corner], linewidth=1, label=corner)
+            if model:
+                axis.plot(*model[name][corner], color=COLORS[corner], linewidth=1, linestyle="--")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("Time from BYP (ns)")
+        axis.set_xlim(left=0)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylim(-100, -10)
+    axes[0].set_ylabel("Output power of the tone (dBm)")
+    if model:
+        axes[1].plot([], [], color="0.4", linewidth=1, linestyle="--", label="model")
+    axes[1].legend(fontsize=7, ncol=2, loc="lower right")
+    fig.tight_layout()
+    return save(fig, "datasheet_mode_change.png")
 
 
 def plot_against_frequency(curves, ylabel, name, markers=False, band=False):
@@ -563,7 +624,7 @@ def missing_model_files(run):
 
 
 def coils():
-    """The seven coils of spice/lica.spice, with the Q of spice/lica_coil.spice."""
+    """The eight coils of spice/lica.spice, with the Q of spice/lica_coil.spice."""
     model = (ROOT / "spice/lica_coil.spice").read_text()
     loss = re.search(r"\{2\*3\.14159265358979\*([0-9.eE+-]+)\*l/([0-9.]+)\}", model)
     if loss is None:
@@ -575,8 +636,8 @@ def coils():
         if match:
             inductance = float(match[4])
             found.append((match[1].upper(), match[2], match[3], inductance, 2 * math.pi * freq * inductance * 1e-9 / q))
-    if [coil[0] for coil in found] != [f"L{i}" for i in range(1, 8)]:
-        raise DatasheetError(f"spice/lica.spice: coils {[coil[0] for coil in found]}, expected L1 to L7")
+    if [coil[0] for coil in found] != [f"L{i}" for i in range(1, 9)]:
+        raise DatasheetError(f"spice/lica.spice: coils {[coil[0] for coil in found]}, expected L1 to L8")
     return found, freq, q
 
 
@@ -687,7 +748,9 @@ def write(without_model):
     core = signoff_run(2, CORE_RUN, "signoff run signoff/lica_core.toml")
     supply = sim_run(3, SUPPLY_RUN, SUPPLY_COMMAND)
     supply.source = same_core(supply, whole, "supply-corners")
-    values = Values(whole, limits)
+    # the locked rows and the project's own, which signoff/lica.toml adds
+    rows = {"spec": limits["spec"] + tomllib.loads(OWN_ROWS.read_text()).get("spec", [])}
+    values = Values(whole, rows)
 
     with_model = not without_model
     if with_model:
@@ -723,6 +786,21 @@ def write(without_model):
     stress_run = sim_run(6, STRESS_RUN, STRESS_COMMAND)
     stress_run.source = same_core(stress_run, whole, "stress")
     ratings = stress_sweep(stress_run)
+    bypass_ratings = stress_sweep(stress_run, "bypass")
+
+    # bypass and mode changes
+    bypass_s21 = bench_sweep(whole, values, "bypass", "s21_min_db")
+    bypass_ripple = bench_sweep(whole, values, "bypass", "s21_ripple_db")
+    bypass_s11 = bench_sweep(whole, values, "bypass", "s11_max_db")
+    bypass_s22 = bench_sweep(whole, values, "bypass", "s22_max_db")
+    bypass_k = bench_sweep(whole, values, "bypass", "k_min")
+    bypass_b1 = bench_sweep(whole, values, "bypass", "b1_min")
+    bypass_ron = bench_sweep(whole, values, "bypass", "ron2_ohm")
+    bypass_p1db = bench_sweep(whole, values, "bypass_p1db", "p1db_in_dbm", corners=["slow", "fast"])
+    bypass_supply = supply_sweep(whole, supply, values, "bypass_ua")
+    to_bypass = bench_sweep(whole, values, "mode_bypass", "change_ns")
+    to_gain = bench_sweep(whole, values, "mode_gain", "change_ns")
+    sequence = bench_sweep(whole, values, "sequence", "sequence_errors")
 
     if with_model:
         iip3_curves, iip3_date = iip3_records()
@@ -742,6 +820,7 @@ def write(without_model):
         nf_error = Sweep({corner: abs(model_nf.values[corner] - model_nf_transistors.values[corner])
                           for corner in CORNERS}, [whole])
         model_wake = bench_sweep(whole, values, "model", "wake_ns")
+        model_bypass = bench_sweep(whole, values, "model", "byp_s21_error_db")
         iip3_4g = bench_sweep(whole, values, "model", "iip3_4g_dbm")
         iip3_band = Sweep({corner: float(np.min(iip3_curves[corner][1][
             (iip3_curves[corner][0] >= BAND_GHZ[0] - 1e-6) & (iip3_curves[corner][0] <= BAND_GHZ[1] + 1e-6)]))
@@ -769,8 +848,22 @@ def write(without_model):
         model_envelopes = {corner: envelope(whole.folder / "spec/model" / corner / "model_wakeup.txt", vdd[corner])
                            for corner in CORNERS}
 
+    bypass_networks = {corner: sparam.network_from_runs(whole.folder / "spec/bypass" / corner / "sparam.txt",
+                                                        whole.folder / "spec/bypass" / corner / "sparam2.txt")
+                       for corner in CORNERS}
+    mode_transistors = {name: {corner: mode_envelope(whole.folder / "spec" / name / corner / f"{name}.txt",
+                                                     vdd[corner], name == "mode_bypass") for corner in CORNERS}
+                        for name in ("mode_bypass", "mode_gain")}
+    mode_model = None
+    if with_model:
+        mode_model = {name: {corner: mode_envelope(whole.folder / "spec/model" / corner / f"model_{name}.txt",
+                                                   vdd[corner], name == "mode_bypass") for corner in CORNERS}
+                      for name in ("mode_bypass", "mode_gain")}
+
     plots = {
         "sparam": plot_sparam(networks, model_networks),
+        "bypass": plot_bypass(bypass_networks),
+        "mode_change": plot_mode_change(mode_transistors, mode_model),
         "nf": plot_noise(noise_curves),
         "wakeup": plot_wakeup(transistor_envelopes, model_envelopes),
         "compression": plot_compression(pin, pout, p1db_in),
@@ -791,7 +884,8 @@ def write(without_model):
              source=source_text(extracted, [whole])),
         sweep_line("S11, greatest", "3 to 5 GHz", s11_max, "dB", extracted, limit=limit_text(limits, "s11_max")),
         sweep_line("S22, greatest", "3 to 5 GHz", s22_max, "dB", extracted),
-        sweep_line("S12, greatest", "3 to 5 GHz", s12_max, "dB", extracted, digits=1),
+        sweep_line("S12, greatest", "3 to 5 GHz", s12_max, "dB", extracted, digits=1,
+                   limit=limit_text(rows, "s12_max")),
         sweep_line("Noise figure, greatest", "3 to 5 GHz, 290 K source, coil loss included", nf_max, "dB",
                    extracted, limit=limit_text(limits, "nf_max")),
         sweep_line("Noise figure", "4 GHz, 290 K source, coil loss included", nf_4g, "dB", extracted,
@@ -833,12 +927,40 @@ def write(without_model):
                        with_min=False),
             sweep_line("Model wake-up time", "same fixture as the transistors", model_wake, "ns", "model", digits=0),
         ]
+    lines += [
+        sweep_line("Bypass S21, least", "3 to 5 GHz, EN and BYP high", bypass_s21, "dB", extracted,
+                   limit=limit_text(rows, "byp_s21_min")),
+        sweep_line("Bypass S21 ripple", "greatest less least, 3 to 5 GHz", bypass_ripple, "dB", extracted,
+                   limit=limit_text(rows, "byp_s21_ripple")),
+        sweep_line("Bypass S11, greatest", "3 to 5 GHz", bypass_s11, "dB", extracted,
+                   limit=limit_text(rows, "byp_s11_max")),
+        sweep_line("Bypass S22, greatest", "3 to 5 GHz", bypass_s22, "dB", extracted,
+                   limit=limit_text(rows, "byp_s22_max")),
+        sweep_line("Bypass K, least", "0.1 to 20 GHz", bypass_k, "", extracted, digits=3,
+                   limit=limit_text(rows, "byp_k_min")),
+        sweep_line("Bypass B1, least", "0.1 to 20 GHz", bypass_b1, "", extracted, digits=3,
+                   limit=limit_text(rows, "byp_b1_min")),
+        sweep_line("Bypass on-resistance", "2 Ron of the T, DC", bypass_ron, "ohm", extracted),
+        Line("Bypass input P1dB", "4 GHz, slow and fast only", low=bypass_p1db.low, high=bypass_p1db.high,
+             limit=limit_text(rows, "byp_p1db"), unit="dBm", source=source_text(extracted, [whole]), digits=1),
+        sweep_line("Supply current in bypass", "EN and BYP high, reference cut", bypass_supply, "uA",
+                   supply.source, digits=3, limit=limit_text(rows, "byp_supply"), with_min=False),
+        sweep_line("Mode change, high gain to bypass", "BYP rising to a -40 dBm 4 GHz output within 1 dB",
+                   to_bypass, "ns", extracted, digits=0, limit=limit_text(rows, "mode_bypass")),
+        sweep_line("Mode change, bypass to high gain", "BYP falling to a -40 dBm 4 GHz output within 1 dB",
+                   to_gain, "ns", extracted, digits=0, limit=limit_text(rows, "mode_gain")),
+        sweep_line("Decode sequences out of mode", "BYP pulse, EN falling in bypass, EN rising with BYP high",
+                   sequence, "", extracted, digits=0, limit=limit_text(rows, "sequence_errors")),
+    ]
+    if with_model:
+        lines.append(sweep_line("Model bypass S21 error", "4 GHz, against the transistors", model_bypass, "dB",
+                                "model", limit=limit_text(rows, "model_byp_s21"), with_min=False))
     lines.append(Line("Core area", f"{core_width:.1f} by {core_height:.1f} um", typ=core_area,
                       unit="um2", source=source_text("layout", [core]), digits=0))
 
     runs = [whole, core, supply] + ([iip3_run] if with_model else []) + [p1db_run, stress_run]
     rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-                   ratings, checks if with_model else None)
+                   ratings, bypass_ratings, checks if with_model else None)
     RST.write_text("\n".join(rst).rstrip("\n") + "\n")
     print(f"{shown(RST)}: {len(lines)} figures from {', '.join(run.label for run in runs)}"
           + (", without the model" if without_model else ""))
@@ -847,7 +969,7 @@ def write(without_model):
 
 
 def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-             ratings, checks=None):
+             ratings, bypass_ratings, checks=None):
     whole, core, supply = runs[:3]
     rst = ["LICA datasheet", "==============", "",
            ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
@@ -856,8 +978,9 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V supply, has a 50 ohm input match, drives a "
         "50 ohm load with an output match that trades S22 for input P1dB, and "
         "powers down when EN is low. Its wake-up is specified in time, so the receiver can keep it off "
-        "between bursts. The seven coils of the input network, the stage loads and the output match are "
-        "placed outside the drawn core and belong to the chip.")
+        "between bursts. For strong signals BYP switches the amplifier off and passes RFIN to RFOUT through a "
+        "matched switch at about 1.5 dB of loss. The eight coils of the input network, the stage loads, the "
+        "output match and the bypass are placed outside the drawn core and belong to the chip.")
     if not with_model:
         note = ("This edition leaves out the Verilog-A model, whose outputs did not exist when it was written. "
                 "The IIP3 rows, the model's agreement with the transistors, the model's wake-up time, the IIP3 "
@@ -872,6 +995,8 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "Two-section LC output match into 50 ohm, with no output buffer, whose S22 is traded for input P1dB",
         f"Bias from a {fixture_reference()} reference current through a mirror under a replica cascode",
         "Power-down by EN, which pulls the gates low and cuts the mirror and its reference",
+        "Gain-step bypass by BYP: a matched T switch from RFIN to RFOUT, with the amplifier off and "
+        "disconnected from both ports, and mode changes that break before they make",
         "One 1.2 V supply, with MIM decoupling inside the core",
         f"Core of {core_width:.0f} by {core_height:.0f} um, with the coil ends on TopMetal2 pads",
     ]
@@ -886,15 +1011,29 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         ["RFIN", "in", "RF input, 50 ohm, DC-blocked by C2"],
         ["RFOUT", "out", "RF output into 50 ohm, DC-blocked by C5 in the match"],
         ["EN", "in", "1.2 V CMOS, high enables"],
+        ["BYP", "in", "1.2 V CMOS, high selects the bypass while EN is high"],
         ["IREF", "in", f"{fixture_reference()} reference current, cut inside the macro when EN is low"],
         ["VDD", "supply", "1.2 V nominal"],
         ["VSS", "supply", "ground"],
     ], [10, 10, 80])
     rst += paragraph(
-        "The drawn core, lica_core, has the same pins plus t1, t2, s1, d1, d3 and mx, the ends of the coils "
-        "that do not return to VDD or VSS (see Integration).")
+        "The drawn core, lica_core, has the same pins plus t0, t1, t2, s1, d1, d3, mx and tm, the ends of the "
+        "coils that do not return to VDD or VSS (see Integration).")
 
-    rst += absolute_maximum(runs[-1], supply, corners, iref_pin, ratings)
+    rst += heading("Modes")
+    rst += table(["EN", "BYP", "Mode", "Amplifier", "Bypass T", "Supply current"], [
+        ["0", "x", "power-down", "off, reference cut", "off", "leakage"],
+        ["1", "0", "high gain", "on", "off, its middle node shunted to VSS", "as enabled"],
+        ["1", "1", "bypass", "off, reference cut, disconnected from both ports", "on", "leakage"],
+    ], [6, 6, 12, 34, 24, 18])
+    rst += paragraph(
+        "A few transistor-level gates in the core decode the two pins, with RC delays that make every mode "
+        "change break before it makes. On BYP rising the amplifier and its input and output disconnects are "
+        "switched off about 17 ns before the T closes, and on BYP falling the T opens first and the amplifier "
+        "then wakes as it does from EN. The decode holds no state, so any sequence of EN and BYP, a short BYP "
+        "pulse included, leaves the macro in the mode that the pins hold.")
+
+    rst += absolute_maximum(runs[-1], supply, corners, iref_pin, ratings, bypass_ratings)
 
     rst += heading("Operating conditions")
     rst += paragraph(
@@ -945,12 +1084,13 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
             rst += paragraph("The model lies within 1.5 dB of the schematic at all six checks.")
 
     rst += heading("Runs")
-    made = {1: f"every row, with lica_core as the {whole.source} and the p1db bench on the schematic",
+    made = {1: f"every row, both modes, with lica_core as the {whole.source} and the p1db bench on the schematic",
             2: "DRC, LVS and extraction of lica_core, and its area",
             3: f"the supply bench at the five corners, with lica_core as the {supply.source}",
             4: "the model's two-tone IIP3 over frequency, and the schematic's at typical and slow",
             5: "the p1db bench at the five corners, on the schematic",
-            6: f"the stress bench at the five corners, with lica_core as the {runs[-1].source}"}
+            6: f"the stress bench at the five corners in high gain and in bypass, with lica_core as the "
+               f"{runs[-1].source}"}
     rst += table(["Run", "Command", "Date", "Simulated"],
                  [[str(run.number), f"``{run.command}``" + (f" ({run.verdict})" if run.verdict else ""),
                    run.date, made[run.number]] for run in runs], [6, 40, 12, 42])
@@ -965,6 +1105,14 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
     rst += image(plots["sparam"],
                  f"S21, S11 and S22 at the five corners{model_s21}. Extracted core with its coils, sparam "
                  f"bench of run {whole.number} ({whole.date}). The band is shaded.")
+    rst += image(plots["bypass"],
+                 f"Bypass S21, S11 and S22 (dotted) at the five corners. Extracted core with its coils, bypass "
+                 f"bench of run {whole.number} ({whole.date}). The band is shaded.")
+    model_mode = ", with the model dashed in the same fixture" if with_model else ""
+    rst += image(plots["mode_change"],
+                 f"Output power of a -40 dBm 4 GHz tone, cycle by cycle from the 50% crossing of BYP, into "
+                 f"bypass and back{model_mode}. Extracted core with its coils, mode_bypass and mode_gain "
+                 f"benches of run {whole.number} ({whole.date}).")
     rst += image(plots["nf"],
                  f"Noise figure at the five corners, referred to a 290 K source. Extracted core with its "
                  f"coils, noise bench of run {whole.number} ({whole.date}).")
@@ -989,13 +1137,14 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
                  f"lica_core, {core_width:.1f} by {core_height:.1f} um, drawn by its Magic script (size of "
                  f"the GDS that run {core.number} of {core.date} checked).")
     rst += paragraph(
-        "Signal flows left to right, with RFIN at the left edge and RFOUT at the right. The coil ends t1, "
-        "t2, s1, d1, d3 and mx are 10 um TopMetal2 pads along the bottom edge, and VDD, VSS, EN and IREF "
-        "are labelled on Metal3 at the right. Nothing is drawn under the signal MIM capacitors.")
+        "Signal flows left to right, with RFIN at the top of the left edge and RFOUT at the right. The coil "
+        "ends are 10 um TopMetal2 pads at the core's edge, and VDD, VSS, EN, BYP and IREF are labelled on "
+        "Metal3 at the right. The bypass T runs from the input switches at the top left along the top and "
+        "right edges on TopMetal2 to the output. Nothing is drawn under the signal MIM capacitors.")
     return rst
 
 
-def absolute_maximum(stress_run, supply, corners, iref_pin, ratings):
+def absolute_maximum(stress_run, supply, corners, iref_pin, ratings, bypass_ratings):
     rating, limit = stress.RATING_V, stress.BREAKDOWN_V
     margin = stress_bench.QUIET_MARGIN_V * 1e3
     rst = heading("Absolute maximum ratings")
@@ -1007,12 +1156,13 @@ def absolute_maximum(stress_run, supply, corners, iref_pin, ratings):
         f"it may break down.")
     rst += table(["Parameter", "Rating", "Notes"], [
         ["Supply VDD", f"{rating:g} V", "Operating range 1.08 to 1.32 V"],
-        ["EN", "VSS to VDD", "Drives the gates of the enable inverter directly"],
+        ["EN, BYP", "VSS to VDD", "Drive the gates of the mode decode directly"],
         ["IREF current", fixture_reference(), "Sunk from the pin; no other current was simulated"],
         ["IREF pin voltage", f"{iref_pin.low:.3f} to {iref_pin.high:.3f} V",
          f"Set by the macro at {fixture_reference()}, over the five corners (supply bench, "
          f"{source_text(supply.source, iref_pin.runs)})"],
         ["RF input, high gain", "see below", f"The power at which a device passes {rating:g} V and {limit:g} V"],
+        ["RF input, bypass", "see below", "The same, with EN and BYP high"],
     ], [22, 18, 60])
 
     rst += paragraph(
@@ -1060,6 +1210,24 @@ def absolute_maximum(stress_run, supply, corners, iref_pin, ratings):
         f"In high gain the input must therefore stay below {ratings[least].rating_signal[0]:.1f} dBm to keep the "
         f"signal path within its rating at every corner. Stress bench of run {stress_run.number} "
         f"({stress_run.date}), {stress_run.source}.")
+
+    rst += paragraph(
+        "In bypass the amplifier is off and the T passes the tone to the load, so the open input disconnect, "
+        "the T's gates and the decode that drives them see nearly the whole swing at RFIN. The same bench "
+        "steps the tone from 0 dBm with EN and BYP high.")
+    rows = []
+    for corner in CORNERS:
+        found = bypass_ratings[corner]
+        rows.append([corner, f"{found.rating[0]:.1f}", found.rating[1], f"{found.rating_signal[0]:.1f}",
+                     found.rating_signal[1], f"{found.breakdown[0]:.1f}", found.breakdown[1],
+                     f"{found.at_0dbm[0]:.2f}"])
+    rst += table(["Corner", f"{rating:g} V (dBm)", "First device", f"{rating:g} V away from the supply (dBm)",
+                  "First device", f"{limit:g} V (dBm)", "First device", "Largest at 0 dBm (V)"], rows,
+                 [9, 9, 18, 11, 18, 9, 16, 10])
+    least = min(CORNERS, key=lambda corner: bypass_ratings[corner].rating_signal[0])
+    rst += paragraph(
+        f"In bypass the input must stay below {bypass_ratings[least].rating_signal[0]:.1f} dBm to keep every "
+        f"device within its rating at every corner (stress bench of run {stress_run.number}).")
     return rst
 
 
@@ -1078,6 +1246,7 @@ def integration(runs, iref_pin, sref, corners):
         "L5": "stage-2 load",
         "L6": "output match, shunt",
         "L7": "output match, series",
+        "L8": "bypass, shunt at the T's middle node",
     }
     rst = heading("Integration")
     rst += paragraph(
@@ -1087,7 +1256,7 @@ def integration(runs, iref_pin, sref, corners):
 
     rst += heading("Coils", "~")
     rst += paragraph(
-        f"The seven coils are lumped in the benches, each an inductance in series with the resistance that "
+        f"The eight coils are lumped in the benches, each an inductance in series with the resistance that "
         f"gives a Q of {q:g} at {freq / 1e9:g} GHz at every temperature. The resistor is noisy at the die "
         f"temperature, so the noise figure includes the coil loss. The values were tuned on the extracted "
         f"core.")
@@ -1137,8 +1306,8 @@ def integration(runs, iref_pin, sref, corners):
 
     rst += heading("Using the model", "~")
     rst += paragraph(
-        "The model is the subcircuit ``lica`` in model/lica_model.spice, with the macro's six pins in the "
-        "macro's order (rfin, rfout, en, iref, vdd, vss), so it drops into the chip's netlist in place of "
+        "The model is the subcircuit ``lica`` in model/lica_model.spice, with the macro's seven pins in the "
+        "macro's order (rfin, rfout, en, byp, iref, vdd, vss), so it drops into the chip's netlist in place of "
         "the transistor-level macro. It needs the compiled model build/model/lica.osdi, loaded with an "
         "``osdi`` line in .spiceinit, and one model card for each corner, which ``make model-cards`` "
         f"writes under build/model/. IREF must be fed about {fixture_reference()}, as the macro needs, and EN must "
