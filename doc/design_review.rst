@@ -10,7 +10,11 @@ measurements on the drawn core, and rows M1 to M4 from a reading of the draft
 of the model step by a reviewer who had no part in it. Rows M5 to M7 come from
 a review of the model, its cards and its IIP3 records against simulations of
 the transistors. Rows X1 and X2 come from runs of the kept core over 30
-mismatch samples at the worst corners and under one strong 4 GHz tone.
+mismatch samples at the worst corners and under one strong 4 GHz tone. Rows B1
+to B9 and O1 come from a reading of the gain-step bypass and of a shunt-feedback
+output match by reviewers who had no part in them; nothing was simulated in
+that reading, and the bypass as built answers each row as the last column
+says.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +277,92 @@ mismatch samples at the worst corners and under one strong 4 GHz tone.
        carry strong signals, and its stress is added with it.
      - stress bench at the five corners in the whole run; datasheet,
        Absolute maximum ratings
+   * - B1
+     - With a T switch alone, the off amplifier's input branch (L2, C2, C3
+       and the off M1 over L3) resonates at 3.5 to 4.2 GHz at 15 to 24 ohm,
+       so bypass S11 is -4.3 dB at 4 GHz and S21 ripples 5.7 dB.
+     - high
+     - The input disconnect SDI (300 um) sits between RFIN and t0, ahead of
+       the tank, and opens in bypass. Its 2.9 ohm at slow_hot costs about
+       0.25 dB of noise figure, and the coils were re-tuned with it drawn.
+     - bypass bench at five corners (rows byp_s11_max, byp_s21_ripple);
+       noise and sparam benches with SDI drawn
+   * - B2
+     - The off output stage stays near 36 to 60 ohm at RFOUT and leaves
+       bypass S22 near -8 dB.
+     - high
+     - The output disconnect SDO (200 um) between C5 and mx, where the
+       channel sits at 0 V through L6, opens in bypass.
+     - bypass bench, row byp_s22_max
+   * - B3
+     - The resonant off M1 swings g1 at 2.5 to 3.5 times RFIN and
+       compresses the bypass well below 0 dBm.
+     - high
+     - Removed by the input disconnect of B1.
+     - bypass_p1db bench, row byp_p1db at slow and fast
+   * - B4
+     - Channels biased above VSS cut the switches' overdrive and compress
+       earlier.
+     - medium
+     - The T's channels sit at 0 V DC (RFIN through the port, RFOUT through
+       L7 and L6, tm through L8), and each series gate is fed through
+       10 kohm so that Vgs follows the tone.
+     - bypass_p1db bench at slow and fast
+   * - B5
+     - A shunt switch left off in high gain leaves K at 0.9 to 2.4 and no
+       row holds the isolation.
+     - medium
+     - SH shorts the T's middle node in high gain, and the project row
+       s12_max holds S12 at -35 dB or less.
+     - sparam bench, row s12_max at every corner
+   * - B6
+     - A bypass loss set by series on-resistance ties loss to match: -3 dB
+       needs 2 Ron of 41 ohm and leaves S11 at -10.7 dB before any
+       parasitic, and Ron moves 2 to 2.5 times over the corners.
+     - high
+     - ST1 and ST2 are 200 um each, 2 Ron of 8.6 ohm at slow_hot and 5.0
+       ohm at fast_cold, and the S21 row is one-sided (-5 dB or more). The
+       switches' capacitance is resonated by L8 at the T's middle node.
+     - bypass bench, which prints 2 Ron (ron2_ohm) at every corner
+   * - B7
+     - With the disconnect at t2, RFIN in bypass still carries the tank, t1
+       and L2 into t2: about 381 fF at 5 GHz and -10.8 dB of reflection on
+       its own.
+     - high
+     - The disconnect is ahead of the tank (B1). The switches were redrawn
+       with their drain and source buses on opposite sides, which halved the
+       coupling across each (rfin from 201 to 117 fF, extracted), and L8
+       was tuned on the extraction.
+     - bypass bench at five corners, rows byp_s11_max and byp_s22_max
+   * - B8
+     - A fault that leaves the T's shunt off lands within about 1 dB of a
+       -35 dB isolation row and passes or fails with phase.
+     - medium
+     - The planted fault drives the shunt's gate from BYP instead of its
+       complement, in the schematic and the layout alike: in bypass the
+       shunt conducts and bypass S21 falls to -10.8 dB (bypass bench at typ
+       under the fault). The isolation row stays at -35 dB.
+     - fault bypass_shunt_on_byp on row byp_s21_min
+   * - B9
+     - When BYP rises, the T's gates charge while vc and g1 still hold the
+       amplifier on, so RFIN, the amplifier, RFOUT and the T form a loop
+       with 12 to 18 dB of gain.
+     - medium
+     - The decode breaks before it makes: the amplifier's enable and the
+       disconnects follow BYP at once, and the T's enable waits for an RC
+       copy of BYP (25 kohm, 1 pF), about 17 ns; on BYP falling the T opens
+       at once and the amplifier waits as long. The decode holds no state.
+     - mode_bypass and mode_gain benches, which count a cycle more than
+       1 dB above the settled level from the BYP edge on; sequence bench
+       (BYP pulse, EN falling in bypass, EN rising with BYP high)
+   * - O1
+     - Shunt feedback from d3 to g3 to match the output: with the output
+       resistance equal to the load the loop gain is below 1 for any Rf, so
+       only 57 to 64% of M3's current reaches the load, and S21 stays under
+       15 dB with S22 at -10 dB.
+     - high
+     - Plan dropped. At 16 mW a matched output and the P1dB stretch row
+       can't both hold in this architecture, so high-gain S22 stays as the
+       P1dB sizing leaves it and the datasheet gives it at every corner. The
+       bypass mode is matched.
+     - P1dB attempt record; datasheet S22 at every corner
