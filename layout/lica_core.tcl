@@ -65,6 +65,8 @@ set size(RT2)  {w 0.5 l 18}
 set size(RH)   {w 0.5 l 18}
 set size(RDA)  {w 0.5 l 46}
 set size(RDB)  {w 0.5 l 46}
+set size(DA1)  {w 0.78 l 0.78}
+set size(DA2)  {w 0.78 l 0.78}
 
 # Layout constants in um
 set pitch      0.51
@@ -413,6 +415,19 @@ proc bias_gate {dev name} {
     rect via3 $x $t1 [expr {$x + 0.6}] $t2
 }
 
+# Antenna diode under a flipped bias device's gate. Its cathode rises on Metal2
+# into the gate strap, so the diode is on the gate net before the trunks and plates
+# join it. The ring is centred on the top edge of the vss tie strip: any lower and
+# its contacts crowd the strip's own (Cnt.b).
+proc antenna_diode {inst sizes dev y_tie} {
+    set cx [dict get $dev cx]
+    # the generator draws the cathode 0.36 um in from the cell's corner
+    set half [expr {0.36 + [dict get $sizes w] / 2.0}]
+    lassign [place $inst dantenna $sizes [expr {$cx - $half}] $y_tie] x1 y1 x2 y2
+    set cy [expr {($y1 + $y2) / 2.0}]
+    rect m2 [expr {$cx - 0.32}] $cy [expr {$cx + 0.32}] [expr {[dict get $dev dbot] - 0.5}]
+}
+
 # Cascode pair: lower device's drain strips and the upper's source strips meet on an m2 bar
 proc cascode {lower upper x} {
     global size y_stack y_top_dev y_s1 y_x1 y_d1 bar_h near_h
@@ -722,9 +737,10 @@ if {[catch {
     lassign [plate_inner $c6_box] c6_x1 c6_y1 c6_x2 c6_y2
     set c6_cy [expr {($c6_y1 + $c6_y2) / 2.0}]
 
-    # ST2 over the rfout bar: low bus on rfout, high bus on tm
+    # ST2 over the rfout bar: low bus on rfout, high bus on tm. It stands 3.5 um
+    # off C6 so that its tie riser clears the vss riser to the top line (M4.e).
     set y_st2 [expr {$c6_cy + $pad / 2.0 + 1.0}]
-    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.0}] $y_st2]
+    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.5}] $y_st2]
     set rt2 [gate_resistor RT2 $size(RT2) $st2]
 
     # Core width: the bottom row ends in ST2, the decoupling rows in the decode
@@ -905,12 +921,16 @@ if {[catch {
         }
         set dev [bias_device $inst $type $size($inst) [expr {$x_bias + 1.6}] $source $drain]
         bias_gate $dev $gate
+        set bias($inst) $dev
         set x_bias [expr {[dict get $dev x2] + 3.2}]
     }
     set pmos_x2 $x_bias
     set y_bias_low [expr {$y_cluster - 2.6}]
     set x_tie [expr {$nmos_x1 - 2.0}]
     ptap_strip $x_tie $y_bias_low $nmos_x2 [expr {$y_bias_low + 0.8}]
+    # antenna diodes on bypd and bypnd
+    antenna_diode DA1 $size(DA1) $bias(MN4C) [expr {$y_bias_low + 0.8}]
+    antenna_diode DA2 $size(DA2) $bias(MN1C) [expr {$y_bias_low + 0.8}]
     stack $x_tie $y_bias_low [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}] 1 2
     rect m2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}]
     rect via2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [lindex $trunk(vss) 1]
