@@ -9,6 +9,7 @@ set size(M0)   {w 2.7 l 0.13 nf 4}
 set size(M0C)  {w 2.7 l 0.13 nf 4}
 set size(SG1)  {w 1 l 0.13 nf 1}
 set size(SG3)  {w 1 l 0.13 nf 1}
+set size(SX1)  {w 1 l 0.13 nf 1}
 set size(MP1A) {w 2 l 0.13 nf 1}
 set size(MP1B) {w 2 l 0.13 nf 1}
 set size(MP1C) {w 2 l 0.13 nf 1}
@@ -41,8 +42,8 @@ set size(C1)   {side 113.5}
 set size(C2)   {side 90.6}
 set size(C3)   {side 15.8}
 set size(CC)   {side 16.1}
-set size(C5)   {side 21.4}
-set size(C6)   {side 12.45}
+set size(C5)   {side 22.15}
+set size(C6)   {side 11.94}
 set size(CVB)  {side 30}
 set size(CVC)  {side 40}
 set size(CD1)  {side 60}
@@ -55,7 +56,7 @@ set size(CDB)  {side 26}
 set size(RG1)  {w 0.5 l 5}
 set size(RG2)  {w 0.5 l 8}
 set size(RQ)   {w 2 l 1.3}
-set size(RQ2)  {w 2 l 3.72}
+set size(RQ2)  {w 2 l 3.84}
 set size(RD)   {w 10 l 4}
 set size(RDI)  {w 0.5 l 18}
 set size(RDO)  {w 0.5 l 18}
@@ -64,6 +65,8 @@ set size(RT2)  {w 0.5 l 18}
 set size(RH)   {w 0.5 l 18}
 set size(RDA)  {w 0.5 l 46}
 set size(RDB)  {w 0.5 l 46}
+set size(DA1)  {w 0.78 l 0.78}
+set size(DA2)  {w 0.78 l 0.78}
 
 # Layout constants in um
 set pitch      0.51
@@ -313,6 +316,15 @@ proc drop {name x y {width 0.8}} {
     rect via3 $x $t1 [expr {$x + $width}] $t2
 }
 
+# Gate strap of a pull-down switch up to the enb trunk
+proc enb_gate {sw} {
+    set strap [gate_strap $sw]
+    set x [expr {[dict get $sw cx] - 0.4}]
+    rect m3 [expr {$x - 0.2}] [lindex $strap 1] [expr {$x + 1.0}] [lindex $strap 3]
+    rect via3 $x [lindex $strap 1] [expr {$x + 0.8}] [lindex $strap 3]
+    drop enb $x [lindex $strap 1]
+}
+
 # Gate resistors and pull-down switches above each stage
 proc gate_bias {tag gate_x gate_y rg_sizes sg_sizes} {
     global y_tie_top
@@ -349,11 +361,7 @@ proc gate_bias {tag gate_x gate_y rg_sizes sg_sizes} {
     drop vss $vss_x [expr {$y_near1 - 1.5}]
     ptap_strip [expr {$vss_x + 1.2}] [expr {$y_near1 - 1.5}] [expr {$vss_x + 2.4}] [expr {$y_near1 + 2.0}]
     rect m1 $vss_x [expr {$y_near1 - 1.5}] [expr {$vss_x + 2.4}] [expr {$y_near1 - 0.7}]
-    set strap [gate_strap $sw]
-    set ex [expr {[dict get $sw cx] - 0.4}]
-    rect m3 [expr {$ex - 0.2}] [lindex $strap 1] [expr {$ex + 1.0}] [lindex $strap 3]
-    rect via3 $ex [lindex $strap 1] [expr {$ex + 0.8}] [lindex $strap 3]
-    drop enb $ex [lindex $strap 1]
+    enb_gate $sw
 }
 
 # Load resistors: d1 and d3 to vdd
@@ -405,6 +413,19 @@ proc bias_gate {dev name} {
     rect m4 $x $t1 [expr {$x + 0.6}] [lindex $strap 3]
     rect via3 $x [lindex $strap 1] [expr {$x + 0.6}] [lindex $strap 3]
     rect via3 $x $t1 [expr {$x + 0.6}] $t2
+}
+
+# Antenna diode under a flipped bias device's gate. Its cathode rises on Metal2
+# into the gate strap, so the diode is on the gate net before the trunks and plates
+# join it. The ring is centred on the top edge of the vss tie strip: any lower and
+# its contacts crowd the strip's own (Cnt.b).
+proc antenna_diode {inst sizes dev y_tie} {
+    set cx [dict get $dev cx]
+    # the generator draws the cathode 0.36 um in from the cell's corner
+    set half [expr {0.36 + [dict get $sizes w] / 2.0}]
+    lassign [place $inst dantenna $sizes [expr {$cx - $half}] $y_tie] x1 y1 x2 y2
+    set cy [expr {($y1 + $y2) / 2.0}]
+    rect m2 [expr {$cx - 0.32}] $cy [expr {$cx + 0.32}] [expr {[dict get $dev dbot] - 0.5}]
 }
 
 # Cascode pair: lower device's drain strips and the upper's source strips meet on an m2 bar
@@ -716,9 +737,10 @@ if {[catch {
     lassign [plate_inner $c6_box] c6_x1 c6_y1 c6_x2 c6_y2
     set c6_cy [expr {($c6_y1 + $c6_y2) / 2.0}]
 
-    # ST2 over the rfout bar: low bus on rfout, high bus on tm
+    # ST2 over the rfout bar: low bus on rfout, high bus on tm. It stands 3.5 um
+    # off C6 so that its tie riser clears the vss riser to the top line (M4.e).
     set y_st2 [expr {$c6_cy + $pad / 2.0 + 1.0}]
-    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.0}] $y_st2]
+    set st2 [rf_switch ST2 $size(ST2) [expr {[lindex $c6_box 2] + 3.5}] $y_st2]
     set rt2 [gate_resistor RT2 $size(RT2) $st2]
 
     # Core width: the bottom row ends in ST2, the decoupling rows in the decode
@@ -831,6 +853,20 @@ if {[catch {
     gate_bias G1 $x_g1_1 [lindex $g1_drop 1] $size(RG1) $size(SG1)
     gate_bias G3 $x_g3_1 [lindex $g3_drop 1] $size(RG2) $size(SG3)
 
+    # x1 pull-down SX1 in the gap before CC. x1 is an RF node, so it reaches
+    # SX1 on a narrow Metal2 spur off the bar's right end, kept low under the d1 column.
+    set sx [mos SX1 nmos $size(SX1) [expr {$x_d1_2 + 1.0}] [expr {$y_x1 + $bar_h + 0.4}] 0 {viasrc 0 viadrn 100}]
+    set y_spur [expr {$y_x1 + 0.2}]
+    rect m2 [finger $m1 $nf1] $y_spur [expr {[finger $sx 0] + 0.1}] [expr {$y_spur + 0.3}]
+    strips $sx 0 m2 $y_spur
+    set x_source [finger $sx 1]
+    set x_sx_tie [expr {$x_source + 0.8}]
+    ptap_strip $x_sx_tie [dict get $sx y1] [expr {$x_sx_tie + 1.0}] $y_tie_top
+    rect m1 [expr {$x_source - 0.13}] [expr {[dict get $sx dbot] + 0.2}] $x_sx_tie [expr {[dict get $sx dtop] - 0.2}]
+    # source tie joined to the stage's upper tie
+    rect m1 $x_tie1_2 $y_high_tie $x_sx_tie $y_tie_top
+    enb_gate $sx
+
     load_resistor RQ $size(RQ) $x_d1_1 $y_d1
     load_resistor RQ2 $size(RQ2) $x_d3_1 $y_d1
     lane_drop eni [dict get $rdo high]
@@ -885,12 +921,16 @@ if {[catch {
         }
         set dev [bias_device $inst $type $size($inst) [expr {$x_bias + 1.6}] $source $drain]
         bias_gate $dev $gate
+        set bias($inst) $dev
         set x_bias [expr {[dict get $dev x2] + 3.2}]
     }
     set pmos_x2 $x_bias
     set y_bias_low [expr {$y_cluster - 2.6}]
     set x_tie [expr {$nmos_x1 - 2.0}]
     ptap_strip $x_tie $y_bias_low $nmos_x2 [expr {$y_bias_low + 0.8}]
+    # antenna diodes on bypd and bypnd
+    antenna_diode DA1 $size(DA1) $bias(MN4C) [expr {$y_bias_low + 0.8}]
+    antenna_diode DA2 $size(DA2) $bias(MN1C) [expr {$y_bias_low + 0.8}]
     stack $x_tie $y_bias_low [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}] 1 2
     rect m2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}]
     rect via2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [lindex $trunk(vss) 1]
