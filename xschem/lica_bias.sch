@@ -125,13 +125,17 @@ C {lab_pin.sym} -2000 1130 0 0 {name=l179 lab=bypd}
 C {sg13g2_pr/cap_cmim.sym} -1800 1100 0 0 {name=CDB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -1800 1070 0 0 {name=l180 lab=bypd}
 C {lab_pin.sym} -1800 1130 0 0 {name=l181 lab=vss}
-C {sg13g2_pr/dantenna.sym} -1600 1100 0 0 {name=DA1 model=dantenna l=0.78u w=0.78u spiceprefix=X}
-C {lab_pin.sym} -1600 1070 0 0 {name=l190 lab=bypd}
-C {lab_pin.sym} -1600 1130 0 0 {name=l191 lab=vss}
-C {sg13g2_pr/dantenna.sym} -1400 1100 0 0 {name=DA2 model=dantenna l=0.78u w=0.78u spiceprefix=X}
-C {lab_pin.sym} -1400 1070 0 0 {name=l192 lab=bypnd}
-C {lab_pin.sym} -1400 1130 0 0 {name=l193 lab=vss}
-T {DA1 and DA2, antenna diodes: bypd and bypnd reach their gates only through RDA and RDB, with the delay MIMs' plates on them} -1600 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 1100 0 0 {name=MDA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1580 1070 0 0 {name=l190 lab=bypd}
+C {lab_pin.sym} -1620 1100 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} -1580 1130 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} -1580 1100 0 0 {name=l193 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 1100 0 0 {name=MDA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1380 1070 0 0 {name=l194 lab=bypnd}
+C {lab_pin.sym} -1420 1100 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} -1380 1130 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} -1380 1100 0 0 {name=l197 lab=vss}
+T {MDA1 and MDA2, off NMOS whose drains protect bypd and bypnd from antenna charge: those nets reach their gates only through RDA and RDB, with the delay MIMs' plates on them. The kit's dantenna stalls ngspice's time step when the nets switch.} -1600 1180 0 0 0.2 0.2 {}
 
 T {Reference switch Sref, a transmission gate so that it passes vb at every corner} 0 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=SRN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
