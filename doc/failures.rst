@@ -439,3 +439,37 @@ Mode fit judged the decode in the middle of an edge
   levels at the BYP crossing itself, where BYP stood at 0.47 of VDD, and
   refused the record as unsettled (model bench on the schematic, typ). It now
   reads them 2 ns ahead of each edge.
+
+x1 floating in bypass stalled the stress bench
+  In bypass the cascode node x1 between M1 and M2 has no DC path, since g1
+  and vc are both held low. Under a +10 dBm tone it drifted from +0.04 V to
+  -0.055 V over about 480 ns and M2's drain-source peak rose from 1.21 to
+  1.31 V, so the stress bench's 80 ns rerun refused the record as unsettled
+  (stress bench in bypass, schematic, typ). SX1, a 1 um switch from x1 to VSS
+  on enb like SG1, now holds x1 whenever the amplifier is off.
+
+Sequence check read the next pin edge into its supply average
+  The sequence bench's first run on the extracted core counted 20.7 uA of
+  supply current in bypass at 2000 ns, over its 20 uA bound (``signoff sim
+  signoff/lica.toml sequence --corner typ``, 2026-12-25). The 10 ns average
+  closed on the sample where BYP fell, and the decode's switching current on
+  that edge alone lifts it by tens of uA; the supply in bypass was 21 nA. The
+  window now closes 2 ns ahead of each pin edge.
+
+Antenna violations on the decode's delayed nets
+  The first drawn decode failed the kit's antenna deck (Ant.b, Metal4 to
+  TopMetal2) on the gates of MN1C, MP1C, MN4C and MP4C: bypd and bypnd
+  reach their gates only through the poly resistors RDA and RDB while they
+  carry the trunks and the delay MIMs' top plates, so no diffusion protects
+  them (``make antenna``, 2026-12-25). The kit's dantenna diodes fixed the
+  rule but stalled ngspice: a 2.5 us supply transient on the extracted core
+  took over 13 minutes instead of 13 s once bypd and bypnd switched. Two off
+  NMOS, MDA1 and MDA2, whose drains sit on those nets, now protect them; the
+  deck counts any connected source or drain as a diode.
+
+Model's supply step at the BYP edge
+  At fast the model's run into bypass stopped with "Timestep too small" on
+  the fixture's supply node: the model dropped its whole supply current,
+  about 13 mA, on BYP's edge into the 0.5 nH supply feed (model bench on the
+  schematic). The model's supply current now follows the disconnects' gate
+  lag, about 2.7 ns.
