@@ -252,10 +252,15 @@ at any die temperature.
 |---|---|---|
 | sparam | .ac with each port driven in turn, 0.1 to 20 GHz | s21_min_db, s11_max_db, s21_4g_db, k_min, b1_min |
 | noise | .noise, 3 to 5 GHz | nf_max_db, nf_4g_db |
-| supply | transient, EN high then low at 400 ns, no RF | power_mw, pdown_ua, iref_ua, ratio_m1, ratio_m3 |
+| supply | transient, EN high, then low at 400 ns, then BYP high at 1400 ns and EN high at 1500 ns, no RF | power_mw, pdown_ua, bypass_ua, iref_ua, ratio_m1, ratio_m3 |
 | wakeup | transient, -40 dBm 4 GHz tone, EN rising at 20 ns | wake_ns, gain_db |
 | p1db | command: transients of a 4 GHz tone stepped in power, on the schematic with its wire loads, which it builds from the loaded leaf netlists | p1db_in_dbm |
 | model | command: .ac, .noise and an enable transient of the extracted core, four 4 GHz steps on the schematic at reltol=1e-6, the fit, and the compiled model in the same fixture | s21_error_db and the model's own figures, out of band too |
+| bypass | .ac with EN and BYP high, each port driven in turn, and an operating point with 10 mV of DC at RFIN and L8's return opened | s21_min_db, s21_ripple_db, s11_max_db, s22_max_db, k_min, b1_min, ron2_ohm (2 Ron of the T) |
+| mode_bypass | transient from the high-gain operating point, -40 dBm 4 GHz tone, BYP rising at 10 ns, 100 ns | change_ns, gain_db |
+| mode_gain | transient from the bypass operating point, -40 dBm 4 GHz tone, BYP falling at 10 ns, 360 ns | change_ns, gain_db |
+| sequence | transient with no tone: a 10 ns BYP pulse, bypass, EN falling in bypass, EN rising with BYP high, and back to high gain | sequence_errors (decode and bias nets or the supply current out of the mode that the pins hold, and any instant with the amplifier and the T both enabled) |
+| bypass_p1db | transients of a 4 GHz tone stepped from -16 to +14 dBm with EN and BYP high | p1db_in_dbm |
 | stress | command: 40 ns transients of the extracted core (80 ns for a record that still moves), enabled from its operating point, with no tone and with a 4 GHz tone from -20 dBm up in 5 dB steps, with steps added below or above until the 1.32 V and 2.0 V crossings are bracketed. It reads the largest \|Vds\|, \|Vgs\| and \|Vgd\| of every MOS, named by its schematic device, over the last 10 ns, which must agree with the 10 ns before within 5 mV. The fingers of each device run as one instance with m, the same circuit in an eighth of the time. No row judges it, so signoff run leaves it out; `make stress`, part of make check, runs it at the five corners into build/signoff/stress, and the datasheet's absolute maximum ratings are read from that run | largest_v at each power with its device, rating_pin_dbm and rating_signal_pin_dbm (1.32 V), breakdown_pin_dbm (2.0 V) |
 
 K and B1 follow Rollett, with B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2
@@ -264,12 +269,17 @@ time runs from EN's 50% crossing to the end of the last 4 GHz cycle whose
 amplitude lies outside 1 dB of the amplitude settled over the last 50 ns. The
 run goes to 600 ns, and the measurement refuses a record whose last two 50 ns
 windows differ by more than 0.05 dB, since a gate still charging through its
-resistor would otherwise be judged against a level that is too low.
+resistor would otherwise be judged against a level that is too low. A mode
+change is timed the same way from BYP's 50% crossing, against windows of 10 ns
+(into bypass) and 25 ns (into high gain), and every cycle more than 1 dB above
+the new mode's settled amplitude counts from the edge on, so a burst of gain
+while both paths conduct lengthens the change.
 
 ## Logic, stability and start-up
 
-LICA holds no synthesised logic. The enable path is two transistor-level
-inverters inside the core, so the logic bench, the reset test, the OpenROAD
-flow and a logic fault have nothing to judge. There is no feedback amplifier
+LICA holds no synthesised logic. The mode decode is a few transistor-level
+gates (two NAND3, three inverters and two RC delays) inside the core, whose
+sequences the sequence bench checks at every corner, so the logic bench, the
+reset test, the OpenROAD flow and a logic fault have nothing to judge. There is no feedback amplifier
 and no self-biased block: the mirror is fed from IREF and starts with it, so
 stability is judged on the whole amplifier by K and B1.
