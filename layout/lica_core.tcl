@@ -65,8 +65,8 @@ set size(RT2)  {w 0.5 l 18}
 set size(RH)   {w 0.5 l 18}
 set size(RDA)  {w 0.5 l 46}
 set size(RDB)  {w 0.5 l 46}
-set size(DA1)  {w 0.78 l 0.78}
-set size(DA2)  {w 0.78 l 0.78}
+set size(MDA1) {w 1 l 0.13 nf 1}
+set size(MDA2) {w 1 l 0.13 nf 1}
 
 # Layout constants in um
 set pitch      0.51
@@ -415,17 +415,22 @@ proc bias_gate {dev name} {
     rect via3 $x $t1 [expr {$x + 0.6}] $t2
 }
 
-# Antenna diode under a flipped bias device's gate. Its cathode rises on Metal2
-# into the gate strap, so the diode is on the gate net before the trunks and plates
-# join it. The ring is centred on the top edge of the vss tie strip: any lower and
-# its contacts crowd the strip's own (Cnt.b).
-proc antenna_diode {inst sizes dev y_tie} {
+# Off NMOS as the antenna diode under a flipped bias device's gate, turned on its side
+# and kept 0.35 um above the vss tie strip (pSD.j). In the turned cell the drain row is
+# on top and rises on Metal2 into the gate strap, ahead of the trunks and plates, and
+# the source row and the gate contact (right end) go down to the strip on Metal1.
+proc antenna_mos {inst sizes dev y_tie} {
     set cx [dict get $dev cx]
-    # the generator draws the cathode 0.36 um in from the cell's corner
-    set half [expr {0.36 + [dict get $sizes w] / 2.0}]
-    lassign [place $inst dantenna $sizes [expr {$cx - $half}] $y_tie] x1 y1 x2 y2
-    set cy [expr {($y1 + $y2) / 2.0}]
-    rect m2 [expr {$cx - 0.32}] $cy [expr {$cx + 0.32}] [expr {[dict get $dev dbot] - 0.5}]
+    set x [expr {$cx - 0.68}]
+    set y [expr {$y_tie + 0.35}]
+    place $inst sg13_lv_nmos [list {*}$sizes topc 1 botc 0 viasrc 0 viadrn 100 viagate 0] $x $y
+    select cell $inst
+    clockwise 90
+    select cell $inst
+    move to [snap $x]um [snap $y]um
+    select clear
+    rect m1 [expr {$x + 0.25}] [expr {$y_tie - 0.2}] [expr {$x + 1.48}] [expr {$y + 0.28}]
+    rect m2 [expr {$x + 0.21}] [expr {$y + 0.56}] [expr {$x + 1.15}] [expr {[dict get $dev dbot] - 0.5}]
 }
 
 # Cascode pair: lower device's drain strips and the upper's source strips meet on an m2 bar
@@ -928,9 +933,9 @@ if {[catch {
     set y_bias_low [expr {$y_cluster - 2.6}]
     set x_tie [expr {$nmos_x1 - 2.0}]
     ptap_strip $x_tie $y_bias_low $nmos_x2 [expr {$y_bias_low + 0.8}]
-    # antenna diodes on bypd and bypnd
-    antenna_diode DA1 $size(DA1) $bias(MN4C) [expr {$y_bias_low + 0.8}]
-    antenna_diode DA2 $size(DA2) $bias(MN1C) [expr {$y_bias_low + 0.8}]
+    # antenna protection of bypd and bypnd
+    antenna_mos MDA1 $size(MDA1) $bias(MN4C) [expr {$y_bias_low + 0.8}]
+    antenna_mos MDA2 $size(MDA2) $bias(MN1C) [expr {$y_bias_low + 0.8}]
     stack $x_tie $y_bias_low [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}] 1 2
     rect m2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [expr {$y_bias_low + 0.8}]
     rect via2 $x_tie [lindex $trunk(vss) 0] [expr {$x_tie + 0.6}] [lindex $trunk(vss) 1]
