@@ -42,7 +42,7 @@ set size(C1)   {side 113.5}
 set size(C2)   {side 90.6}
 set size(C3)   {side 15.8}
 set size(CC)   {side 16.1}
-set size(C5)   {side 22.15}
+set size(C5)   {side 21.98}
 set size(C6)   {side 11.94}
 set size(CVB)  {side 30}
 set size(CVC)  {side 40}
@@ -56,7 +56,7 @@ set size(CDB)  {side 26}
 set size(RG1)  {w 0.5 l 5}
 set size(RG2)  {w 0.5 l 8}
 set size(RQ)   {w 2 l 1.3}
-set size(RQ2)  {w 2 l 3.84}
+set size(RQ2)  {w 2 l 4.1}
 set size(RD)   {w 10 l 4}
 set size(RDI)  {w 0.5 l 18}
 set size(RDO)  {w 0.5 l 18}

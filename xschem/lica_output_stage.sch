@@ -47,15 +47,15 @@ C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {g3 pull-down in power-down} 640 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=3.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=4.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l17 lab=d3}
 C {lab_pin.sym} 600 430 0 0 {name=l18 lab=vdd}
-T {Rq2, 530 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
+T {Rq2, 565 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=22.15e-6 l=22.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.98e-6 l=21.98e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=m5}
 C {lab_pin.sym} 1200 30 0 0 {name=l20 lab=d3}
-T {C5, 0.74 pF series with shunt L6 of 6.09 nH, through the output disconnect: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
+T {C5, 0.73 pF series with shunt L6 of 6.23 nH, through the output disconnect: first, high-pass section of the match and the DC block} 1220 -10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C6 model=cap_cmim w=11.94e-6 l=11.94e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l21 lab=rfout}
