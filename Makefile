@@ -94,8 +94,8 @@ check: test rules antenna signoff stress
 iip3: venv netlists layout model
 	$(VENV)/bin/python benches/iip3.py
 
-# Run by hand after a whole run, never in CI: the model's wake-up envelope against the
-# transistors' at every corner, into doc/model.rst
+# Run by hand after a whole run, never in CI: the model's wake-up envelope and mode changes
+# against the transistors' at every corner, into doc/model.rst
 envelope: venv
 	$(VENV)/bin/python benches/envelope.py
 
@@ -129,8 +129,8 @@ p1db-corners: venv netlists
 	-signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/p1db_corners -j 5
 
 # The stress bench has no row, so signoff run leaves it out; make check runs it here at the
-# five corners, on the extracted core, and fails where the bench fails at any corner. The
-# datasheet's absolute maximum ratings are read from this run.
+# five corners, on the extracted core, in high gain and in bypass, and fails where the bench
+# fails at any corner. The datasheet's absolute maximum ratings are read from this run.
 stress: venv netlists layout
 	signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/stress -j 5
 
