@@ -2,6 +2,7 @@
 
 import datetime
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -117,8 +118,11 @@ wrdata modes.txt {nodes}
 BYP_RISES = 20e-9
 BYP_HOLD = 300e-9
 # the transistors' mode-change benches, with the direction of BYP's edge
-MODE_CHANGES = {"mode_bypass": (True, "mode change of the model into bypass"),
-                "mode_gain": (False, "mode change of the model into high gain")}
+MODE_CHANGES = {"mode_bypass": (True, "mode change of the model into bypass", None),
+                "mode_gain": (False, "mode change of the model into high gain", "600n")}
+# The model wakes from bypass with its wake-up's tail, which is longer than the transistors' at
+# slow (0.08 dB between the last two windows at 360 ns), so its record runs to 600 ns like
+# the wakeup bench.
 
 
 def core_node(path):
@@ -229,10 +233,16 @@ def model_two_tone(run, dut, centre, pins, tag):
     return twotone.intercept(pins, rows)
 
 
-def model_bench(run, dut, bench, title):
-    """A transistor bench's deck, run on the model; its records get the prefix model_."""
+def model_bench(run, dut, bench, title, stop=None):
+    """A transistor bench's deck, run on the model; its records get the prefix model_. A stop
+    time replaces the deck's own, where the model settles later than the transistors."""
     name = f"model_{bench}"
-    run.simulate(name, title, dut, model.model_deck((ROOT / f"benches/{bench}.sp").read_text(), bench, name))
+    deck = model.model_deck((ROOT / f"benches/{bench}.sp").read_text(), bench, name)
+    if stop is not None:
+        deck, count = re.subn(r"^(\.tran\s+\S+\s+)\S+", rf"\g<1>{stop}", deck, flags=re.M)
+        if count != 1:
+            raise MeasurementError(f"{bench}: the deck has {count} .tran lines, expected one")
+    run.simulate(name, title, dut, deck)
     return name
 
 
@@ -247,8 +257,8 @@ def model_mode_changes(run, dut):
     """Change time and settled gain of the model through each mode-change bench, read as lica.modepost
     reads the transistors' records."""
     figures = {}
-    for bench, (rising, title) in MODE_CHANGES.items():
-        name = model_bench(run, dut, bench, title)
+    for bench, (rising, title, stop) in MODE_CHANGES.items():
+        name = model_bench(run, dut, bench, title, stop)
         found = modepost.mode_figures(run.folder, name, rising=rising)
         figures[f"{bench}_ns"] = found["change_ns"]
         figures[f"{bench}_gain_db"] = found["gain_db"]

@@ -39,10 +39,11 @@ from lica.errors import MeasurementError
 from lica.spicedata import read_table
 
 # The forward path is fitted from 2 to 7 GHz, so that the model holds out of band where a
-# system simulation puts its blockers; the output one-port, fitted to S22 alone, holds the
-# band better on the narrower bands.
+# system simulation puts its blockers. The output one-port is fitted to S22 alone from 2.5 to
+# 7 GHz: on 2.8 to 5.5 GHz its series coil ran to zero at slow_hot with the bypass drawn, and
+# the wider band fixes it at every corner for an S22 error under 1 dB in band.
 FIT_BANDS = ((2.0e9, 3.7e9), (4.3e9, 7.0e9))
-OUTPUT_BANDS = ((2.8e9, 3.7e9), (4.3e9, 5.5e9))
+OUTPUT_BANDS = ((2.5e9, 3.7e9), (4.3e9, 7.0e9))
 EXCLUDED = (3.7e9, 4.3e9)
 T0 = 290.0
 R0 = 50.0
