@@ -252,7 +252,7 @@ at any die temperature.
 |---|---|---|
 | sparam | .ac with each port driven in turn, 0.1 to 20 GHz | s21_min_db, s11_max_db, s21_4g_db, k_min, b1_min |
 | noise | .noise, 3 to 5 GHz | nf_max_db, nf_4g_db |
-| supply | transient, EN high, then low at 400 ns, then BYP high at 1400 ns and EN high at 1500 ns, no RF | power_mw, pdown_ua, bypass_ua, iref_ua, ratio_m1, ratio_m3 |
+| supply | transient, EN high, then low at 400 ns, then BYP high at 1400 ns and EN high at 1420 ns, no RF | power_mw, pdown_ua, bypass_ua, iref_ua, ratio_m1, ratio_m3 |
 | wakeup | transient, -40 dBm 4 GHz tone, EN rising at 20 ns | wake_ns, gain_db |
 | p1db | command: transients of a 4 GHz tone stepped in power, on the schematic with its wire loads, which it builds from the loaded leaf netlists | p1db_in_dbm |
 | model | command: .ac, .noise and an enable transient of the extracted core, four 4 GHz steps on the schematic at reltol=1e-6, the fit, and the compiled model in the same fixture | s21_error_db and the model's own figures, out of band too |
