@@ -87,7 +87,10 @@ test: venv netlists
 signoff: venv netlists layout model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-check: test rules antenna signoff stress
+# The stress bench runs beside signoff run, whose long transients leave cores idle near its
+# end; both read what 'all' built, so neither builds while the other reads.
+check: all test rules antenna
+	$(MAKE) -j 2 signoff stress
 
 # Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
 # from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)

@@ -117,12 +117,13 @@ wrdata modes.txt {nodes}
 """
 BYP_RISES = 20e-9
 BYP_HOLD = 300e-9
+# The model wakes with a longer tail than the transistors' at slow (0.08 dB between the last
+# two windows at 360 ns), so its records of the wake-up and of the change into high gain run
+# to 600 ns.
+MODEL_WAKE_STOP = "600n"
 # the transistors' mode-change benches, with the direction of BYP's edge
 MODE_CHANGES = {"mode_bypass": (True, "mode change of the model into bypass", None),
-                "mode_gain": (False, "mode change of the model into high gain", "600n")}
-# The model wakes from bypass with its wake-up's tail, which is longer than the transistors' at
-# slow (0.08 dB between the last two windows at 360 ns), so its record runs to 600 ns like
-# the wakeup bench.
+                "mode_gain": (False, "mode change of the model into high gain", MODEL_WAKE_STOP)}
 
 
 def core_node(path):
@@ -247,7 +248,7 @@ def model_bench(run, dut, bench, title, stop=None):
 
 
 def model_wakeup(run, dut, vdd):
-    name = model_bench(run, dut, "wakeup", "wake-up of the model in the wakeup bench's fixture")
+    name = model_bench(run, dut, "wakeup", "wake-up of the model in the wakeup bench's fixture", MODEL_WAKE_STOP)
     params = read_params(run.folder / f"{name}.par", ["freq", "pin_dbm", "settle_window"])
     _, data = read_table(run.folder / f"{name}.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
     return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"], vdd=vdd, **params)

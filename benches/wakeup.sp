@@ -11,10 +11,11 @@ vport2 src2 0 0
 
 .save v(en) v(p2)
 
-* g1 settles through RG1 with a slow tail, so the run goes to 600 ns, where the
-* last two 50 ns windows agree within 0.003 dB at every corner. Steps of 7 and
-* 10 ps read the tone 0.09 and 0.15 dB lower than 5 ps and save no CPU time.
-.tran 5p 600n 0 5p
+* g1 settles through RG1 with a slow tail. A run to 360 ns with 25 ns windows reads
+* the wake-up within 1 ns and the gain within 0.03 dB of a run to 600 ns with 50 ns
+* windows at every corner (extracted core, 2026-12-25), at 60% of its CPU time. Steps
+* of 7 and 10 ps read the tone 0.09 and 0.15 dB lower than 5 ps and save no CPU time.
+.tran 5p 360n 0 5p
 
 .control
 set wr_singlescale
@@ -23,6 +24,6 @@ run
 wrdata wakeup.txt v(en) v(p2)
 echo "freq 4e9" > wakeup.par
 echo "pin_dbm -40" >> wakeup.par
-echo "settle_window 50e-9" >> wakeup.par
+echo "settle_window 25e-9" >> wakeup.par
 .endc
 .end

@@ -266,8 +266,8 @@ at any die temperature.
 K and B1 follow Rollett, with B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2
 (Pozar, Microwave Engineering, section on two-port stability). The wake-up
 time runs from EN's 50% crossing to the end of the last 4 GHz cycle whose
-amplitude lies outside 1 dB of the amplitude settled over the last 50 ns. The
-run goes to 600 ns, and the measurement refuses a record whose last two 50 ns
+amplitude lies outside 1 dB of the amplitude settled over the last 25 ns. The
+run goes to 360 ns, and the measurement refuses a record whose last two 25 ns
 windows differ by more than 0.05 dB, since a gate still charging through its
 resistor would otherwise be judged against a level that is too low. A mode
 change is timed the same way from BYP's 50% crossing, against windows of 10 ns
