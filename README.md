@@ -126,7 +126,7 @@ On a fresh machine:
 
 ```
 make venv netlists layout model   # Python environment in build/venv, netlists, the core's GDS, the compiled model
-make check                        # pytest, rules.py on the GDS, signoff run on each configuration in signoff/, then make stress
+make check                        # pytest, rules.py and the antenna deck on the GDS, then signoff run on each configuration in signoff/ beside make stress
 ```
 
 `bash .ci/run` does both, with the system packages that it needs, and is what
