@@ -256,6 +256,7 @@ at any die temperature.
 | wakeup | transient, -40 dBm 4 GHz tone, EN rising at 20 ns | wake_ns, gain_db |
 | p1db | command: transients of a 4 GHz tone stepped in power, on the schematic with its wire loads, which it builds from the loaded leaf netlists | p1db_in_dbm |
 | model | command: .ac, .noise and an enable transient of the extracted core, four 4 GHz steps on the schematic at reltol=1e-6, the fit, and the compiled model in the same fixture | s21_error_db and the model's own figures, out of band too |
+| power | transient, the supply bench's first 400 ns, for the 30 mismatch samples of the row power_mismatch | power_mw |
 | bypass | .ac with EN and BYP high, each port driven in turn, and an operating point with 10 mV of DC at RFIN and L8's return opened | s21_min_db, s21_ripple_db, s11_max_db, s22_max_db, k_min, b1_min, ron2_ohm (2 Ron of the T) |
 | mode_bypass | transient from the high-gain operating point, -40 dBm 4 GHz tone, BYP rising at 10 ns, 100 ns | change_ns, gain_db |
 | mode_gain | transient from the bypass operating point, -40 dBm 4 GHz tone, BYP falling at 10 ns, 360 ns | change_ns, gain_db |
