@@ -285,6 +285,8 @@ says.
      - The input disconnect SDI (300 um) sits between RFIN and t0, ahead of
        the tank, and opens in bypass. Its 2.9 ohm at slow_hot costs about
        0.25 dB of noise figure, and the coils were re-tuned with it drawn.
+       Bypass S11 is -10.59 dB at worst (slow_hot) and the ripple 0.64 dB
+       (whole run of 2026-12-25, extracted core).
      - bypass bench at five corners (rows byp_s11_max, byp_s21_ripple);
        noise and sparam benches with SDI drawn
    * - B2
@@ -292,13 +294,15 @@ says.
        bypass S22 near -8 dB.
      - high
      - The output disconnect SDO (200 um) between C5 and mx, where the
-       channel sits at 0 V through L6, opens in bypass.
+       channel sits at 0 V through L6, opens in bypass. Bypass S22 is
+       -10.97 dB at worst (slow_hot, same run).
      - bypass bench, row byp_s22_max
    * - B3
      - The resonant off M1 swings g1 at 2.5 to 3.5 times RFIN and
        compresses the bypass well below 0 dBm.
      - high
-     - Removed by the input disconnect of B1.
+     - Removed by the input disconnect of B1. Bypass input P1dB is +7.4 dBm
+       at fast and +10.9 dBm at slow (same run).
      - bypass_p1db bench, row byp_p1db at slow and fast
    * - B4
      - Channels biased above VSS cut the switches' overdrive and compress
@@ -313,7 +317,8 @@ says.
        row holds the isolation.
      - medium
      - SH shorts the T's middle node in high gain, and the project row
-       s12_max holds S12 at -35 dB or less.
+       s12_max holds S12 at -35 dB or less; it is -40.8 dB at worst
+       (fast_cold, same run).
      - sparam bench, row s12_max at every corner
    * - B6
      - A bypass loss set by series on-resistance ties loss to match: -3 dB
@@ -352,6 +357,8 @@ says.
        disconnects follow BYP at once, and the T's enable waits for an RC
        copy of BYP (25 kohm, 1 pF), about 17 ns; on BYP falling the T opens
        at once and the amplifier waits as long. The decode holds no state.
+       The change into bypass takes 18.5 to 35.3 ns and into high gain 112
+       to 183 ns, with no cycle above the settled level (same run).
      - mode_bypass and mode_gain benches, which count a cycle more than
        1 dB above the settled level from the BYP edge on; sequence bench
        (BYP pulse, EN falling in bypass, EN rising with BYP high)
