@@ -473,3 +473,21 @@ Model's supply step at the BYP edge
   about 13 mA, on BYP's edge into the 0.5 nH supply feed (model bench on the
   schematic). The model's supply current now follows the disconnects' gate
   lag, about 2.7 ns.
+
+Model bench at slow and slow_hot after the re-tune
+  The whole run after the second coil re-tune had no model figure at slow,
+  where the model's record into high gain still moved 0.08 dB between its
+  last two windows at 360 ns, and a fit problem at slow_hot, where the
+  output one-port's series coil ran to zero (``signoff run
+  signoff/lica.toml``, 2026-12-25). The model's wake-up and change into high
+  gain now run to 600 ns, and the output one-port is fitted from 2.5 to
+  7 GHz, which fixes the coil at every corner for an S22 error under 1 dB in
+  band.
+
+CI over 30 minutes with the bypass
+  The first whole run with the bypass took 2431 s alone (``signoff run
+  signoff/lica.toml``, 2026-12-25): the mode change into high gain took about
+  12 minutes a corner and started only as the wake-ups ended. The wake-up run
+  went from 600 to 360 ns (the same wake-up within 1 ns), the power samples
+  moved to a 400 ns bench, and the stress bench now runs beside signoff run,
+  but .ci/run still took 2907 s; signoff/pending keeps it open.
