@@ -7,9 +7,18 @@ LICA is a 3 to 5 GHz wideband low-noise amplifier on IHP SG13G2, a hard macro
 for the receive path of a duty-cycled sub-6 GHz radio. It runs from one 1.2 V
 supply, has a 50 ohm input match, drives a 50 ohm load with an output match
 that trades S22 for input P1dB, and powers down when EN is low. Its wake-up is
-specified in time, so the receiver can keep it off between bursts. The seven
-coils of the input network, the stage loads and the output match are placed
-outside the drawn core and belong to the chip.
+specified in time, so the receiver can keep it off between bursts. For strong
+signals BYP switches the amplifier off and passes RFIN to RFOUT through a
+matched switch at about 1.5 dB of loss. The eight coils of the input network,
+the stage loads, the output match and the bypass are placed outside the drawn
+core and belong to the chip.
+
+.. note::
+
+   This edition leaves out the Verilog-A model, whose outputs did not exist
+   when it was written. The IIP3 rows, the model's agreement with the
+   transistors, the model's wake-up time, the IIP3 curve and the model's
+   traces in the S21 and wake-up curves are missing.
 
 Features
 --------
@@ -23,10 +32,11 @@ Features
   cascode
 - Power-down by EN, which pulls the gates low and cuts the mirror and its
   reference
+- Gain-step bypass by BYP: a matched T switch from RFIN to RFOUT, with the
+  amplifier off and disconnected from both ports, and mode changes that break
+  before they make
 - One 1.2 V supply, with MIM decoupling inside the core
-- Core of 392 by 228 um, with the coil ends on TopMetal2 pads
-- Verilog-A model for ngspice with gain, input match, noise, compression and
-  enable settling
+- Core of 450 by 265 um, with the coil ends on TopMetal2 pads
 
 Pins
 ----
@@ -47,6 +57,9 @@ Pins
    * - EN
      - in
      - 1.2 V CMOS, high enables
+   * - BYP
+     - in
+     - 1.2 V CMOS, high selects the bypass while EN is high
    * - IREF
      - in
      - 365 uA reference current, cut inside the macro when EN is low
@@ -57,8 +70,48 @@ Pins
      - supply
      - ground
 
-The drawn core, lica_core, has the same pins plus t1, t2, s1, d1, d3 and mx,
-the ends of the coils that do not return to VDD or VSS (see Integration).
+The drawn core, lica_core, has the same pins plus t0, t1, t2, s1, d1, d3, mx
+and tm, the ends of the coils that do not return to VDD or VSS (see
+Integration).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 12 34 24 18
+
+   * - EN
+     - BYP
+     - Mode
+     - Amplifier
+     - Bypass T
+     - Supply current
+   * - 0
+     - x
+     - power-down
+     - off, reference cut
+     - off
+     - leakage
+   * - 1
+     - 0
+     - high gain
+     - on
+     - off, its middle node shunted to VSS
+     - as enabled
+   * - 1
+     - 1
+     - bypass
+     - off, reference cut, disconnected from both ports
+     - on
+     - leakage
+
+A few transistor-level gates in the core decode the two pins, with RC delays
+that make every mode change break before it makes. On BYP rising the amplifier
+and its input and output disconnects are switched off about 17 ns before the T
+closes, and on BYP falling the T opens first and the amplifier then wakes as
+it does from EN. The decode holds no state, so any sequence of EN and BYP, a
+short BYP pulse included, leaves the macro in the mode that the pins hold.
 
 Absolute maximum ratings
 ------------------------
@@ -80,9 +133,9 @@ break down.
    * - Supply VDD
      - 1.32 V
      - Operating range 1.08 to 1.32 V
-   * - EN
+   * - EN, BYP
      - VSS to VDD
-     - Drives the gates of the enable inverter directly
+     - Drive the gates of the mode decode directly
    * - IREF current
      - 365 uA
      - Sunk from the pin; no other current was simulated
@@ -92,6 +145,9 @@ break down.
    * - RF input, high gain
      - see below
      - The power at which a device passes 1.32 V and 2 V
+   * - RF input, bypass
+     - see below
+     - The same, with EN and BYP high
 
 A strong input in high gain swings the tuned drains d1 and d3 above VDD
 through their coils and drives M3's gate well above its bias. The stress bench
@@ -113,58 +169,118 @@ it.
      - 2 V (dBm)
      - First device
    * - typ
-     - -10.8
+     - -11.3
      - M2 drain-source
-     - -10.8
+     - -11.3
      - M2 drain-source
      - 9.8
      - M1 gate-source
    * - slow
-     - -12.5
+     - -12.9
      - M2 drain-source
-     - -12.5
+     - -12.9
      - M2 drain-source
-     - 9.3
+     - 9.0
      - M1 gate-source
    * - slow_hot
-     - -10.1
+     - -10.6
      - M2 drain-source
-     - -10.1
+     - -10.6
      - M2 drain-source
-     - 9.7
+     - 9.9
      - M1 gate-source
    * - fast
-     - -21.6
-     - SC gate-drain, SVC gate-drain
-     - -9.0
+     - -26.1
+     - SDO gate-drain
+     - -9.4
      - M2 drain-source
-     - 10.0
+     - 10.3
      - M1 gate-source
    * - fast_cold
-     - -23.7
-     - SC gate-drain, SVC gate-drain
-     - -11.2
+     - -26.9
+     - SDO gate-drain
+     - -11.7
      - M2 drain-source
-     - 9.5
-     - M3 gate-source, SG3 drain-source
+     - 9.4
+     - SG1 drain-source
 
 At fast and fast_cold VDD is 1.32 V, so the inverters, the enable switches and
 Sc sit at the rating with no input at all. The bench therefore counts a device
 as passing the rating only once the tone takes it 10 mV above the higher of
 its level with no tone and 1.32 V. There the ripple that the tone puts on vc
-and VDD takes such a device past the rating first, at -21.6 dBm at fast (SC
-gate-drain, SVC gate-drain), -23.7 dBm at fast_cold (SC gate-drain, SVC
-gate-drain). The column away from the supply leaves out the devices that sit
-within 10 mV of the rating with no tone, and gives where the signal path
-itself passes it.
+and VDD takes such a device past the rating first, at -26.1 dBm at fast (SDO
+gate-drain), -26.9 dBm at fast_cold (SDO gate-drain). The column away from the
+supply leaves out the devices that sit within 10 mV of the rating with no
+tone, and gives where the signal path itself passes it.
 
 No device passes the 2 V hard limit at 0 dBm input at any corner. The largest
-voltage at 0 dBm is 1.73 V, and the least input that passes 2 V is 9.3 dBm at
+voltage at 0 dBm is 1.71 V, and the least input that passes 2 V is 9.0 dBm at
 slow.
 
-In high gain the input must therefore stay below -12.5 dBm to keep the signal
-path within its rating at every corner. Stress bench of run 6 (2026-12-24),
+In high gain the input must therefore stay below -12.9 dBm to keep the signal
+path within its rating at every corner. Stress bench of run 6 (2026-12-25),
 extracted core.
+
+In bypass the amplifier is off and the T passes the tone to the load, so the
+open input disconnect, the T's gates and the decode that drives them see
+nearly the whole swing at RFIN. The same bench steps the tone from 0 dBm with
+EN and BYP high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 18 11 18 9 16 10
+
+   * - Corner
+     - 1.32 V (dBm)
+     - First device
+     - 1.32 V away from the supply (dBm)
+     - First device
+     - 2 V (dBm)
+     - First device
+     - Largest at 0 dBm (V)
+   * - typ
+     - 3.7
+     - M4 gate-drain
+     - 3.7
+     - M4 gate-drain
+     - 20.0
+     - SDI drain-source
+     - 1.28
+   * - slow
+     - 10.4
+     - M4 gate-drain
+     - 10.4
+     - M4 gate-drain
+     - 17.5
+     - SDI drain-source
+     - 1.16
+   * - slow_hot
+     - 11.5
+     - SG1 gate-drain
+     - 11.5
+     - SG1 gate-drain
+     - 17.8
+     - SDI drain-source
+     - 1.16
+   * - fast
+     - -17.8
+     - M4 gate-drain
+     - 2.6
+     - M4 drain-source
+     - 21.0
+     - SDI drain-source
+     - 1.39
+   * - fast_cold
+     - -18.0
+     - M4 gate-drain
+     - -0.0
+     - M4 drain-source
+     - 17.8
+     - SG1 gate-drain
+     - 1.40
+
+In bypass the input must stay below -0.0 dBm to keep every device within its
+rating at every corner (stress bench of run 6).
 
 Operating conditions
 --------------------
@@ -233,95 +349,95 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - Source
    * - S21, least
      - 3 to 5 GHz
-     - 15.94
-     - 17.02
-     - 18.11
+     - 15.60
+     - 16.90
+     - 17.74
      - at least 15
      - dB
      - extracted core, run 1
    * - S21
      - 4 GHz
-     - 19.28
-     - 20.32
-     - 21.41
+     - 19.68
+     - 20.84
+     - 21.91
      -
      - dB
      - extracted core, run 1
    * - S21 over mismatch
      - 4 GHz, 16 samples at typ
-     - 19.88
+     - 20.41
      -
-     - 20.67
+     - 21.21
      - at least 15
      - dB
      - extracted core, run 1
    * - S11, greatest
      - 3 to 5 GHz
-     - -9.13
-     - -9.13
-     - -8.46
+     - -8.50
+     - -7.92
+     - -7.46
      - at most -7
      - dB
      - extracted core, run 1
    * - S22, greatest
      - 3 to 5 GHz
-     - -2.28
-     - -1.90
-     - -1.43
+     - -1.66
+     - -1.28
+     - -0.83
      -
      - dB
      - extracted core, run 1
    * - S12, greatest
      - 3 to 5 GHz
-     - -42.9
-     - -41.4
-     - -39.6
-     -
+     - -45.3
+     - -43.0
+     - -40.8
+     - at most -35
      - dB
      - extracted core, run 1
    * - Noise figure, greatest
      - 3 to 5 GHz, 290 K source, coil loss included
-     - 2.40
-     - 3.14
-     - 3.93
+     - 2.58
+     - 3.38
+     - 4.24
      - at most 4.5
      - dB
      - extracted core, run 1
    * - Noise figure
      - 4 GHz, 290 K source, coil loss included
-     - 1.78
-     - 2.33
-     - 2.91
+     - 1.96
+     - 2.55
+     - 3.20
      - at most 3 at typ (stretch)
      - dB
      - extracted core, run 1
    * - Stability factor K, least
      - 0.1 to 20 GHz
-     - 1.68
-     - 2.46
-     - 3.20
+     - 2.24
+     - 3.26
+     - 5.46
      - at least 1
      -
      - extracted core, run 1
    * - Stability measure B1, least
      - 0.1 to 20 GHz
-     - 0.154
-     - 0.215
-     - 0.278
+     - 0.177
+     - 0.270
+     - 0.339
      - at least 0
      -
      - extracted core, run 1
    * - Gain of a settled tone
      - -40 dBm at 4 GHz
-     - 19.23
-     - 20.27
-     - 21.37
+     - 19.61
+     - 20.79
+     - 21.85
      - at least 15
      - dB
      - extracted core, run 1
    * - Input 1 dB compression point
      - 4 GHz, slow corner only
-     - -19.2
+     - -19.7
      -
      -
      - at least -20 at slow (stretch)
@@ -329,49 +445,33 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - schematic, run 1
    * - Input 1 dB compression point
      - 4 GHz, five corners
-     - -19.2
-     - -15.6
-     - -14.4
+     - -19.7
+     - -16.5
+     - -15.5
      -
      - dBm
      - schematic, run 5
-   * - IIP3
-     - 4 GHz, two tones
-     - -9.5
-     - -0.4
-     - 6.4
-     -
-     - dBm
-     - model, run 1
-   * - IIP3, least
-     - 3 to 5 GHz, two tones
-     - -9.5
-     - -0.4
-     - 6.4
-     -
-     - dBm
-     - model, run 4
    * - Supply power, enabled
      - IREF excluded
      -
-     - 14.78
-     - 17.50
+     - 14.95
+     - 17.70
      - at most 16 at typ
      - mW
      - extracted core, runs 1 and 3
    * - Supply current, powered down
      - EN low, reference cut
      -
-     - 0.017
-     - 0.490
+     - 0.012
+     - 1.012
      - at most 2 at fast
      - uA
      - extracted core, runs 1 and 3
    * - Wake-up time
      - EN rising to a -40 dBm 4 GHz output within 1 dB of settled
-     - 96
-     - 124
-     - 151
+     - 97
+     - 126
+     - 152
      - at most 300
      - ns
      - extracted core, run 1
@@ -391,74 +491,106 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      -
      - V
      - extracted core, runs 1 and 3
-   * - Model S21 error
-     - 4 GHz, against the transistors
-     -
-     - 0.10
-     - 0.21
-     - at most 1
+   * - Bypass S21, least
+     - 3 to 5 GHz, EN and BYP high
+     - -2.03
+     - -1.79
+     - -1.73
+     - at least -5
      - dB
-     - model, run 1
-   * - Model S21 error, greatest
+     - extracted core, run 1
+   * - Bypass S21 ripple
+     - greatest less least, 3 to 5 GHz
+     - 0.58
+     - 0.59
+     - 0.64
+     - at most 2
+     - dB
+     - extracted core, run 1
+   * - Bypass S11, greatest
      - 3 to 5 GHz
-     -
-     - 0.41
-     - 0.55
-     -
+     - -12.20
+     - -11.44
+     - -10.59
+     - at most -10
      - dB
-     - model, run 1
-   * - Model S11 error, greatest
+     - extracted core, run 1
+   * - Bypass S22, greatest
      - 3 to 5 GHz
-     -
-     - 0.36
-     - 0.84
-     -
+     - -11.79
+     - -11.79
+     - -10.97
+     - at most -10
      - dB
-     - model, run 1
-   * - Model S21 error
-     - 2.4 GHz
+     - extracted core, run 1
+   * - Bypass K, least
+     - 0.1 to 20 GHz
+     - 1.011
+     - 1.013
+     - 1.018
+     - at least 1
      -
-     - 0.62
-     - 0.87
+     - extracted core, run 1
+   * - Bypass B1, least
+     - 0.1 to 20 GHz
+     - 0.118
+     - 0.128
+     - 0.148
+     - at least 0
      -
-     - dB
-     - model, run 1
-   * - Model S21 error, greatest
-     - 6 to 9 GHz
+     - extracted core, run 1
+   * - Bypass on-resistance
+     - 2 Ron of the T, DC
+     - 5.02
+     - 6.23
+     - 8.61
      -
-     - 0.72
-     - 1.02
+     - ohm
+     - extracted core, run 1
+   * - Bypass input P1dB
+     - 4 GHz, slow and fast only
+     - 7.4
      -
-     - dB
-     - model, run 1
-   * - Model S21 error, greatest
-     - 2 to 8 GHz
+     - 10.9
+     - at least 0 at slow, fast
+     - dBm
+     - extracted core, run 1
+   * - Supply current in bypass
+     - EN and BYP high, reference cut
      -
-     - 1.75
-     - 1.86
-     -
-     - dB
-     - model, run 1
-   * - Model noise figure error
-     - 4 GHz, against the transistors
-     -
-     - 0.11
-     - 0.14
-     -
-     - dB
-     - model, run 1
-   * - Model wake-up time
-     - same fixture as the transistors
-     - 104
-     - 136
-     - 175
-     -
+     - 0.028
+     - 1.177
+     - at most 2 at fast
+     - uA
+     - extracted core, runs 1 and 3
+   * - Mode change, high gain to bypass
+     - BYP rising to a -40 dBm 4 GHz output within 1 dB
+     - 18
+     - 24
+     - 35
+     - at most 300
      - ns
-     - model, run 1
-   * - Core area
-     - 391.7 by 228.2 um
+     - extracted core, run 1
+   * - Mode change, bypass to high gain
+     - BYP falling to a -40 dBm 4 GHz output within 1 dB
+     - 112
+     - 146
+     - 183
+     - at most 300
+     - ns
+     - extracted core, run 1
+   * - Decode sequences out of mode
+     - BYP pulse, EN falling in bypass, EN rising with BYP high
+     - 0
+     - 0
+     - 0
+     - at most 0
      -
-     - 89365
+     - extracted core, run 1
+   * - Core area
+     - 450.1 by 264.9 um
+     -
+     - 119223
      -
      -
      - um2
@@ -467,19 +599,6 @@ with estimated wire loads, or the model, and which run made it (see Runs).
 Supply power does not count the reference current, and its limit holds at the
 typical corner only. The P1dB row stays on the schematic, as the specification
 sets it, and its stretch limit is met.
-
-IIP3 comes from the model, whose cubic is on M3's current as a function of its
-gate voltage g3, read from the gain to d3 that a 4 GHz tone 8 dB and more
-below P1dB loses (at reltol=1e-6). The IIP3 records give the model across the
-band at every corner and six checks of it against the schematic's own
-converged two-tone IIP3 at typical and slow, and Behavioural model gives the
-model's form and agreement.
-
-The model's IIP3 is not to be trusted where its check misses the schematic by
-more than 1.5 dB: typ at 4.8 GHz, where it lies 3.5 dB over the schematic's,
-so it understates the intermodulation there; slow at 3.2 GHz, where it lies
-2.0 dB under the schematic's, so it is a lower bound there (model against the
-schematic with estimated wire loads, run 4).
 
 Runs
 ----
@@ -494,28 +613,24 @@ Runs
      - Simulated
    * - 1
      - ``signoff run signoff/lica.toml`` (SIGNOFF PASS)
-     - 2026-12-24
-     - every row, with lica_core as the extracted core and the p1db bench on the schematic
+     - 2026-12-25
+     - every row, both modes, with lica_core as the extracted core and the p1db bench on the schematic
    * - 2
      - ``signoff run signoff/lica_core.toml`` (SIGNOFF PASS)
-     - 2026-12-24
+     - 2026-12-25
      - DRC, LVS and extraction of lica_core, and its area
    * - 3
      - ``signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0``
      - 2026-12-25
      - the supply bench at the five corners, with lica_core as the extracted core
-   * - 4
-     - ``make iip3``
-     - 2026-12-25
-     - the model's two-tone IIP3 over frequency, and the schematic's at typical and slow
    * - 5
      - ``signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold``
      - 2026-12-25
      - the p1db bench at the five corners, on the schematic
    * - 6
      - ``signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold``
-     - 2026-12-24
-     - the stress bench at the five corners, with lica_core as the extracted core
+     - 2026-12-25
+     - the stress bench at the five corners in high gain and in bypass, with lica_core as the extracted core
 
 Curves
 ------
@@ -523,34 +638,40 @@ Curves
 .. figure:: datasheet_sparam.png
    :width: 90%
 
-   S21, S11 and S22 at the five corners, with the model dashed in S21.
-   Extracted core with its coils, sparam bench of run 1 (2026-12-24). The band
-   is shaded.
+   S21, S11 and S22 at the five corners. Extracted core with its coils, sparam
+   bench of run 1 (2026-12-25). The band is shaded.
+
+.. figure:: datasheet_bypass.png
+   :width: 90%
+
+   Bypass S21, S11 and S22 (dotted) at the five corners. Extracted core with
+   its coils, bypass bench of run 1 (2026-12-25). The band is shaded.
+
+.. figure:: datasheet_mode_change.png
+   :width: 90%
+
+   Output power of a -40 dBm 4 GHz tone, cycle by cycle from the 50% crossing
+   of BYP, into bypass and back. Extracted core with its coils, mode_bypass
+   and mode_gain benches of run 1 (2026-12-25).
 
 .. figure:: datasheet_nf.png
    :width: 90%
 
    Noise figure at the five corners, referred to a 290 K source. Extracted
-   core with its coils, noise bench of run 1 (2026-12-24).
+   core with its coils, noise bench of run 1 (2026-12-25).
 
 .. figure:: datasheet_wakeup.png
    :width: 90%
 
    Output amplitude of a -40 dBm 4 GHz tone, cycle by cycle from the 50%
-   crossing of EN, with the model dashed in the same fixture. Extracted core
-   with its coils, wakeup bench of run 1 (2026-12-24).
+   crossing of EN. Extracted core with its coils, wakeup bench of run 1
+   (2026-12-25).
 
 .. figure:: datasheet_compression.png
    :width: 90%
 
    Output power against available input power of a 4 GHz tone at the slow
    corner. Schematic with estimated wire loads, p1db bench of run 1
-   (2026-12-24).
-
-.. figure:: datasheet_iip3.png
-   :width: 90%
-
-   Two-tone IIP3 of the model against frequency at the five corners, run 4
    (2026-12-25).
 
 Integration
@@ -563,7 +684,7 @@ described here, and a chip that differs must be simulated again.
 Coils
 ~~~~~
 
-The seven coils are lumped in the benches, each an inductance in series with
+The eight coils are lumped in the benches, each an inductance in series with
 the resistance that gives a Q of 10 at 4 GHz at every temperature. The
 resistor is noisy at the die temperature, so the noise figure includes the
 coil loss. The values were tuned on the extracted core.
@@ -578,40 +699,45 @@ coil loss. The values were tuned on the extracted core.
      - Series resistance at Q = 10 (ohm)
      - Role
    * - L1
-     - rfin and t1
-     - 0.805
-     - 2.023
+     - t0 and t1
+     - 0.831
+     - 2.089
      - input tank with C1, resonant below the band
    * - L2
      - t1 and t2
-     - 2.448
-     - 6.152
+     - 2.699
+     - 6.783
      - input series coil, tunes the gate with L3
    * - L3
      - s1 and vss
-     - 0.607
-     - 1.526
+     - 0.514
+     - 1.292
      - source degeneration of M1
    * - L4
      - d1 and vdd
-     - 3.393
-     - 8.528
+     - 3.322
+     - 8.349
      - stage-1 load
    * - L5
      - d3 and vdd
-     - 3.039
-     - 7.638
+     - 3.221
+     - 8.095
      - stage-2 load
    * - L6
      - mx and vss
-     - 6.359
-     - 15.982
+     - 6.226
+     - 15.648
      - output match, shunt
    * - L7
      - mx and rfout
-     - 0.325
-     - 0.817
+     - 0.347
+     - 0.872
      - output match, series
+   * - L8
+     - tm and vss
+     - 2.547
+     - 6.401
+     - bypass, shunt at the T's middle node
 
 L3 is the whole source inductance, since the extraction holds none. About 20
 pH of it lies in the core's own route from M1 to s1, so the coil placed
@@ -690,12 +816,13 @@ Using the model
 ~~~~~~~~~~~~~~~
 
 The model is the subcircuit ``lica`` in model/lica_model.spice, with the
-macro's six pins in the macro's order (rfin, rfout, en, iref, vdd, vss), so it
-drops into the chip's netlist in place of the transistor-level macro. It needs
-the compiled model build/model/lica.osdi, loaded with an ``osdi`` line in
-.spiceinit, and one model card for each corner, which ``make model-cards``
-writes under build/model/. IREF must be fed about 365 uA, as the macro needs,
-and EN must swing to VDD. doc/model.rst describes the model and its limits.
+macro's seven pins in the macro's order (rfin, rfout, en, byp, iref, vdd,
+vss), so it drops into the chip's netlist in place of the transistor-level
+macro. It needs the compiled model build/model/lica.osdi, loaded with an
+``osdi`` line in .spiceinit, and one model card for each corner, which ``make
+model-cards`` writes under build/model/. IREF must be fed about 365 uA, as the
+macro needs, and EN must swing to VDD. doc/model.rst describes the model and
+its limits.
 
 Layout
 ------
@@ -703,10 +830,11 @@ Layout
 .. figure:: lica_core_layout.png
    :width: 90%
 
-   lica_core, 391.7 by 228.2 um, drawn by its Magic script (size of the GDS
-   that run 2 of 2026-12-24 checked).
+   lica_core, 450.1 by 264.9 um, drawn by its Magic script (size of the GDS
+   that run 2 of 2026-12-25 checked).
 
-Signal flows left to right, with RFIN at the left edge and RFOUT at the right.
-The coil ends t1, t2, s1, d1, d3 and mx are 10 um TopMetal2 pads along the
-bottom edge, and VDD, VSS, EN and IREF are labelled on Metal3 at the right.
-Nothing is drawn under the signal MIM capacitors.
+Signal flows left to right, with RFIN at the top of the left edge and RFOUT at
+the right. The coil ends are 10 um TopMetal2 pads at the core's edge, and VDD,
+VSS, EN, BYP and IREF are labelled on Metal3 at the right. The bypass T runs
+from the input switches at the top left along the top and right edges on
+TopMetal2 to the output. Nothing is drawn under the signal MIM capacitors.
