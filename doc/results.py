@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typ", "slow", "slow_hot", "fast", "fast_cold"]
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 COMMAND_SOURCES = {"p1db": "schematic, built by the bench", "model_s21": "model against the extracted core",
-                   "model_fit": "model fitted to the extracted core"}
+                   "model_fit": "model fitted to the extracted core",
+                   "model_byp_s21": "model against the extracted core"}
 
 
 def limit(row):
