@@ -1,13 +1,12 @@
 """Figures of LICA's mode benches (mode changes, pin sequences, bypass compression), read from SIGNOFF_DIR."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lica import compression, modechange
+from lica import compression, modechange, post
 from lica.errors import MeasurementError
 from lica.spicedata import read_params, read_table
 
@@ -87,20 +86,7 @@ BENCHES = {
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lica.modepost")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    args = parser.parse_args(argv)
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        results = BENCHES[args.bench](Path(folder))
-    except MeasurementError as error:
-        print(f"lica.modepost {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("lica.modepost", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -47,23 +47,28 @@ def wakeup_figures(folder):
 BENCHES = {"sparam": sparam_figures, "bypass": bypass_figures, "noise": noise_figures, "wakeup": wakeup_figures}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lica.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run(module, benches, argv=None):
+    """Print the figures of the bench named on the command line, read from SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(prog=f"python -m {module}")
+    parser.add_argument("bench", choices=sorted(benches))
     args = parser.parse_args(argv)
 
     try:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasurementError("SIGNOFF_DIR is not set")
-        results = BENCHES[args.bench](Path(folder))
+        results = benches[args.bench](Path(folder))
     except MeasurementError as error:
-        print(f"lica.post {args.bench}: {error}", file=sys.stderr)
+        print(f"{module} {args.bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run("lica.post", BENCHES, argv)
 
 
 if __name__ == "__main__":
