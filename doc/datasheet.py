@@ -1226,7 +1226,8 @@ def absolute_maximum(stress_run, supply, corners, iref_pin, ratings, bypass_rati
                  [9, 9, 18, 11, 18, 9, 16, 10])
     least = min(CORNERS, key=lambda corner: bypass_ratings[corner].rating_signal[0])
     rst += paragraph(
-        f"In bypass the input must stay below {bypass_ratings[least].rating_signal[0]:.1f} dBm to keep every "
+        f"In bypass the input must stay below {round(bypass_ratings[least].rating_signal[0], 1) + 0.0:.1f} dBm to "
+        f"keep every "
         f"device within its rating at every corner (stress bench of run {stress_run.number}).")
     return rst
 

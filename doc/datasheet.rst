@@ -13,13 +13,6 @@ matched switch at about 1.5 dB of loss. The eight coils of the input network,
 the stage loads, the output match and the bypass are placed outside the drawn
 core and belong to the chip.
 
-.. note::
-
-   This edition leaves out the Verilog-A model, whose outputs did not exist
-   when it was written. The IIP3 rows, the model's agreement with the
-   transistors, the model's wake-up time, the IIP3 curve and the model's
-   traces in the S21 and wake-up curves are missing.
-
 Features
 --------
 
@@ -37,6 +30,8 @@ Features
   before they make
 - One 1.2 V supply, with MIM decoupling inside the core
 - Core of 450 by 265 um, with the coil ends on TopMetal2 pads
+- Verilog-A model for ngspice with gain, input match, noise, compression and
+  enable settling
 
 Pins
 ----
@@ -279,7 +274,7 @@ EN and BYP high.
      - SG1 gate-drain
      - 1.40
 
-In bypass the input must stay below -0.0 dBm to keep every device within its
+In bypass the input must stay below 0.0 dBm to keep every device within its
 rating at every corner (stress bench of run 6).
 
 Operating conditions
@@ -451,6 +446,22 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      -
      - dBm
      - schematic, run 5
+   * - IIP3
+     - 4 GHz, two tones
+     - -9.9
+     - -0.9
+     - 7.0
+     -
+     - dBm
+     - model, run 1
+   * - IIP3, least
+     - 3 to 5 GHz, two tones
+     - -9.9
+     - -0.9
+     - 7.0
+     -
+     - dBm
+     - model, run 4
    * - Supply power, enabled
      - IREF excluded
      -
@@ -491,6 +502,70 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      -
      - V
      - extracted core, runs 1 and 3
+   * - Model S21 error
+     - 4 GHz, against the transistors
+     -
+     - 0.03
+     - 0.11
+     - at most 1
+     - dB
+     - model, run 1
+   * - Model S21 error, greatest
+     - 3 to 5 GHz
+     -
+     - 0.10
+     - 0.18
+     -
+     - dB
+     - model, run 1
+   * - Model S11 error, greatest
+     - 3 to 5 GHz
+     -
+     - 2.13
+     - 3.05
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error
+     - 2.4 GHz
+     -
+     - 0.33
+     - 0.51
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error, greatest
+     - 6 to 9 GHz
+     -
+     - 0.97
+     - 1.14
+     -
+     - dB
+     - model, run 1
+   * - Model S21 error, greatest
+     - 2 to 8 GHz
+     -
+     - 0.90
+     - 1.18
+     -
+     - dB
+     - model, run 1
+   * - Model noise figure error
+     - 4 GHz, against the transistors
+     -
+     - 0.09
+     - 0.13
+     -
+     - dB
+     - model, run 1
+   * - Model wake-up time
+     - same fixture as the transistors
+     - 102
+     - 134
+     - 200
+     -
+     - ns
+     - model, run 1
    * - Bypass S21, least
      - 3 to 5 GHz, EN and BYP high
      - -2.03
@@ -587,6 +662,14 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - at most 0
      -
      - extracted core, run 1
+   * - Model bypass S21 error
+     - 4 GHz, against the transistors
+     -
+     - 0.14
+     - 0.16
+     - at most 1
+     - dB
+     - model, run 1
    * - Core area
      - 450.1 by 264.9 um
      -
@@ -599,6 +682,19 @@ with estimated wire loads, or the model, and which run made it (see Runs).
 Supply power does not count the reference current, and its limit holds at the
 typical corner only. The P1dB row stays on the schematic, as the specification
 sets it, and its stretch limit is met.
+
+IIP3 comes from the model, whose cubic is on M3's current as a function of its
+gate voltage g3, read from the gain to d3 that a 4 GHz tone 8 dB and more
+below P1dB loses (at reltol=1e-6). The IIP3 records give the model across the
+band at every corner and six checks of it against the schematic's own
+converged two-tone IIP3 at typical and slow, and Behavioural model gives the
+model's form and agreement.
+
+The model's IIP3 is not to be trusted where its check misses the schematic by
+more than 1.5 dB: typ at 4.8 GHz, where it lies 3.4 dB over the schematic's,
+so it understates the intermodulation there; slow at 3.2 GHz, where it lies
+1.9 dB under the schematic's, so it is a lower bound there (model against the
+schematic with estimated wire loads, run 4).
 
 Runs
 ----
@@ -623,6 +719,10 @@ Runs
      - ``signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0``
      - 2026-12-25
      - the supply bench at the five corners, with lica_core as the extracted core
+   * - 4
+     - ``make iip3``
+     - 2026-12-25
+     - the model's two-tone IIP3 over frequency, and the schematic's at typical and slow
    * - 5
      - ``signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold``
      - 2026-12-25
@@ -638,8 +738,9 @@ Curves
 .. figure:: datasheet_sparam.png
    :width: 90%
 
-   S21, S11 and S22 at the five corners. Extracted core with its coils, sparam
-   bench of run 1 (2026-12-25). The band is shaded.
+   S21, S11 and S22 at the five corners, with the model dashed in S21.
+   Extracted core with its coils, sparam bench of run 1 (2026-12-25). The band
+   is shaded.
 
 .. figure:: datasheet_bypass.png
    :width: 90%
@@ -651,8 +752,9 @@ Curves
    :width: 90%
 
    Output power of a -40 dBm 4 GHz tone, cycle by cycle from the 50% crossing
-   of BYP, into bypass and back. Extracted core with its coils, mode_bypass
-   and mode_gain benches of run 1 (2026-12-25).
+   of BYP, into bypass and back, with the model dashed in the same fixture.
+   Extracted core with its coils, mode_bypass and mode_gain benches of run 1
+   (2026-12-25).
 
 .. figure:: datasheet_nf.png
    :width: 90%
@@ -664,14 +766,20 @@ Curves
    :width: 90%
 
    Output amplitude of a -40 dBm 4 GHz tone, cycle by cycle from the 50%
-   crossing of EN. Extracted core with its coils, wakeup bench of run 1
-   (2026-12-25).
+   crossing of EN, with the model dashed in the same fixture. Extracted core
+   with its coils, wakeup bench of run 1 (2026-12-25).
 
 .. figure:: datasheet_compression.png
    :width: 90%
 
    Output power against available input power of a 4 GHz tone at the slow
    corner. Schematic with estimated wire loads, p1db bench of run 1
+   (2026-12-25).
+
+.. figure:: datasheet_iip3.png
+   :width: 90%
+
+   Two-tone IIP3 of the model against frequency at the five corners, run 4
    (2026-12-25).
 
 Integration
