@@ -1,6 +1,5 @@
 """Figures of LICA's mode benches (mode changes, pin sequences, bypass compression), read from SIGNOFF_DIR."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -21,17 +20,10 @@ SOURCE_OHM = 50.0
 EMF_TOLERANCE_DB = 0.05
 
 
-def corner_vdd():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasurementError("SIGNOFF_VDD is not set to the corner's supply") from None
-
-
 def mode_figures(folder, name, rising):
     params = read_params(folder / f"{name}.par", MODE_PARAMS)
     _, data = read_table(folder / f"{name}.txt", min_rows=10, expect=["time", "v(byp)", "v(p2)"])
-    return modechange.figures(data["time"], data["v(byp)"], data["v(p2)"], vdd=corner_vdd(), rising=rising,
+    return modechange.figures(data["time"], data["v(byp)"], data["v(p2)"], vdd=post.corner_vdd(), rising=rising,
                               **params)
 
 
@@ -43,7 +35,7 @@ def sequence_figures(folder):
         data[net] = table[f"v(xdut.xcore.{net})"]
     # the macro's own draw from VDD, as the supply bench reads it
     data["supply"] = -(table["i(vsupply)"] - table["i(viref)"])
-    errors = modechange.sequence_errors(data, corner_vdd(), params["hold"], int(params["states"]))
+    errors = modechange.sequence_errors(data, post.corner_vdd(), params["hold"], int(params["states"]))
     for error in errors:
         print(f"sequence: {error}", file=sys.stderr)
     return {"sequence_errors": float(len(errors))}

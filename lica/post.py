@@ -32,13 +32,17 @@ def noise_figures(folder):
     return noise.figures(data["frequency"], nf, source=str(path))
 
 
-def wakeup_figures(folder):
-    # the supply follows the corner, which signoff passes in SIGNOFF_VDD
-    params = read_params(folder / "wakeup.par", WAKEUP_PARAMS)
+def corner_vdd():
+    """The corner's supply, which signoff passes in SIGNOFF_VDD."""
     try:
-        params["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasurementError("SIGNOFF_VDD is not set to the corner's supply") from None
+
+
+def wakeup_figures(folder):
+    params = read_params(folder / "wakeup.par", WAKEUP_PARAMS)
+    params["vdd"] = corner_vdd()
     _, data = read_table(folder / "wakeup.txt", min_rows=10, expect=["time", "v(en)", "v(p2)"])
     return wakeup.figures(data["time"], data["v(en)"], data["v(p2)"],
                           **params)
