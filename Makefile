@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS := typ slow slow_hot fast fast_cold
 
-.PHONY: all netlists venv layout model model-cards rules antenna test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet stress clean
+.PHONY: all netlists venv layout extracted model model-cards rules antenna test signoff check crossings iip3 envelope touchstone supply-corners p1db-corners datasheet stress clean
 
-all: netlists venv layout model
+all: netlists venv layout extracted model
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,15 @@ build/gds/lica_core.gds: layout/lica_core.tcl
 	@mkdir -p build/gds
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lica_core.tcl > build/gds/lica_core.log 2>&1 || { tail -20 build/gds/lica_core.log; exit 1; }
 	@test -s $@
+
+# Every simulation of signoff/lica.toml reads the core from here (its extracted key): Magic's
+# extraction as signoff extract writes it, with each device's identical fingers folded into
+# one instance with m, the same circuit at a sixth of the transient time (lica/fold.py)
+extracted: build/extracted/lica_core_folded.spice
+
+build/extracted/lica_core_folded.spice: build/gds/lica_core.gds $(LEAVES:%=build/xschem/lvs/%.spice) spice/lica_core.spice signoff/lica_core.toml lica/fold.py lica/stress.py $(VENV)/.done
+	signoff extract signoff/lica_core.toml lica_core
+	$(VENV)/bin/python -m lica.fold build/extracted/lica_core.spice $@
 
 # LU.b and the wide-metal spacing rules, measured on the GDS
 rules: layout
@@ -84,7 +93,7 @@ $(VENV)/.done: requirements.txt
 test: venv netlists
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv netlists layout model
+signoff: venv netlists layout extracted model
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 # The stress bench runs beside signoff run, whose long transients leave cores idle near its
@@ -94,7 +103,7 @@ check: all test rules antenna
 
 # Run by hand, never in CI: two-tone IIP3 of the model across the band at every corner,
 # from a fresh run of the model bench, with schematic checks at typical (doc/iip3.rst)
-iip3: venv netlists layout model
+iip3: venv netlists layout extracted model
 	$(VENV)/bin/python benches/iip3.py
 
 # Run by hand after a whole run, never in CI: the model's wake-up envelope and mode changes
@@ -103,7 +112,7 @@ envelope: venv
 	$(VENV)/bin/python benches/envelope.py
 
 # Run by hand, never in CI: the corners that the locked ones leave out
-crossings: venv netlists
+crossings: venv netlists extracted
 	$(VENV)/bin/python benches/crossings.py
 
 # Touchstone files of the last whole run, one for each locked corner; mismatch samples are left out
@@ -121,20 +130,20 @@ touchstone:
 # its status is ignored, and the datasheet fails on any figure that is missing. The row
 # power_mismatch would run its 30 samples at every corner here, so samples are left out;
 # the whole run holds them at typ.
-supply-corners: venv netlists layout
+supply-corners: venv netlists layout extracted
 	-signoff sim signoff/lica.toml supply --corner typ,slow,slow_hot,fast,fast_cold --samples 0 --out build/signoff/supply_corners -j 5
 
 # The whole run holds the P1dB stretch row at slow only, so the datasheet takes P1dB at
 # every corner from this run. signoff sim holds the slow row's limit at every corner and
 # may exit 1, so its status is ignored, and the datasheet fails on any figure that is
 # missing and on a slow figure that differs from the whole run's.
-p1db-corners: venv netlists
+p1db-corners: venv netlists extracted
 	-signoff sim signoff/lica.toml p1db --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/p1db_corners -j 5
 
 # The stress bench has no row, so signoff run leaves it out; make check runs it here at the
 # five corners, on the extracted core, in high gain and in bypass, and fails where the bench
 # fails at any corner. The datasheet's absolute maximum ratings are read from this run.
-stress: venv netlists layout
+stress: venv netlists layout extracted
 	signoff sim signoff/lica.toml stress --corner typ,slow,slow_hot,fast,fast_cold --out build/signoff/stress -j 5
 
 # Run by hand after a whole run, never in CI. DATASHEET_FLAGS=--without-model

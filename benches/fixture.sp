@@ -5,9 +5,9 @@ vsupply supply 0 {vdd}
 lsupply supply supply_l 0.5n
 rsupply supply_l vdd 0.5
 
-* reference: ideal 365 uA mirrored 1:1 by kit PMOS from the bench's own supply
+* reference: ideal 355 uA mirrored 1:1 by kit PMOS from the bench's own supply
 vbench bench 0 {vdd}
-ireference mirror 0 365u
+ireference mirror 0 355u
 xmirror_in mirror mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
 xmirror_out iref_out mirror bench bench sg13_lv_pmos w=400u l=2u ng=80
 viref iref_out iref 0

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from lica import decks, model, modepost, noise, sparam, twotone, wakeup  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
+from lica.fold import is_extracted  # noqa: E402
 from lica.spicedata import read_params, read_table  # noqa: E402
 from lica.tone import settled_amplitude  # noqa: E402
 
@@ -139,7 +140,7 @@ MODE_PROBES = ["v(byp)", core_node("bypn"), core_node("xbias/bypd"), core_node("
 
 def extracted_core(netlist):
     text = Path(netlist).read_text(errors="replace")
-    if "extracted by Magic" not in text:
+    if not is_extracted(text):
         raise MeasurementError(f"{netlist}: lica_core is not the extracted core, which the model is fitted to")
     return f".include {netlist}\n.include {ROOT}/spice/lica.spice"
 

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from lica import decks, stress, twotone  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
+from lica.fold import is_extracted  # noqa: E402
 
 CELL = "lica_core"
 SCHEMATIC_CORE = ROOT / "spice/lica_core.spice"
@@ -68,7 +69,7 @@ SAME_DB = 0.01
 
 def extracted_core(netlist):
     text = Path(netlist).read_text(errors="replace")
-    if f"* {CELL}, extracted by Magic" not in text.splitlines():
+    if not is_extracted(text):
         raise MeasurementError(f"{netlist}: lica_core is not the extracted core")
     return text
 
@@ -190,9 +191,9 @@ def main():
     started_all = time.monotonic()
     run = decks.Run(folder, header)
     try:
-        # Merged fingers would share one mismatch draw, so a mismatch sample is refused.
+        # The bench reads nominal devices: a mismatch sample is refused.
         if "mismatch" in Path(header).read_text(errors="replace"):
-            raise MeasurementError("the header loads mismatch models, which the merged fingers would share")
+            raise MeasurementError("the header loads mismatch models; the stress bench runs nominal devices")
 
         # devices
         text = extracted_core(netlist)
@@ -200,15 +201,11 @@ def main():
         schematic = stress.schematic_mos(SCHEMATIC_CORE.read_text(),
                                          [path.read_text() for path in SCHEMATIC_LEAVES], CELL)
         names, dummies = stress.name_devices(devices, schematic)
-        print(f"{len(devices)} MOS fingers of the extracted {CELL} named as {len(set(names.values()))} "
+        print(f"{len(devices)} MOS instances of the extracted {CELL} named as {len(set(names.values()))} "
               f"schematic devices, {len(dummies)} dummies with all terminals on one net")
 
-        # The fingers of each device with the same nets and orientation run as one instance with
-        # m, which is the same circuit: a 10 ns run at +5 dBm (typical corner) read every node's
-        # peak within 2 mV of the netlist as extracted, in an eighth of the time.
-        merged = folder / f"{CELL}_merged.spice"
-        merged.write_text(stress.merge_fingers(text, CELL))
-        dut = f".include {merged}\n.include {MACRO}"
+        # the core arrives with its identical fingers folded into m (make extracted, lica/fold.py)
+        dut = f".include {netlist}\n.include {MACRO}"
 
         nets = sorted({getattr(device, terminal) for device in schematic
                        for terminal in ("drain", "gate", "source")})

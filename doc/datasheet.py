@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import p1db as p1db_bench  # noqa: E402
 import stress as stress_bench  # noqa: E402
 from lica import compression, modechange, noise, sparam, stress, tone, wakeup  # noqa: E402
+from lica.fold import is_extracted  # noqa: E402
 from lica.errors import MeasurementError  # noqa: E402
 from lica.spicedata import printed_figures, read_table  # noqa: E402
 
@@ -142,11 +143,10 @@ def netlist_source(run):
     """The label of what run simulated for lica_core, from its netlist's first line.
 
     signoff writes 'schematic' for every row of a models configuration, even
-    where lica_core is Magic's extraction, so the netlist itself is read.
+    where lica_core is the core's extraction, so the netlist itself is read.
     """
     path = require_file(run.folder / "netlists/lica_core.spice")
-    first = path.read_text(errors="replace").split("\n", 1)[0]
-    return "extracted core" if "extracted by Magic" in first else "schematic"
+    return "extracted core" if is_extracted(path.read_text(errors="replace")) else "schematic"
 
 
 # figures printed by the benches

@@ -21,7 +21,7 @@ Features
   C2) and added gate-source capacitance, for a wideband 50 ohm input match
 - Two-section LC output match into 50 ohm, with no output buffer, whose S22 is
   traded for input P1dB
-- Bias from a 365 uA reference current through a mirror under a replica
+- Bias from a 355 uA reference current through a mirror under a replica
   cascode
 - Power-down by EN, which pulls the gates low and cuts the mirror and its
   reference
@@ -57,7 +57,7 @@ Pins
      - 1.2 V CMOS, high selects the bypass while EN is high
    * - IREF
      - in
-     - 365 uA reference current, cut inside the macro when EN is low
+     - 355 uA reference current, cut inside the macro when EN is low
    * - VDD
      - supply
      - 1.2 V nominal
@@ -132,11 +132,11 @@ break down.
      - VSS to VDD
      - Drive the gates of the mode decode directly
    * - IREF current
-     - 365 uA
+     - 355 uA
      - Sunk from the pin; no other current was simulated
    * - IREF pin voltage
-     - 0.601 to 0.777 V
-     - Set by the macro at 365 uA, over the five corners (supply bench, extracted core, runs 1 and 3)
+     - 0.597 to 0.774 V
+     - Set by the macro at 355 uA, over the five corners (supply bench, extracted core, runs 1 and 3)
    * - RF input, high gain
      - see below
      - The power at which a device passes 1.32 V and 2 V
@@ -164,55 +164,55 @@ it.
      - 2 V (dBm)
      - First device
    * - typ
-     - -11.3
+     - -12.2
      - M2 drain-source
-     - -11.3
+     - -12.2
      - M2 drain-source
      - 9.8
      - M1 gate-source
    * - slow
-     - -12.9
+     - -13.6
      - M2 drain-source
-     - -12.9
+     - -13.6
      - M2 drain-source
-     - 9.0
+     - 9.1
      - M1 gate-source
    * - slow_hot
-     - -10.6
+     - -11.4
      - M2 drain-source
-     - -10.6
+     - -11.4
      - M2 drain-source
-     - 9.9
+     - 10.1
      - M1 gate-source
    * - fast
-     - -26.1
+     - -26.5
      - SDO gate-drain
-     - -9.4
+     - -10.4
      - M2 drain-source
      - 10.3
-     - M1 gate-source
+     - M1 gate-source, SG1 drain-source
    * - fast_cold
-     - -26.9
+     - -27.2
      - SDO gate-drain
-     - -11.7
+     - -12.7
      - M2 drain-source
-     - 9.4
+     - 9.2
      - SG1 drain-source
 
 At fast and fast_cold VDD is 1.32 V, so the inverters, the enable switches and
 Sc sit at the rating with no input at all. The bench therefore counts a device
 as passing the rating only once the tone takes it 10 mV above the higher of
 its level with no tone and 1.32 V. There the ripple that the tone puts on vc
-and VDD takes such a device past the rating first, at -26.1 dBm at fast (SDO
-gate-drain), -26.9 dBm at fast_cold (SDO gate-drain). The column away from the
+and VDD takes such a device past the rating first, at -26.5 dBm at fast (SDO
+gate-drain), -27.2 dBm at fast_cold (SDO gate-drain). The column away from the
 supply leaves out the devices that sit within 10 mV of the rating with no
 tone, and gives where the signal path itself passes it.
 
 No device passes the 2 V hard limit at 0 dBm input at any corner. The largest
-voltage at 0 dBm is 1.71 V, and the least input that passes 2 V is 9.0 dBm at
+voltage at 0 dBm is 1.76 V, and the least input that passes 2 V is 9.1 dBm at
 slow.
 
-In high gain the input must therefore stay below -12.9 dBm to keep the signal
+In high gain the input must therefore stay below -13.6 dBm to keep the signal
 path within its rating at every corner. Stress bench of run 6 (2026-12-25),
 extracted core.
 
@@ -234,47 +234,47 @@ EN and BYP high.
      - First device
      - Largest at 0 dBm (V)
    * - typ
-     - 3.7
+     - 1.8
      - M4 gate-drain
-     - 3.7
+     - 1.8
      - M4 gate-drain
-     - 20.0
+     - 19.9
      - SDI drain-source
-     - 1.28
+     - 1.30
    * - slow
-     - 10.4
+     - 7.9
      - M4 gate-drain
-     - 10.4
+     - 7.9
      - M4 gate-drain
-     - 17.5
+     - 17.4
      - SDI drain-source
-     - 1.16
+     - 1.18
    * - slow_hot
-     - 11.5
-     - SG1 gate-drain
-     - 11.5
-     - SG1 gate-drain
+     - 8.8
+     - M4 gate-drain
+     - 8.8
+     - M4 gate-drain
      - 17.8
      - SDI drain-source
-     - 1.16
+     - 1.18
    * - fast
-     - -17.8
+     - -19.2
      - M4 gate-drain
-     - 2.6
+     - 0.8
      - M4 drain-source
-     - 21.0
-     - SDI drain-source
-     - 1.39
+     - 20.9
+     - SH drain-source
+     - 1.41
    * - fast_cold
-     - -18.0
+     - -19.4
      - M4 gate-drain
-     - -0.0
+     - -2.0
      - M4 drain-source
-     - 17.8
+     - 18.2
      - SG1 gate-drain
-     - 1.40
+     - 1.41
 
-In bypass the input must stay below 0.0 dBm to keep every device within its
+In bypass the input must stay below -2.0 dBm to keep every device within its
 rating at every corner (stress bench of run 6).
 
 Operating conditions
@@ -344,95 +344,95 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - Source
    * - S21, least
      - 3 to 5 GHz
-     - 15.60
-     - 16.90
-     - 17.74
+     - 15.89
+     - 17.17
+     - 18.24
      - at least 15
      - dB
      - extracted core, run 1
    * - S21
      - 4 GHz
-     - 19.68
+     - 19.69
      - 20.84
-     - 21.91
+     - 21.92
      -
      - dB
      - extracted core, run 1
    * - S21 over mismatch
      - 4 GHz, 16 samples at typ
-     - 20.41
+     - 20.40
      -
-     - 21.21
+     - 21.48
      - at least 15
      - dB
      - extracted core, run 1
    * - S11, greatest
      - 3 to 5 GHz
-     - -8.50
-     - -7.92
-     - -7.46
+     - -7.93
+     - -7.93
+     - -7.31
      - at most -7
      - dB
      - extracted core, run 1
    * - S22, greatest
      - 3 to 5 GHz
-     - -1.66
-     - -1.28
-     - -0.83
+     - -1.44
+     - -1.09
+     - -0.61
      -
      - dB
      - extracted core, run 1
    * - S12, greatest
      - 3 to 5 GHz
-     - -45.3
-     - -43.0
-     - -40.8
+     - -45.6
+     - -43.4
+     - -41.4
      - at most -35
      - dB
      - extracted core, run 1
    * - Noise figure, greatest
      - 3 to 5 GHz, 290 K source, coil loss included
-     - 2.58
+     - 2.57
      - 3.38
-     - 4.24
+     - 4.25
      - at most 4.5
      - dB
      - extracted core, run 1
    * - Noise figure
      - 4 GHz, 290 K source, coil loss included
-     - 1.96
-     - 2.55
-     - 3.20
+     - 1.93
+     - 2.52
+     - 3.17
      - at most 3 at typ (stretch)
      - dB
      - extracted core, run 1
    * - Stability factor K, least
      - 0.1 to 20 GHz
-     - 2.24
-     - 3.26
-     - 5.46
+     - 1.87
+     - 3.02
+     - 5.07
      - at least 1
      -
      - extracted core, run 1
    * - Stability measure B1, least
      - 0.1 to 20 GHz
-     - 0.177
-     - 0.270
-     - 0.339
+     - 0.135
+     - 0.234
+     - 0.308
      - at least 0
      -
      - extracted core, run 1
    * - Gain of a settled tone
      - -40 dBm at 4 GHz
-     - 19.61
-     - 20.79
-     - 21.85
+     - 19.64
+     - 20.81
+     - 21.87
      - at least 15
      - dB
      - extracted core, run 1
    * - Input 1 dB compression point
      - 4 GHz, slow corner only
-     - -19.7
+     - -19.8
      -
      -
      - at least -20 at slow (stretch)
@@ -440,33 +440,33 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - schematic, run 1
    * - Input 1 dB compression point
      - 4 GHz, five corners
-     - -19.7
-     - -16.5
-     - -15.5
+     - -19.8
+     - -16.3
+     - -15.4
      -
      - dBm
      - schematic, run 5
    * - IIP3
      - 4 GHz, two tones
-     - -9.9
-     - -0.9
-     - 7.0
+     - -10.0
+     - 2.2
+     - 2.2
      -
      - dBm
      - model, run 1
    * - IIP3, least
      - 3 to 5 GHz, two tones
-     - -9.9
-     - -0.9
-     - 7.0
+     - -10.1
+     - 2.1
+     - 2.1
      -
      - dBm
      - model, run 4
    * - Supply power, enabled
      - IREF excluded
      -
-     - 14.95
-     - 17.70
+     - 14.61
+     - 17.33
      - at most 16 at typ
      - mW
      - extracted core, runs 1 and 3
@@ -480,32 +480,32 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - extracted core, runs 1 and 3
    * - Wake-up time
      - EN rising to a -40 dBm 4 GHz output within 1 dB of settled
-     - 97
-     - 126
-     - 152
+     - 98
+     - 127
+     - 154
      - at most 300
      - ns
      - extracted core, run 1
    * - Reference current
      - delivered by the bench mirror
-     - 356.5
-     - 364.2
-     - 368.6
+     - 347.0
+     - 354.3
+     - 358.6
      -
      - uA
      - extracted core, runs 1 and 3
    * - IREF pin voltage
      - EN high
-     - 0.601
-     - 0.695
-     - 0.777
+     - 0.597
+     - 0.691
+     - 0.774
      -
      - V
      - extracted core, runs 1 and 3
    * - Model S21 error
      - 4 GHz, against the transistors
      -
-     - 0.03
+     - 0.05
      - 0.11
      - at most 1
      - dB
@@ -513,7 +513,7 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model S21 error, greatest
      - 3 to 5 GHz
      -
-     - 0.10
+     - 0.08
      - 0.18
      -
      - dB
@@ -521,80 +521,80 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model S11 error, greatest
      - 3 to 5 GHz
      -
-     - 2.13
-     - 3.05
+     - 1.24
+     - 2.30
      -
      - dB
      - model, run 1
    * - Model S21 error
      - 2.4 GHz
      -
-     - 0.33
-     - 0.51
+     - 0.40
+     - 0.64
      -
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 6 to 9 GHz
      -
-     - 0.97
-     - 1.14
+     - 0.92
+     - 1.13
      -
      - dB
      - model, run 1
    * - Model S21 error, greatest
      - 2 to 8 GHz
      -
-     - 0.90
-     - 1.18
+     - 1.47
+     - 1.83
      -
      - dB
      - model, run 1
    * - Model noise figure error
      - 4 GHz, against the transistors
      -
-     - 0.09
-     - 0.13
+     - 0.11
+     - 0.15
      -
      - dB
      - model, run 1
    * - Model wake-up time
      - same fixture as the transistors
-     - 102
-     - 134
+     - 103
+     - 135
      - 200
      -
      - ns
      - model, run 1
    * - Bypass S21, least
      - 3 to 5 GHz, EN and BYP high
-     - -2.03
-     - -1.79
-     - -1.73
+     - -2.10
+     - -1.92
+     - -1.86
      - at least -5
      - dB
      - extracted core, run 1
    * - Bypass S21 ripple
      - greatest less least, 3 to 5 GHz
-     - 0.58
-     - 0.59
-     - 0.64
+     - 0.62
+     - 0.67
+     - 0.72
      - at most 2
      - dB
      - extracted core, run 1
    * - Bypass S11, greatest
      - 3 to 5 GHz
-     - -12.20
-     - -11.44
-     - -10.59
+     - -12.21
+     - -12.21
+     - -11.17
      - at most -10
      - dB
      - extracted core, run 1
    * - Bypass S22, greatest
      - 3 to 5 GHz
-     - -11.79
-     - -11.79
-     - -10.97
+     - -11.86
+     - -11.05
+     - -10.42
      - at most -10
      - dB
      - extracted core, run 1
@@ -608,9 +608,9 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - extracted core, run 1
    * - Bypass B1, least
      - 0.1 to 20 GHz
-     - 0.118
-     - 0.128
-     - 0.148
+     - 0.117
+     - 0.124
+     - 0.139
      - at least 0
      -
      - extracted core, run 1
@@ -624,9 +624,9 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - extracted core, run 1
    * - Bypass input P1dB
      - 4 GHz, slow and fast only
-     - 7.4
+     - 7.5
      -
-     - 10.9
+     - 11.0
      - at least 0 at slow, fast
      - dBm
      - extracted core, run 1
@@ -648,9 +648,9 @@ with estimated wire loads, or the model, and which run made it (see Runs).
      - extracted core, run 1
    * - Mode change, bypass to high gain
      - BYP falling to a -40 dBm 4 GHz output within 1 dB
-     - 112
-     - 146
-     - 183
+     - 114
+     - 148
+     - 185
      - at most 300
      - ns
      - extracted core, run 1
@@ -665,8 +665,8 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - Model bypass S21 error
      - 4 GHz, against the transistors
      -
+     - 0.11
      - 0.14
-     - 0.16
      - at most 1
      - dB
      - model, run 1
@@ -691,10 +691,13 @@ converged two-tone IIP3 at typical and slow, and Behavioural model gives the
 model's form and agreement.
 
 The model's IIP3 is not to be trusted where its check misses the schematic by
-more than 1.5 dB: typ at 4.8 GHz, where it lies 3.4 dB over the schematic's,
-so it understates the intermodulation there; slow at 3.2 GHz, where it lies
-1.9 dB under the schematic's, so it is a lower bound there (model against the
-schematic with estimated wire loads, run 4).
+more than 1.5 dB: typ at 3.2 GHz, where it lies 5.7 dB over the schematic's,
+so it understates the intermodulation there; typ at 4.0 GHz, where it lies 3.0
+dB over the schematic's, so it understates the intermodulation there; typ at
+4.8 GHz, where it lies 6.8 dB over the schematic's, so it understates the
+intermodulation there; slow at 3.2 GHz, where it lies 2.3 dB under the
+schematic's, so it is a lower bound there (model against the schematic with
+estimated wire loads, run 4).
 
 Runs
 ----
@@ -808,38 +811,38 @@ coil loss. The values were tuned on the extracted core.
      - Role
    * - L1
      - t0 and t1
-     - 0.831
-     - 2.089
+     - 0.857
+     - 2.154
      - input tank with C1, resonant below the band
    * - L2
      - t1 and t2
-     - 2.699
-     - 6.783
+     - 2.751
+     - 6.914
      - input series coil, tunes the gate with L3
    * - L3
      - s1 and vss
-     - 0.514
-     - 1.292
+     - 0.491
+     - 1.234
      - source degeneration of M1
    * - L4
      - d1 and vdd
-     - 3.322
-     - 8.349
+     - 3.253
+     - 8.176
      - stage-1 load
    * - L5
      - d3 and vdd
-     - 3.221
-     - 8.095
+     - 3.614
+     - 9.083
      - stage-2 load
    * - L6
      - mx and vss
-     - 6.226
-     - 15.648
+     - 5.105
+     - 12.830
      - output match, shunt
    * - L7
      - mx and rfout
-     - 0.347
-     - 0.872
+     - 0.397
+     - 0.998
      - output match, series
    * - L8
      - tm and vss
@@ -864,11 +867,11 @@ to its simulation and retune L1, L2, L6 or L7 where it moves S11 or S22.
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IREF takes 365 uA from the chip's bias generator into a diode-connected mirror
-behind the switch Sref. The benches feed it from an ideal 365 uA source
+IREF takes 355 uA from the chip's bias generator into a diode-connected mirror
+behind the switch Sref. The benches feed it from an ideal 355 uA source
 mirrored 1:1 by kit PMOS from the bench's own supply, so the current holds at
 every corner and falls to leakage when Sref opens. The pin sits one Vgs of M0
-plus the drop across Sref above VSS, and the generator must keep its 365 uA
+plus the drop across Sref above VSS, and the generator must keep its 355 uA
 with the headroom of the last column. It may stay on while EN is low, since
 Sref then opens.
 
@@ -882,29 +885,29 @@ Sref then opens.
      - Headroom to VDD (V)
    * - typ
      - 1.2
-     - 0.695
-     - 42.8
-     - 0.505
+     - 0.691
+     - 42.6
+     - 0.509
    * - slow
      - 1.08
-     - 0.777
-     - 36.2
-     - 0.303
+     - 0.774
+     - 36.1
+     - 0.306
    * - slow_hot
      - 1.08
-     - 0.734
-     - 41.3
-     - 0.346
+     - 0.730
+     - 41.1
+     - 0.350
    * - fast
      - 1.32
-     - 0.601
-     - 34.5
-     - 0.719
+     - 0.597
+     - 34.0
+     - 0.723
    * - fast_cold
      - 1.32
-     - 0.659
-     - 37.0
-     - 0.661
+     - 0.656
+     - 36.6
+     - 0.664
 
 Supply bench, extracted core, runs 1 and 3 (see Runs).
 
@@ -928,7 +931,7 @@ macro's seven pins in the macro's order (rfin, rfout, en, byp, iref, vdd,
 vss), so it drops into the chip's netlist in place of the transistor-level
 macro. It needs the compiled model build/model/lica.osdi, loaded with an
 ``osdi`` line in .spiceinit, and one model card for each corner, which ``make
-model-cards`` writes under build/model/. IREF must be fed about 365 uA, as the
+model-cards`` writes under build/model/. IREF must be fed about 355 uA, as the
 macro needs, and EN must swing to VDD. doc/model.rst describes the model and
 its limits.
 

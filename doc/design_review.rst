@@ -260,7 +260,7 @@ says.
        reads 14.13 to 15.63 mW over 30 samples (extracted core, whole run
        of 2026-12-24; power attempt record).
      - rows power_mismatch (typ), s21_min_mismatch and nf_max_mismatch
-       (slow_hot) and s11_max_mismatch (fast_cold), 30 samples each
+       (slow_hot) and s11_max_mismatch (slow_hot since the re-tune over the crossings; fast_cold before), 30 samples each
    * - X2
      - No check of device voltages: the tuned drains swing above VDD, so a
        strong tone in high gain puts more than the thin oxide's 1.32 V

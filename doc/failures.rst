@@ -490,4 +490,32 @@ CI over 30 minutes with the bypass
   12 minutes a corner and started only as the wake-ups ended. The wake-up run
   went from 600 to 360 ns (the same wake-up within 1 ns), the power samples
   moved to a 400 ns bench, and the stress bench now runs beside signoff run,
-  but .ci/run still took 2907 s; signoff/pending keeps it open.
+  but .ci/run still took 2907 s. The cause was the netlist, not the benches:
+  Magic writes every finger as an instance of its own, 591 MOS in the core
+  against about 30 in the schematic, and each costs a PSP evaluation at
+  every time step. The core is now simulated from its extraction with
+  identical fingers folded into m (make extracted, lica/fold.py, the cell's
+  extracted key), the same circuit: the wake-up at typical read the same
+  figures to six digits in 68 s against 387 s (ngspice alone, 2026-12-25).
+
+S21 under 15 dB where ss transistors meet bcs passives
+  make crossings with the bypass read S21 of 14.45 dB at slow_bcs_hot
+  (2026-12-25, extracted core). The bcs corner takes the poly resistors 10%
+  under typical, so Rq and Rq2 de-Q both stages about 20% harder there than
+  at slow_hot, which has wcs passives, and the re-tune with the bypass had
+  weighed the five locked corners only. The coils, Rq and Rq2 were searched
+  again over the locked corners and the crossings together
+  (attempt record: S21 at the crossing slow_bcs_hot).
+
+Stability lost to a search that read no K
+  The first search for the crossing raised S21 at slow_bcs_hot to 15.23 dB,
+  but K fell from 2.24 to 1.35 at slow and to 1.10 at slow_cold_high, where
+  S22 rose to -0.4 dB at 4.5 GHz (``signoff sim`` of sparam, 2026-12-25). The
+  search now holds K from the same runs at nine cases.
+
+Supply power over mismatch at the limit
+  After the re-tune over the crossings, 30 mismatch samples on Magic's
+  netlist put typical power at 16.009 mW at worst (sigma 0.43 mW around
+  14.97 mW), while the folded netlist's samples read 15.67 mW. The reference
+  went to 355 uA and the coils were searched again
+  (attempt record: Supply power over mismatch, attempt 4).

@@ -8,6 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lica.fold import is_extracted  # noqa: E402
+
 CORNERS = ["typ", "slow", "slow_hot", "fast", "fast_cold"]
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 COMMAND_SOURCES = {"p1db": "schematic, built by the bench", "model_s21": "model against the extracted core",
@@ -26,9 +30,9 @@ def table(values_path, config):
     rows += [dict(row, own=True) for row in tomllib.loads((ROOT / config).read_text()).get("spec", [])]
     by_name = {row["name"]: row for row in rows}
     # signoff labels the rows of this configuration "schematic" even where the
-    # netlist that it simulated is Magic's extraction, so the netlist is read here
+    # netlist that it simulated is the core's extraction, so the netlist is read here
     core = Path(values_path).resolve().parent.parent / "netlists" / "lica_core.spice"
-    extracted = core.is_file() and "extracted by Magic" in core.read_text().split("\n", 1)[0]
+    extracted = core.is_file() and is_extracted(core.read_text())
     found = {}
     with open(values_path) as handle:
         for entry in csv.DictReader(handle):

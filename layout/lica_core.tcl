@@ -55,8 +55,8 @@ set size(CDA)  {side 26}
 set size(CDB)  {side 26}
 set size(RG1)  {w 0.5 l 5}
 set size(RG2)  {w 0.5 l 8}
-set size(RQ)   {w 2 l 1.3}
-set size(RQ2)  {w 2 l 4.1}
+set size(RQ)   {w 2 l 1.58}
+set size(RQ2)  {w 2 l 3.84}
 set size(RD)   {w 10 l 4}
 set size(RDI)  {w 0.5 l 18}
 set size(RDO)  {w 0.5 l 18}

@@ -70,7 +70,7 @@ module lica_model(rfin, rfout, en, byp, iref, vdd, vss);
   // bias: the reference switch, the diode of the mirror and the two gate resistors
   parameter real g_sref = 5e-3 from (0:inf);      // S, IREF to vb
   parameter real c_vb = 3e-12 from (0:inf);       // F
-  parameter real iref0 = 365e-6 from (0:inf);     // A, reference at which vb = vb0
+  parameter real iref0 = 355e-6 from (0:inf);     // A, reference at which vb = vb0
   parameter real vb0 = 0.66 from (0:inf);         // V
   parameter real rg1 = 2.8e3 from (0:inf);        // ohm
   parameter real c_g1 = 12e-12 from (0:inf);      // F

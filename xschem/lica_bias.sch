@@ -148,7 +148,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l21 lab=iref}
 C {lab_pin.sym} 180 300 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 220 330 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 220 300 0 0 {name=l24 lab=vdd}
-T {wide PMOS, since the NMOS is nearly off with vb near 0.75 V at 1.08 V: about 43 mV at 365 uA} 240 290 0 0 0.2 0.2 {}
+T {wide PMOS, since the NMOS is nearly off with vb near 0.75 V at 1.08 V: about 42 mV at 355 uA} 240 290 0 0 0.2 0.2 {}
 
 T {Mirror: M0 under its replica cascode M0c, diode taken at M0c's drain} 0 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M0C l=0.13u w=10.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=x0}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vb}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=vss}
-T {M0, 4 fingers of 2.7 um at 365 uA, the unit of M1 (99 fingers) and M3 (40 fingers): 1.4 um2 of gate, as its threshold mismatch sets the spread of both stage currents; 2 fingers left typical power over 16 mW in a third of the mismatch samples} 40 590 0 0 0.2 0.2 {}
+T {M0, 4 fingers of 2.7 um at 355 uA, the unit of M1 (99 fingers) and M3 (40 fingers): 1.4 um2 of gate, as its threshold mismatch sets the spread of both stage currents; 2 fingers left typical power over 16 mW in a third of the mismatch samples} 40 590 0 0 0.2 0.2 {}
 
 T {Cascode node vc, switched to VDD when enabled and to VSS in power-down} 600 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=SC l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

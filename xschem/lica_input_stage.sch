@@ -65,10 +65,10 @@ C {lab_pin.sym} 1620 830 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=l48 lab=vss}
 T {x1 pull-down when the amplifier is off: with M1 and M2 both off x1 floats, and a strong tone in bypass walks it for hundreds of ns} 1640 790 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ w=2e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l21 lab=d1}
 C {lab_pin.sym} 600 430 0 0 {name=l22 lab=vdd}
-T {Rq, 200 ohm de-Q across L4: flattens stage 1 and keeps its 4 GHz gain low for P1dB; lower costs NF} 620 390 0 0 0.2 0.2 {}
+T {Rq, 236 ohm de-Q across L4: flattens stage 1 and keeps its 4 GHz gain low for P1dB; lower costs NF and S21 at the bcs passives} 620 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=SDI l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l37 lab=rfin}

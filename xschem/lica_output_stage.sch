@@ -47,10 +47,10 @@ C {lab_pin.sym} 620 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vss}
 T {g3 pull-down in power-down} 640 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=4.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RQ2 w=2e-6 l=3.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l17 lab=d3}
 C {lab_pin.sym} 600 430 0 0 {name=l18 lab=vdd}
-T {Rq2, 565 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
+T {Rq2, 531 ohm: sets the output resistance that the match transforms; lower raises K and B1 at the cost of stage-2 gain} 620 390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C5 model=cap_cmim w=21.98e-6 l=21.98e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l19 lab=m5}

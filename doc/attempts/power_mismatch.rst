@@ -100,3 +100,35 @@ After
   whole run of 2026-12-24 (``make signoff``) gave the same figures and
   SIGNOFF PASS on lica and lica_core, and ``make crossings`` of 2026-12-25
   read S21 of 15.07 dB at slow_bcs_hot, the least of the six crossings.
+
+Attempt 4
+---------
+
+Before
+  With the gain-step bypass the whole run of 2026-12-25 read power at typ
+  14.95 mW and 15.98 mW at worst over 30 samples (sigma 0.43 mW), 0.02 mW
+  under the limit, on Magic's netlist with every finger an instance of its
+  own. After the re-tune over the crossings (crossing record, attempt 2) the
+  same netlist read 16.009 mW at worst, a miss, and the folded netlist that
+  the whole run now simulates read 15.67 mW: the w and l offsets that its
+  instances share draw other samples, and with sigma near 0.43 mW on either
+  netlist the worst of 30 moves by a few tenths of a milliwatt
+  (``signoff sim signoff/lica.toml power --corner typ`` on each netlist,
+  2026-12-25).
+
+Change
+  The reference from 365 to 355 uA, which lowers both stage currents by
+  2.7 %, and the coils, Rq and Rq2 searched again at that reference (crossing
+  record, attempt 3). The model's default iref0 follows; its card reads the
+  reference from the run.
+
+After
+  Power at typ 14.61 mW. Over 30 samples it reads 15.29 mW at worst on the
+  folded netlist (whole run, ``make signoff``, 2026-12-25) and 15.63 mW on
+  Magic's netlist finger by finger (sigma 0.424 mW, ``signoff sim`` of a
+  copy of the configuration without the extracted key): the row is met with
+  0.37 mW to spare on either. Over their samples S21 at slow_hot reads 15.25
+  dB at least (nominal 15.89), NF at slow_hot 4.33 dB at worst (nominal 4.25),
+  and S11 -7.18 dB at worst at slow_hot (nominal -7.31), where the row
+  s11_max_mismatch now stands, since slow_hot holds the least S11 margin
+  after the search. P1dB at slow (schematic) reads -19.78 dBm.
