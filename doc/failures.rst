@@ -519,3 +519,25 @@ Supply power over mismatch at the limit
   14.97 mW), while the folded netlist's samples read 15.67 mW. The reference
   went to 355 uA and the coils were searched again
   (attempt record: Supply power over mismatch, attempt 4).
+
+Benches that refused the folded core
+  With the core named in the cell's extracted key, signoff heads its netlist
+  'extracted by the project', and the model and stress benches, which looked
+  for Magic's header, failed at typical ('lica_core is not the extracted
+  core', ``signoff sim`` of each, 2026-12-25). One reader,
+  lica.fold.is_extracted, now takes either header from any comment line of
+  the netlist, since a bench's cells.spice puts its own line first; the model
+  bench, the stress bench, the crossings, the results table and the datasheet
+  use it.
+
+Model IIP3 moved by the re-tune over the crossings
+  After the re-tune (Rq from 200 to 236 ohm, the coils and a 355 uA
+  reference) make iip3 (2026-12-25) found the model within 1.5 dB of the
+  schematic at two of six checks, against four before: at typical it lies
+  2.95 to 6.76 dB over the schematic. At typical and fast M3 sits near the
+  sign change of its cubic, so the model's small fitted cubic moves with
+  every re-tune (its IIP3 at 4 GHz went from -0.9 to +2.2 dBm at typical),
+  while stage 1's expansion, which the model leaves out, sets the schematic's.
+  The folded and the unfolded netlists gave the same card. Not mended: the
+  four checks stand in signoff/pending, and the model's description and the
+  datasheet say where not to trust it.
