@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 from lica.errors import MeasurementError
-from lica.stress import merge_fingers
+from lica.stress import extracted_mos, merge_fingers
 
 CELL = "lica_core"
 
@@ -43,12 +43,12 @@ def main(argv=None):
         if not is_extracted(text):
             raise MeasurementError(f"{args.extracted}: not Magic's extraction of {CELL}")
         folded = merge_fingers(text, CELL)
+        before = len(extracted_mos(text, CELL)[1])
+        after = len(extracted_mos(folded, CELL)[1])
     except (OSError, MeasurementError) as error:
         print(f"lica.fold: {error}", file=sys.stderr)
         return 1
     args.folded.write_text(folded)
-    before = text.count(" sg13_lv_")
-    after = folded.count(" sg13_lv_")
     print(f"lica.fold: {before} MOS lines of {CELL} as {after} in {args.folded}")
     return 0
 
