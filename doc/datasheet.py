@@ -396,6 +396,60 @@ def sweep_line(parameter, conditions, sweep, unit, kind, digits=2, limit="", wit
                 sweep.high, limit, unit, source_text(kind, sweep.runs), digits)
 
 
+def iip3_with_checks(model, checks, check_run, ghz=None):
+    """IIP3 at each corner: the model's, or the schematic's converged two-tone IIP3 where a check lies
+    under it. With ghz, the check at that centre; without, the least of the corner's checks, which the
+    least over the band can only lie under. Returns the figures, the centre of the check that each
+    corner given by the schematic takes, and the corner of the greatest figure where a check covers it."""
+    found, schematic = dict(model.values), {}
+    for corner in CORNERS:
+        converged = [(float(check["schematic_dbm"]), float(check["freq_ghz"])) for check in checks
+                     if check["corner"] == corner and check["schematic_dbm"] != ""
+                     and (ghz is None or math.isclose(float(check["freq_ghz"]), ghz))]
+        if converged and min(converged)[0] < found[corner]:
+            found[corner], schematic[corner] = min(converged)
+    runs = model.runs + ([check_run] if schematic and check_run not in model.runs else [])
+    greatest = max(found, key=found.get)
+    checked = any(check["corner"] == greatest for check in checks)
+    return Sweep(found, runs), schematic, greatest if checked else None
+
+
+def iip3_line(parameter, conditions, model, checked, check_run):
+    """An IIP3 row from iip3_with_checks, with Max only where a check covers the corner of the greatest."""
+    sweep, schematic, greatest = checked
+    source = source_text("model", model.runs)
+    if schematic:
+        source += f"; at {', '.join(schematic)} the schematic, run {check_run.number}"
+    return Line(parameter, conditions, sweep.low, sweep.typ, None if greatest is None else sweep.high,
+                "", "dBm", source, 1)
+
+
+def iip3_rows_paragraph(iip3_rows, checks, check_run):
+    """What the IIP3 rows take from the schematic in place of the model, and where they give no Max."""
+    taken, unchecked = [], []
+    for key, told in (("4g", "at 4 GHz"), ("band", "least over the band")):
+        model, (sweep, schematic, greatest) = iip3_rows[key]
+        taken += [f"{told} at {corner}, {sweep.values[corner]:.1f} dBm (the check at {ghz:.1f} GHz) against "
+                  f"the model's {model.values[corner]:.1f} dBm" for corner, ghz in schematic.items()]
+        if greatest is None:
+            unchecked.append((told, max(sweep.values, key=sweep.values.get)))
+    checked = [corner for corner in CORNERS if any(check["corner"] == corner for check in checks)]
+    text = ("Where a corner's schematic checks lie under the model, the IIP3 rows give the schematic's "
+            "converged figure there and name it in their source: at 4 GHz the check at 4.0 GHz, and for the "
+            "least over the band the least of the corner's checks, which the least over the band can only "
+            "lie under. ")
+    if taken:
+        text += f"From the schematic (run {check_run.number}) they take the IIP3 " + "; and ".join(taken) + ". "
+    covered = f"(the checks cover {' and '.join(checked)} only)"
+    if len(unchecked) == 2 and unchecked[0][1] == unchecked[1][1]:
+        text += (f"Both rows give no Max, since the greatest of each falls at {unchecked[0][1]}, a corner that "
+                 f"no check covers {covered}.")
+    else:
+        text += " ".join(f"The row {told} gives no Max, since its greatest falls at {corner}, a corner that no "
+                         f"check covers {covered}." for told, corner in unchecked)
+    return paragraph(text)
+
+
 # plots
 
 def save(fig, name):
@@ -900,9 +954,11 @@ def write(without_model):
         sweep_line("Input 1 dB compression point", "4 GHz, five corners", p1db_all, "dBm", "schematic", digits=1),
     ]
     if with_model:
+        iip3_rows = {"4g": (iip3_4g, iip3_with_checks(iip3_4g, checks, iip3_run, TONE / 1e9)),
+                     "band": (iip3_band, iip3_with_checks(iip3_band, checks, iip3_run))}
         lines += [
-            sweep_line("IIP3", "4 GHz, two tones", iip3_4g, "dBm", "model", digits=1),
-            sweep_line("IIP3, least", "3 to 5 GHz, two tones", iip3_band, "dBm", "model", digits=1),
+            iip3_line("IIP3", "4 GHz, two tones", *iip3_rows["4g"], iip3_run),
+            iip3_line("IIP3, least", "3 to 5 GHz, two tones", *iip3_rows["band"], iip3_run),
         ]
     lines += [
         sweep_line("Supply power, enabled", "IREF excluded", power, "mW", supply.source,
@@ -960,7 +1016,8 @@ def write(without_model):
 
     runs = [whole, core, supply] + ([iip3_run] if with_model else []) + [p1db_run, stress_run]
     rst = document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-                   ratings, bypass_ratings, checks if with_model else None)
+                   ratings, bypass_ratings, -bypass_s21.low, checks if with_model else None,
+                   iip3_rows if with_model else None)
     RST.write_text("\n".join(rst).rstrip("\n") + "\n")
     print(f"{shown(RST)}: {len(lines)} figures from {', '.join(run.label for run in runs)}"
           + (", without the model" if without_model else ""))
@@ -969,7 +1026,7 @@ def write(without_model):
 
 
 def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1db_in, core_width, core_height,
-             ratings, bypass_ratings, checks=None):
+             ratings, bypass_ratings, bypass_loss, checks=None, iip3_rows=None):
     whole, core, supply = runs[:3]
     rst = ["LICA datasheet", "==============", "",
            ".. Written by doc/datasheet.py from a whole sign-off run; edit the script, not this file.", ""]
@@ -979,7 +1036,8 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "50 ohm load with an output match that trades S22 for input P1dB, and "
         "powers down when EN is low. Its wake-up is specified in time, so the receiver can keep it off "
         "between bursts. For strong signals BYP switches the amplifier off and passes RFIN to RFOUT through a "
-        "matched switch at about 1.5 dB of loss. The eight coils of the input network, the stage loads, the "
+        f"matched switch, with up to {bypass_loss:.1f} dB of loss from 3 to 5 GHz over the five corners (Bypass "
+        "S21, least). The eight coils of the input network, the stage loads, the "
         "output match and the bypass are placed outside the drawn core and belong to the chip.")
     if not with_model:
         note = ("This edition leaves out the Verilog-A model, whose outputs did not exist when it was written. "
@@ -996,7 +1054,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         f"Bias from a {fixture_reference()} reference current through a mirror under a replica cascode",
         "Power-down by EN, which pulls the gates low and cuts the mirror and its reference",
         "Gain-step bypass by BYP: a matched T switch from RFIN to RFOUT, with the amplifier off and "
-        "disconnected from both ports, and mode changes that break before they make",
+        "disconnected from both ports, and mode changes that break before they make when BYP has a fast edge",
         "One 1.2 V supply, with MIM decoupling inside the core",
         f"Core of {core_width:.0f} by {core_height:.0f} um, with the coil ends on TopMetal2 pads",
     ]
@@ -1011,7 +1069,9 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         ["RFIN", "in", "RF input, 50 ohm, DC-blocked by C2"],
         ["RFOUT", "out", "RF output into 50 ohm, DC-blocked by C5 in the match"],
         ["EN", "in", "1.2 V CMOS, high enables"],
-        ["BYP", "in", "1.2 V CMOS, high selects the bypass while EN is high"],
+        ["BYP", "in", "1.2 V CMOS, high selects the bypass while EN is high. Drive it from a logic gate with "
+                "a fast edge, as the benches do (a kit buffer driven by a 0.1 ns ramp); a slow rising edge "
+                "does not break before it makes (see Modes)"],
         ["IREF", "in", f"{fixture_reference()} reference current, cut inside the macro when EN is low"],
         ["VDD", "supply", "1.2 V nominal"],
         ["VSS", "supply", "ground"],
@@ -1028,10 +1088,18 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
     ], [6, 6, 12, 34, 24, 18])
     rst += paragraph(
         "A few transistor-level gates in the core decode the two pins, with RC delays that make every mode "
-        "change break before it makes. On BYP rising the amplifier and its input and output disconnects are "
-        "switched off about 17 ns before the T closes, and on BYP falling the T opens first and the amplifier "
-        "then wakes as it does from EN. The decode holds no state, so any sequence of EN and BYP, a short BYP "
-        "pulse included, leaves the macro in the mode that the pins hold.")
+        "change break before it makes when BYP comes from a logic gate with a fast edge, as in every bench "
+        "(a kit buffer driven by a 0.1 ns ramp). On BYP rising the amplifier and its input and output "
+        "disconnects are switched off about 17 ns before the T closes, and on BYP falling the T opens first "
+        "and the amplifier then wakes as it does from EN. The decode holds no state, so any sequence of EN "
+        "and BYP, a short BYP pulse included, leaves the macro in the mode that the pins hold.")
+    rst += paragraph(
+        "A slow rising BYP ramp at the slow corner does not break before it makes. The T's enable follows "
+        "an RC copy of BYP, which a slow ramp leaves close behind BYP, while the amplifier is cut by BYP's "
+        "inverted copy, and at the slow corner the T begins to close at a lower BYP than the one that cuts "
+        "the amplifier. The T then closes while the amplifier is still on, and the loop of RFIN, the "
+        "amplifier, RFOUT and the T oscillates, at both ports, until the amplifier is cut. No bench drives "
+        "BYP with a slow ramp, so the datasheet gives no slowest edge that holds.")
 
     rst += absolute_maximum(runs[-1], supply, corners, iref_pin, ratings, bypass_ratings)
 
@@ -1063,11 +1131,13 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         + ("is met." if met else "is not met."))
     if with_model:
         rst += paragraph(
-            "IIP3 comes from the model, whose cubic is on M3's current as a function of its gate voltage g3, "
-            "read from the gain to d3 that a 4 GHz tone 8 dB and more below P1dB loses (at reltol=1e-6). "
+            "IIP3 comes from the model, except where the schematic's checks lie under it (below). The model's "
+            "cubic is on M3's current as a function of its gate voltage g3, read from the gain to d3 that a "
+            "4 GHz tone 8 dB and more below P1dB loses (at reltol=1e-6). "
             "The IIP3 records give the model across the band at every corner and six checks of it against "
             "the schematic's own converged two-tone IIP3 at typical and slow, and Behavioural model gives "
-            "the model's form and agreement.")
+            "the model's form and agreement. IIP3 was not simulated on the extracted core.")
+        rst += iip3_rows_paragraph(iip3_rows, checks, runs[3])
         misses = [check for check in checks if check["status"] != "met"]
         if misses:
             told = "; ".join(
@@ -1128,7 +1198,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         iip3_run = runs[3]
         rst += image(plots["iip3"],
                      f"Two-tone IIP3 of the model against frequency at the five corners, run {iip3_run.number} "
-                     f"({iip3_run.date}).")
+                     f"({iip3_run.date}). Where the schematic's checks lie under it, the table gives theirs.")
 
     rst += integration(runs, iref_pin, sref, corners)
 

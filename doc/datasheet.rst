@@ -9,9 +9,10 @@ supply, has a 50 ohm input match, drives a 50 ohm load with an output match
 that trades S22 for input P1dB, and powers down when EN is low. Its wake-up is
 specified in time, so the receiver can keep it off between bursts. For strong
 signals BYP switches the amplifier off and passes RFIN to RFOUT through a
-matched switch at about 1.5 dB of loss. The eight coils of the input network,
-the stage loads, the output match and the bypass are placed outside the drawn
-core and belong to the chip.
+matched switch, with up to 2.1 dB of loss from 3 to 5 GHz over the five
+corners (Bypass S21, least). The eight coils of the input network, the stage
+loads, the output match and the bypass are placed outside the drawn core and
+belong to the chip.
 
 Features
 --------
@@ -27,7 +28,7 @@ Features
   reference
 - Gain-step bypass by BYP: a matched T switch from RFIN to RFOUT, with the
   amplifier off and disconnected from both ports, and mode changes that break
-  before they make
+  before they make when BYP has a fast edge
 - One 1.2 V supply, with MIM decoupling inside the core
 - Core of 450 by 265 um, with the coil ends on TopMetal2 pads
 - Verilog-A model for ngspice with gain, input match, noise, compression and
@@ -54,7 +55,7 @@ Pins
      - 1.2 V CMOS, high enables
    * - BYP
      - in
-     - 1.2 V CMOS, high selects the bypass while EN is high
+     - 1.2 V CMOS, high selects the bypass while EN is high. Drive it from a logic gate with a fast edge, as the benches do (a kit buffer driven by a 0.1 ns ramp); a slow rising edge does not break before it makes (see Modes)
    * - IREF
      - in
      - 355 uA reference current, cut inside the macro when EN is low
@@ -102,11 +103,22 @@ Modes
      - leakage
 
 A few transistor-level gates in the core decode the two pins, with RC delays
-that make every mode change break before it makes. On BYP rising the amplifier
-and its input and output disconnects are switched off about 17 ns before the T
-closes, and on BYP falling the T opens first and the amplifier then wakes as
-it does from EN. The decode holds no state, so any sequence of EN and BYP, a
-short BYP pulse included, leaves the macro in the mode that the pins hold.
+that make every mode change break before it makes when BYP comes from a logic
+gate with a fast edge, as in every bench (a kit buffer driven by a 0.1 ns
+ramp). On BYP rising the amplifier and its input and output disconnects are
+switched off about 17 ns before the T closes, and on BYP falling the T opens
+first and the amplifier then wakes as it does from EN. The decode holds no
+state, so any sequence of EN and BYP, a short BYP pulse included, leaves the
+macro in the mode that the pins hold.
+
+A slow rising BYP ramp at the slow corner does not break before it makes. The
+T's enable follows an RC copy of BYP, which a slow ramp leaves close behind
+BYP, while the amplifier is cut by BYP's inverted copy, and at the slow corner
+the T begins to close at a lower BYP than the one that cuts the amplifier. The
+T then closes while the amplifier is still on, and the loop of RFIN, the
+amplifier, RFOUT and the T oscillates, at both ports, until the amplifier is
+cut. No bench drives BYP with a slow ramp, so the datasheet gives no slowest
+edge that holds.
 
 Absolute maximum ratings
 ------------------------
@@ -449,19 +461,19 @@ with estimated wire loads, or the model, and which run made it (see Runs).
    * - IIP3
      - 4 GHz, two tones
      - -10.0
-     - 2.2
-     - 2.2
+     - -0.7
+     -
      -
      - dBm
-     - model, run 1
+     - model, run 1; at typ the schematic, run 4
    * - IIP3, least
      - 3 to 5 GHz, two tones
      - -10.1
-     - 2.1
-     - 2.1
+     - -2.9
+     -
      -
      - dBm
-     - model, run 4
+     - model, run 4; at typ the schematic, run 4
    * - Supply power, enabled
      - IREF excluded
      -
@@ -683,12 +695,23 @@ Supply power does not count the reference current, and its limit holds at the
 typical corner only. The P1dB row stays on the schematic, as the specification
 sets it, and its stretch limit is met.
 
-IIP3 comes from the model, whose cubic is on M3's current as a function of its
-gate voltage g3, read from the gain to d3 that a 4 GHz tone 8 dB and more
-below P1dB loses (at reltol=1e-6). The IIP3 records give the model across the
-band at every corner and six checks of it against the schematic's own
-converged two-tone IIP3 at typical and slow, and Behavioural model gives the
-model's form and agreement.
+IIP3 comes from the model, except where the schematic's checks lie under it
+(below). The model's cubic is on M3's current as a function of its gate
+voltage g3, read from the gain to d3 that a 4 GHz tone 8 dB and more below
+P1dB loses (at reltol=1e-6). The IIP3 records give the model across the band
+at every corner and six checks of it against the schematic's own converged
+two-tone IIP3 at typical and slow, and Behavioural model gives the model's
+form and agreement. IIP3 was not simulated on the extracted core.
+
+Where a corner's schematic checks lie under the model, the IIP3 rows give the
+schematic's converged figure there and name it in their source: at 4 GHz the
+check at 4.0 GHz, and for the least over the band the least of the corner's
+checks, which the least over the band can only lie under. From the schematic
+(run 4) they take the IIP3 at 4 GHz at typ, -0.7 dBm (the check at 4.0 GHz)
+against the model's 2.2 dBm; and least over the band at typ, -2.9 dBm (the
+check at 4.8 GHz) against the model's 2.1 dBm. Both rows give no Max, since
+the greatest of each falls at fast, a corner that no check covers (the checks
+cover typ and slow only).
 
 The model's IIP3 is not to be trusted where its check misses the schematic by
 more than 1.5 dB: typ at 3.2 GHz, where it lies 5.7 dB over the schematic's,
@@ -783,7 +806,8 @@ Curves
    :width: 90%
 
    Two-tone IIP3 of the model against frequency at the five corners, run 4
-   (2026-12-25).
+   (2026-12-25). Where the schematic's checks lie under it, the table gives
+   theirs.
 
 Integration
 -----------

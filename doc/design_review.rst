@@ -353,15 +353,20 @@ says.
        amplifier on, so RFIN, the amplifier, RFOUT and the T form a loop
        with 12 to 18 dB of gain.
      - medium
-     - The decode breaks before it makes: the amplifier's enable and the
-       disconnects follow BYP at once, and the T's enable waits for an RC
-       copy of BYP (25 kohm, 1 pF), about 17 ns; on BYP falling the T opens
-       at once and the amplifier waits as long. The decode holds no state.
-       The change into bypass takes 18.5 to 35.3 ns and into high gain 112
-       to 183 ns, with no cycle above the settled level (same run).
-     - mode_bypass and mode_gain benches, which count a cycle more than
-       1 dB above the settled level from the BYP edge on; sequence bench
-       (BYP pulse, EN falling in bypass, EN rising with BYP high)
+     - For a fast BYP edge the decode breaks before it makes: the
+       amplifier's enable and the disconnects follow BYP at once, and the
+       T's enable waits for an RC copy of BYP (25 kohm, 1 pF), about 17 ns;
+       on BYP falling the T opens at once and the amplifier waits as long.
+       The decode holds no state. The change into bypass takes 18.5 to 35.3
+       ns and into high gain 113.5 to 184.8 ns, with no cycle above the
+       settled level (``signoff run signoff/lica.toml``, 2026-12-25). A
+       slow rising BYP ramp at slow fails: the T closes with the amplifier
+       on, and the loop oscillates until the amplifier is cut; BYP must
+       come from a logic gate with a fast edge.
+     - mode_bypass and mode_gain benches, which count a cycle more than 1
+       dB above the settled level from the BYP edge on; sequence bench (BYP
+       pulse, EN falling in bypass, EN rising with BYP high); all drive BYP
+       from a kit buffer's fast edge
    * - O1
      - Shunt feedback from d3 to g3 to match the output: with the output
        resistance equal to the load the loop gain is below 1 for any Rf, so

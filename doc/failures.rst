@@ -541,3 +541,27 @@ Model IIP3 moved by the re-tune over the crossings
   The folded and the unfolded netlists gave the same card. Not mended: the
   four checks stand in signoff/pending, and the model's description and the
   datasheet say where not to trust it.
+
+Break before make lost on a slow BYP ramp
+  The decode's RC delays order a mode change only while BYP's edge is much
+  shorter than they are. At the slow corner the T begins to close at a lower
+  BYP than the one at which BYP's inverted copy cuts the amplifier, and on a
+  slow rising ramp the T's RC copy follows BYP closely, so the T closes with
+  the amplifier on and the loop of RFIN, the amplifier, RFOUT and the T
+  oscillates until the amplifier is cut. It was found in transients of the
+  extracted core at slow with BYP on linear ramps of 300 ns and longer, made
+  outside the project's benches and not kept; the sequence, mode_bypass and
+  mode_gain benches drive BYP from a kit buffer on a 0.1 ns ramp, so none of
+  them saw it. Not mended in the circuit: both pin tables ask for BYP from a
+  logic gate with a fast edge, and the datasheet (Modes), the README and
+  design review row B9 say where break before make holds.
+
+Datasheet figures above the project's own checks
+  The datasheet's IIP3 rows printed the model alone, 2.2 dBm at 4 GHz at
+  typical, where the IIP3 records' schematic check lies 2.95 dB under it,
+  and the first paragraph of the datasheet and of the README gave the bypass
+  loss as about 1.5 dB, a figure written by hand, where the bypass rows give
+  up to 2.1 dB over the band. The generator now gives, at each corner, the
+  schematic's converged check where it lies under the model, leaves out a
+  Max that only the unchecked model gives, and takes the loss from the
+  bypass S21 row.

@@ -18,7 +18,7 @@ C {iopin.sym} -400 -30 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p7 lab=vss}
 
 T {Mode decode} -2400 -80 0 0 0.25 0.25 {}
-T {Break before make: the RC-delayed copies of BYP and of its complement each hold one path off for about 17 ns after the other is switched off; gates and RCs only, so no state is kept} -2400 -60 0 0 0.2 0.2 {}
+T {Break before make for a fast BYP edge: the RC-delayed copies of BYP and of its complement each hold one path off for about 17 ns after the other is switched off; a slow rising BYP at the slow corner closes the T before the amplifier is cut; gates and RCs only, so no state is kept} -2400 -60 0 0 0.2 0.2 {}
 T {enb = not (EN and not BYP): any low input switches the amplifier off at once} -1780 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2400 0 0 0 {name=MP1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2380 -30 0 0 {name=l104 lab=enb}

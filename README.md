@@ -8,8 +8,9 @@ the band at every corner into 50 ohm, with a 50 ohm input match. Its output
 match trades S22 (-0.6 to -1.4 dB on the extracted core, sparam bench of
 `signoff run signoff/lica.toml` of 2026-12-25) for input P1dB, as
 doc/attempts/p1db.rst shows. For strong signals a gain-step bypass (BYP)
-switches the amplifier off and passes RFIN to RFOUT, matched, at about
-1.5 dB of loss.
+switches the amplifier off and passes RFIN to RFOUT, matched, with up to
+2.1 dB of loss from 3 to 5 GHz (bypass S21 least -1.86 to -2.10 dB over the
+five corners, extracted core, bypass bench of the same run).
 
 The first stage carries the technique of the design: a series-parallel input
 network (a parallel L1-C1 tank in series with L2 and C2) ahead of an
@@ -49,9 +50,15 @@ their gates fed through 10 kohm, so that the gates follow a strong tone. The
 coil L8 from tm to VSS resonates the switches' capacitance near 4 GHz in
 bypass, and SH shorts it in high gain. The decode is a few transistor-level
 gates in lica_bias with RC delays of 25 kohm and 1 pF, so each mode change
-breaks before it makes: on BYP rising the amplifier and the disconnects are
-switched off about 17 ns before the T closes, and on BYP falling the T opens
-first. The decode holds no state.
+breaks before it makes when BYP comes from a logic gate with a fast edge, as
+in every bench (a kit buffer driven by a 0.1 ns ramp): on BYP rising the
+amplifier and the disconnects are switched off about 17 ns before the T
+closes, and on BYP falling the T opens first. A slow rising BYP ramp at the
+slow corner does not: the T's RC copy of BYP follows a slow ramp closely, and
+at slow the T begins to close at a lower BYP than the one at which BYP's
+inverted copy cuts the amplifier, so the T closes while the amplifier is still
+on, and the loop through the T oscillates until the amplifier is cut. No bench
+drives BYP with a slow ramp. The decode holds no state.
 
 ## Results
 
@@ -203,7 +210,7 @@ holds the IIP3 records.
 | RFIN | in | RF input, 50 ohm, DC-blocked by C2 |
 | RFOUT | out | RF output into 50 ohm, DC-blocked by C5 in the match |
 | EN | in | 1.2 V CMOS, high enables |
-| BYP | in | 1.2 V CMOS, high selects the bypass while EN is high |
+| BYP | in | 1.2 V CMOS, high selects the bypass while EN is high; drive it from a logic gate with a fast edge, as the benches do (a kit buffer driven by a 0.1 ns ramp), since a slow rising edge does not break before it makes |
 | IREF | in | 355 uA from the chip's bias generator, cut when EN is low; the pin sits at 0.60 to 0.77 V (see below) |
 | VDD, VSS | supply | 1.2 V nominal |
 
