@@ -396,11 +396,27 @@ def sweep_line(parameter, conditions, sweep, unit, kind, digits=2, limit="", wit
                 sweep.high, limit, unit, source_text(kind, sweep.runs), digits)
 
 
-def iip3_with_checks(model, checks, check_run, ghz=None):
+@dataclass
+class IIP3Row:
+    """One IIP3 row: the model's figure at each corner, and the figures that the row gives."""
+
+    told: str
+    model: Sweep
+    given: Sweep
+    schematic: dict
+    greatest: str
+    checked: bool
+
+
+def checked_corners(checks):
+    return [corner for corner in CORNERS if any(check["corner"] == corner for check in checks)]
+
+
+def iip3_row(told, model, checks, ghz=None):
     """IIP3 at each corner: the model's, or the schematic's converged two-tone IIP3 where a check lies
     under it. With ghz, the check at that centre; without, the least of the corner's checks, which the
-    least over the band can only lie under. Returns the figures, the centre of the check that each
-    corner given by the schematic takes, and the corner of the greatest figure where a check covers it."""
+    least over the band can only lie under. schematic maps each corner that the schematic gives to the
+    centre of its check; checked says whether a check covers the corner of the greatest figure."""
     found, schematic = dict(model.values), {}
     for corner in CORNERS:
         converged = [(float(check["schematic_dbm"]), float(check["freq_ghz"])) for check in checks
@@ -408,45 +424,37 @@ def iip3_with_checks(model, checks, check_run, ghz=None):
                      and (ghz is None or math.isclose(float(check["freq_ghz"]), ghz))]
         if converged and min(converged)[0] < found[corner]:
             found[corner], schematic[corner] = min(converged)
-    runs = model.runs + ([check_run] if schematic and check_run not in model.runs else [])
     greatest = max(found, key=found.get)
-    checked = any(check["corner"] == greatest for check in checks)
-    return Sweep(found, runs), schematic, greatest if checked else None
+    return IIP3Row(told, model, Sweep(found), schematic, greatest, greatest in checked_corners(checks))
 
 
-def iip3_line(parameter, conditions, model, checked, check_run):
-    """An IIP3 row from iip3_with_checks, with Max only where a check covers the corner of the greatest."""
-    sweep, schematic, greatest = checked
-    source = source_text("model", model.runs)
-    if schematic:
-        source += f"; at {', '.join(schematic)} the schematic, run {check_run.number}"
-    return Line(parameter, conditions, sweep.low, sweep.typ, None if greatest is None else sweep.high,
+def iip3_line(parameter, conditions, row, check_run):
+    """An IIP3 row, with Max only where a check covers the corner of the greatest figure."""
+    source = source_text("model", row.model.runs)
+    if row.schematic:
+        source += f"; at {', '.join(row.schematic)} the schematic, run {check_run.number}"
+    return Line(parameter, conditions, row.given.low, row.given.typ, row.given.high if row.checked else None,
                 "", "dBm", source, 1)
 
 
-def iip3_rows_paragraph(iip3_rows, checks, check_run):
+def iip3_rows_paragraph(rows, checks, check_run):
     """What the IIP3 rows take from the schematic in place of the model, and where they give no Max."""
-    taken, unchecked = [], []
-    for key, told in (("4g", "at 4 GHz"), ("band", "least over the band")):
-        model, (sweep, schematic, greatest) = iip3_rows[key]
-        taken += [f"{told} at {corner}, {sweep.values[corner]:.1f} dBm (the check at {ghz:.1f} GHz) against "
-                  f"the model's {model.values[corner]:.1f} dBm" for corner, ghz in schematic.items()]
-        if greatest is None:
-            unchecked.append((told, max(sweep.values, key=sweep.values.get)))
-    checked = [corner for corner in CORNERS if any(check["corner"] == corner for check in checks)]
+    taken = [f"{row.told} at {corner}, {row.given.values[corner]:.1f} dBm (the check at {ghz:.1f} GHz) against "
+             f"the model's {row.model.values[corner]:.1f} dBm" for row in rows for corner, ghz in row.schematic.items()]
+    unchecked = [row for row in rows if not row.checked]
     text = ("Where a corner's schematic checks lie under the model, the IIP3 rows give the schematic's "
             "converged figure there and name it in their source: at 4 GHz the check at 4.0 GHz, and for the "
             "least over the band the least of the corner's checks, which the least over the band can only "
             "lie under. ")
     if taken:
         text += f"From the schematic (run {check_run.number}) they take the IIP3 " + "; and ".join(taken) + ". "
-    covered = f"(the checks cover {' and '.join(checked)} only)"
-    if len(unchecked) == 2 and unchecked[0][1] == unchecked[1][1]:
-        text += (f"Both rows give no Max, since the greatest of each falls at {unchecked[0][1]}, a corner that "
-                 f"no check covers {covered}.")
+    covered = f"(the checks cover {' and '.join(checked_corners(checks))} only)"
+    if len(unchecked) == 2 and unchecked[0].greatest == unchecked[1].greatest:
+        text += (f"Both rows give no Max, since the greatest of each falls at {unchecked[0].greatest}, a corner "
+                 f"that no check covers {covered}.")
     else:
-        text += " ".join(f"The row {told} gives no Max, since its greatest falls at {corner}, a corner that no "
-                         f"check covers {covered}." for told, corner in unchecked)
+        text += " ".join(f"The row {row.told} gives no Max, since its greatest falls at {row.greatest}, a corner "
+                         f"that no check covers {covered}." for row in unchecked)
     return paragraph(text)
 
 
@@ -954,11 +962,11 @@ def write(without_model):
         sweep_line("Input 1 dB compression point", "4 GHz, five corners", p1db_all, "dBm", "schematic", digits=1),
     ]
     if with_model:
-        iip3_rows = {"4g": (iip3_4g, iip3_with_checks(iip3_4g, checks, iip3_run, TONE / 1e9)),
-                     "band": (iip3_band, iip3_with_checks(iip3_band, checks, iip3_run))}
+        iip3_rows = [iip3_row("at 4 GHz", iip3_4g, checks, TONE / 1e9),
+                     iip3_row("least over the band", iip3_band, checks)]
         lines += [
-            iip3_line("IIP3", "4 GHz, two tones", *iip3_rows["4g"], iip3_run),
-            iip3_line("IIP3, least", "3 to 5 GHz, two tones", *iip3_rows["band"], iip3_run),
+            iip3_line("IIP3", "4 GHz, two tones", iip3_rows[0], iip3_run),
+            iip3_line("IIP3, least", "3 to 5 GHz, two tones", iip3_rows[1], iip3_run),
         ]
     lines += [
         sweep_line("Supply power, enabled", "IREF excluded", power, "mW", supply.source,
