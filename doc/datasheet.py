@@ -440,7 +440,8 @@ def iip3_line(parameter, conditions, row, check_run):
 def iip3_rows_paragraph(rows, checks, check_run):
     """What the IIP3 rows take from the schematic in place of the model, and where they give no Max."""
     taken = [f"{row.told} at {corner}, {row.given.values[corner]:.1f} dBm (the check at {ghz:.1f} GHz) against "
-             f"the model's {row.model.values[corner]:.1f} dBm" for row in rows for corner, ghz in row.schematic.items()]
+             f"{row.model.values[corner]:.1f} dBm ({source_text('model', row.model.runs)})"
+             for row in rows for corner, ghz in row.schematic.items()]
     unchecked = [row for row in rows if not row.checked]
     text = ("Where a corner's schematic checks lie under the model, the IIP3 rows give the schematic's "
             "converged figure there and name it in their source: at 4 GHz the check at 4.0 GHz, and for the "
@@ -1045,7 +1046,7 @@ def document(with_model, limits, lines, runs, plots, corners, iref_pin, sref, p1
         "powers down when EN is low. Its wake-up is specified in time, so the receiver can keep it off "
         "between bursts. For strong signals BYP switches the amplifier off and passes RFIN to RFOUT through a "
         f"matched switch, with up to {bypass_loss:.1f} dB of loss from 3 to 5 GHz over the five corners (Bypass "
-        "S21, least). The eight coils of the input network, the stage loads, the "
+        f"S21, least; {source_text(whole.source, [whole])}). The eight coils of the input network, the stage loads, the "
         "output match and the bypass are placed outside the drawn core and belong to the chip.")
     if not with_model:
         note = ("This edition leaves out the Verilog-A model, whose outputs did not exist when it was written. "

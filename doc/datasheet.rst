@@ -10,9 +10,9 @@ that trades S22 for input P1dB, and powers down when EN is low. Its wake-up is
 specified in time, so the receiver can keep it off between bursts. For strong
 signals BYP switches the amplifier off and passes RFIN to RFOUT through a
 matched switch, with up to 2.1 dB of loss from 3 to 5 GHz over the five
-corners (Bypass S21, least). The eight coils of the input network, the stage
-loads, the output match and the bypass are placed outside the drawn core and
-belong to the chip.
+corners (Bypass S21, least; extracted core, run 1). The eight coils of the
+input network, the stage loads, the output match and the bypass are placed
+outside the drawn core and belong to the chip.
 
 Features
 --------
@@ -708,8 +708,8 @@ schematic's converged figure there and name it in their source: at 4 GHz the
 check at 4.0 GHz, and for the least over the band the least of the corner's
 checks, which the least over the band can only lie under. From the schematic
 (run 4) they take the IIP3 at 4 GHz at typ, -0.7 dBm (the check at 4.0 GHz)
-against the model's 2.2 dBm; and least over the band at typ, -2.9 dBm (the
-check at 4.8 GHz) against the model's 2.1 dBm. Both rows give no Max, since
+against 2.2 dBm (model, run 1); and least over the band at typ, -2.9 dBm (the
+check at 4.8 GHz) against 2.1 dBm (model, run 4). Both rows give no Max, since
 the greatest of each falls at fast, a corner that no check covers (the checks
 cover typ and slow only).
 

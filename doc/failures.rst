@@ -558,10 +558,11 @@ Break before make lost on a slow BYP ramp
 
 Datasheet figures above the project's own checks
   The datasheet's IIP3 rows printed the model alone, 2.2 dBm at 4 GHz at
-  typical, where the IIP3 records' schematic check lies 2.95 dB under it,
-  and the first paragraph of the datasheet and of the README gave the bypass
-  loss as about 1.5 dB, a figure written by hand, where the bypass rows give
-  up to 2.1 dB over the band. The generator now gives, at each corner, the
-  schematic's converged check where it lies under the model, leaves out a
-  Max that only the unchecked model gives, and takes the loss from the
-  bypass S21 row.
+  typical (model bench of the whole run, 2026-12-25), where the IIP3 records'
+  schematic check lies 2.95 dB under it (make iip3, 2026-12-25), and the
+  first paragraph of the datasheet and of the README gave the bypass loss as
+  about 1.5 dB, a figure written by hand, where the bypass rows give up to
+  2.1 dB over the band (extracted core, bypass bench of the same whole run).
+  The generator now gives, at each corner, the schematic's converged check
+  where it lies under the model, leaves out a Max that only the unchecked
+  model gives, and takes the loss from the bypass S21 row.
